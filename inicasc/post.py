@@ -1,0 +1,223 @@
+#------------------------------------------------------------------------------
+# post.py   figures of the inicasc benches from their ngspice output
+#------------------------------------------------------------------------------
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from inicasc import MeasurementError, loop, noise, power, residue, settle, threshold, wrdata
+from inicasc.waveform import value_at
+
+# Clock of the stage benches. The input is read 1.5 ns before phi1e falls,
+# because the summing switch kicks the input pins through Cs and Cf as it opens.
+PERIOD       = 100e-9
+INPUT_SAMPLE = 45e-9
+PHI2_START   = 50e-9
+PHI2_SAMPLE  = 97e-9
+
+# Settling bench, amplify phase lengthened to 200 ns
+SETTLE_PERIOD = 250e-9
+SETTLE_STOP   = 247e-9
+SETTLE_CYCLES = (1, 2)
+
+# Start-up bench
+STARTUP_SAMPLE = 4997e-9
+
+# Largest summing-node distance from vcmi in the AC and noise benches
+MAX_SUM_OFFSET = 5e-3
+
+# Sampling capacitance per side, Cs + Cf
+C_SAMPLE = 1e-12
+
+
+def run_dir():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasurementError("SIGNOFF_DIR is not set, so the run folder is unknown")
+    return Path(folder)
+
+
+def corner_vdd():
+    text = os.environ.get("SIGNOFF_VDD")
+    if text is None:
+        raise MeasurementError("SIGNOFF_VDD is not set")
+    return float(text)
+
+
+def corner_temp():
+    text = os.environ.get("SIGNOFF_TEMP")
+    if text is None:
+        raise MeasurementError("SIGNOFF_TEMP is not set")
+    return float(text)
+
+
+def emit(name, value):
+    if not math.isfinite(value):
+        raise MeasurementError(f"{name} is {value}")
+    print(f"{name} = {value:.6g}")
+
+
+def differential(table):
+    return table["v(outp)"] - table["v(outn)"]
+
+
+def common_mode(table):
+    return (table["v(outp)"] + table["v(outn)"]) / 2
+
+
+def check_summing_nodes(path):
+    """Void the run where a summing node is off vcmi (open-loop AC operating point)."""
+    table = wrdata.read(path)
+    for node in ("sump", "sumn"):
+        offset = float(table[f"v({node})"][0] - table["v(vcmi)"][0])
+        if abs(offset) > MAX_SUM_OFFSET:
+            raise MeasurementError(f"{path.name}: v({node}) is {offset * 1e3:.2f} mV from vcmi, "
+                                   f"more than {MAX_SUM_OFFSET * 1e3:g} mV, so the run is void")
+
+
+# -- benches -------------------------------------------------------------------
+
+def stage():
+    table = wrdata.read(run_dir() / "stage.dat")
+    t = table["time"]
+    vdd = corner_vdd()
+    periods = int(round(t[-1] / PERIOD))
+    if periods < 2:
+        raise MeasurementError(f"stage.dat holds {periods} periods, at least 2 needed")
+
+    vin, vres, codes, vcm_out, share = [], [], [], [], []
+    for k in range(1, periods):
+        start = k * PERIOD
+        vin.append(value_at(t, table["v(inp)"] - table["v(inn)"], start + INPUT_SAMPLE))
+        end = start + PHI2_SAMPLE
+        vres.append(value_at(t, differential(table), end))
+        vcm_out.append(value_at(t, common_mode(table), end))
+        dh = residue.logic_level(value_at(t, table["v(dh)"], end), vdd)
+        dl = residue.logic_level(value_at(t, table["v(dl)"], end), vdd)
+        codes.append(residue.pin_code(dh, dl))
+        i_cmfb = 2 * value_at(t, table["@n.xdut.xota.xcmfb1a.nsg13_hv_nmos[ids]"], end)
+        i_ntail = value_at(t, table["@n.xdut.xota.xntaila.nsg13_hv_nmos[ids]"], end)
+        share.append(residue.cmfb_share(i_cmfb, i_cmfb + i_ntail))
+
+    for level, res, code in zip(vin, vres, codes):
+        print(f"level {level:+.4f} V  residue {res:+.5f} V  code {code}")
+    emit("residue_error_lsb", residue.residue_error_lsb(vin, vres, codes))
+    emit("gain_error_pct", residue.gain_error_pct(vin, vres, codes))
+    emit("cm_error_mv", residue.cm_error_mv(vcm_out, value_at(t, table["v(vcm)"], t[-1])))
+    emit("power_mw", power.mean_power_mw(t, table["v(avdd)"], -table["i(vsupply)"],
+                                               PERIOD, PERIOD))
+    emit("cmfb_share_min", min(share))
+    emit("cmfb_share_max", max(share))
+
+
+def settle_bench():
+    table = wrdata.read(run_dir() / "settle.dat")
+    t = table["time"]
+    vdiff = differential(table)
+    times, starts = [], []
+    for cycle in SETTLE_CYCLES:
+        begin = cycle * SETTLE_PERIOD
+        times.append(settle.settling_time_ns(t, vdiff, begin + PHI2_START, begin + SETTLE_STOP))
+        starts.append(value_at(t, vdiff, begin + PHI2_START) * 1e3)
+    for cycle, time, start in zip(SETTLE_CYCLES, times, starts):
+        print(f"cycle {cycle}: settled in {time:.3f} ns, {start:+.2f} mV at the start of phi2")
+    emit("t_settle_ns", settle.worse_ns(*times))
+    emit("v_start_mv", max(abs(start) for start in starts))
+
+
+def probe_loop_gain(path):
+    table = wrdata.read(path)
+    freq = table["frequency"].real
+    gain = loop.tian(table["vv"], table["iv"], table["vi"], table["ii"])
+    return freq, gain
+
+
+def loop_dm():
+    folder = run_dir()
+    check_summing_nodes(folder / "loop_dm_op.dat")
+    freq, gain = probe_loop_gain(folder / "loop_dm.dat")
+    emit("pm_deg", loop.phase_margin_deg(freq, gain))
+    emit("ugf_mhz", loop.unity_gain_hz(freq, gain) / 1e6)
+    emit("dc_loop_gain_db", loop.dc_gain_db(freq, gain))
+
+
+def loop_cm():
+    folder = run_dir()
+    check_summing_nodes(folder / "loop_cm_op2.dat")
+    margins = []
+    for state in ("phi1", "phi2"):
+        freq, gain = probe_loop_gain(folder / f"loop_cm_{state}.dat")
+        margin = loop.phase_margin_deg(freq, gain)
+        margins.append(margin)
+        emit(f"pm_{state}_deg", margin)
+        emit(f"ugf_{state}_mhz", loop.unity_gain_hz(freq, gain) / 1e6)
+    emit("pm_deg", loop.worse_pm(*margins))
+
+
+def noise_bench():
+    folder = run_dir()
+    check_summing_nodes(folder / "noise_op2.dat")
+    sampled = wrdata.read(folder / "noise_sampled.dat")
+    amplify = wrdata.read(folder / "noise_amplify.dat")
+    sampled_uv = noise.integrate_rms(sampled["frequency"].real,
+                                     sampled["onoise_spectrum"].real) * 1e6
+    amplify_uv = noise.refer_uv(noise.integrate_rms(amplify["frequency"].real,
+                                                    amplify["onoise_spectrum"].real), 2.0)
+    emit("sampled_uv", sampled_uv)
+    emit("ktc_uv", noise.ktc_uv(C_SAMPLE, corner_temp()))
+    emit("amplify_uv", amplify_uv)
+    emit("vn_in_uv", noise.total_uv(sampled_uv, amplify_uv))
+
+
+def startup():
+    table = wrdata.read(run_dir() / "startup.dat")
+    t = table["time"]
+    vcm_out = value_at(t, common_mode(table), STARTUP_SAMPLE)
+    target = value_at(t, table["v(vcm)"], STARTUP_SAMPLE)
+    emit("cm_error_mv", residue.cm_error_mv([vcm_out], target))
+
+
+def ota_gain():
+    table = wrdata.read(run_dir() / "ota_gain.dat")
+    emit("gain_db", loop.dc_gain_db(table["frequency"].real, table["vod"]))
+
+
+def threshold_bench():
+    found = threshold.read(run_dir() / "threshold.txt")
+    for name, (level, nominal) in sorted(found.items()):
+        print(f"{name}: {level * 1e3:+.1f} mV against {nominal * 1e3:+.1f} mV")
+    levels = [level for level, _ in found.values()]
+    nominals = [nominal for _, nominal in found.values()]
+    emit("error_mv", threshold.error_mv(levels, nominals))
+
+
+BENCHES = {
+    "stage":     stage,
+    "settle":    settle_bench,
+    "loop_dm":   loop_dm,
+    "loop_cm":   loop_cm,
+    "noise":     noise_bench,
+    "startup":   startup,
+    "ota_gain":  ota_gain,
+    "threshold": threshold_bench,
+}
+
+
+def main(argv):
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        print(f"usage: python3 -m inicasc.post {{{'|'.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    try:
+        BENCHES[argv[0]]()
+    except MeasurementError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,63 @@
+#------------------------------------------------------------------------------
+# threshold.py   comparator threshold errors of the sub-ADC
+#------------------------------------------------------------------------------
+
+from pathlib import Path
+
+import numpy as np
+
+from inicasc import MeasurementError
+from inicasc.checks import number, values
+
+
+def _is_number(text):
+    try:
+        float(text)
+    except ValueError:
+        return False
+    return True
+
+
+def error_mv(found, nominal):
+    """Worst distance of the found thresholds from their nominal values, in mV."""
+    found = values(found, "found")
+    nominal = values(nominal, "nominal")
+    if len(found) != len(nominal):
+        raise MeasurementError(f"found has {len(found)} thresholds but nominal has {len(nominal)}")
+    return float(np.max(np.abs(found - nominal)) * 1e3)
+
+
+def read(path):
+    """Thresholds from lines of name, found volts and nominal volts."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise MeasurementError(f"{path}: no such file") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasurementError(f"{path}: cannot be read ({error})") from None
+
+    thresholds = {}
+    for line_number, line in enumerate(text.splitlines(), 1):
+        fields = line.split("#", 1)[0].split()
+        if not fields:
+            continue
+        if len(fields) != 3:
+            raise MeasurementError(f"{path}, line {line_number}: {len(fields)} fields where "
+                                   f"name, found and nominal are expected")
+        name = fields[0]
+        if _is_number(name):
+            raise MeasurementError(f"{path}, line {line_number}: the line starts with a number "
+                                   f"where a threshold name is expected")
+        if name in thresholds:
+            raise MeasurementError(f"{path}, line {line_number}: threshold {name!r} appears twice")
+        try:
+            levels = [float(field) for field in fields[1:]]
+        except ValueError:
+            raise MeasurementError(f"{path}, line {line_number}: a level is not a number") from None
+        found, nominal = (number(level, f"{path}, line {line_number}: {label}")
+                          for level, label in zip(levels, ("found", "nominal")))
+        thresholds[name] = (found, nominal)
+    if not thresholds:
+        raise MeasurementError(f"{path}: the file holds no threshold")
+    return thresholds

@@ -1,0 +1,56 @@
+*------------------------------------------------------------------------------
+* bias.spice   cascode bias generator with vcmi replica
+*------------------------------------------------------------------------------
+.subckt bias ibias ntail ncas1 ncas2 pcas2 pcas1 pbias vcmi avdd avss
+
+* NMOS reference
+* The INPUT replica above the NTAIL replica puts the replica's drain at the
+* OTA tail voltage, so the 7:1 current ratio to NTAIL carries no DIBL error.
+xrefin   ibias  vcmi   nref   avss  sg13_hv_nmos w=10u  l=0.5u ng=1   $ INPUT density at 20 uA
+xreftl   nref   ibias  avss   avss  sg13_hv_nmos w=16u  l=1u   ng=2   $ NTAIL density at 20 uA
+xrfilt   ibias  ntail  avss   rppd  w=0.5u l=20u   b=0               $ about 10 kohm, with the cap keeps bench noise off ntail
+xcfilt   ntail  avss   cap_cmim w=20u l=20u                           $ about 0.6 pF
+
+* PMOS reference
+xpsnkt   psnk   ntail  avss   avss  sg13_hv_nmos w=16u  l=1u   ng=2   $ NTAIL replica, 20 uA
+xpsnki   pbias  vcmi   psnk   avss  sg13_hv_nmos w=10u  l=0.5u ng=1   $ INPUT replica keeps the sink's drain at the tail voltage
+xprefc   pbias  pcas1  prefs  avdd  sg13_hv_pmos w=8u   l=0.5u ng=1   $ PCAS1 replica, holds the PBIAS replica drain near avdd - 0.3 V
+xprefb   prefs  pbias  avdd   avdd  sg13_hv_pmos w=16u  l=1u   ng=2   $ PBIAS replica, 20 uA against 200 uA
+
+* vcmi replica
+xvsrcb   vsrc   pbias  avdd   avdd  sg13_hv_pmos w=16u  l=1u   ng=2   $ 20 uA source, PBIAS density
+xvsrcc   vcmi   pcas1  vsrc   avdd  sg13_hv_pmos w=8u   l=0.5u ng=1   $ PCAS1 density
+xvdiode  vcmi   vcmi   avss   avss  sg13_hv_nmos w=1.6u l=1u   ng=1   $ Vgs of INPUT plus the 0.3 V that the tail needs
+
+* ncas1 stack
+xn1srcb  n1src  pbias  avdd   avdd  sg13_hv_pmos w=16u  l=1u   ng=2   $ 20 uA source
+xn1srcc  ncas1  pcas1  n1src  avdd  sg13_hv_pmos w=8u   l=0.5u ng=1   $ cascode of the source
+xn1top   ncas1  ncas1  n1mid  avss  sg13_hv_nmos w=40u  l=0.5u ng=4   $ NCAS1 Vgs with its body effect, less its overdrive
+xn1bot   n1mid  n1mid  avss   avss  sg13_hv_nmos w=20u  l=0.5u ng=2   $ half the INPUT density, so INPUT keeps about 0.27 V
+
+* ncas2 stack
+xn2srcb  n2src  pbias  avdd   avdd  sg13_hv_pmos w=16u  l=1u   ng=2   $ 20 uA source
+xn2srcc  ncas2  pcas1  n2src  avdd  sg13_hv_pmos w=8u   l=0.5u ng=1   $ cascode of the source
+xn2top   ncas2  ncas2  n2mid  avss  sg13_hv_nmos w=40u  l=0.5u ng=4   $ NCAS2 Vgs with its body effect
+xn2bot   n2mid  n2mid  avss   avss  sg13_hv_nmos w=4u   l=1u   ng=1   $ one diode Vgs plus the 0.25 V of NCAS1
+
+* pcas1 diode
+xp1snkt  p1snk  ntail  avss   avss  sg13_hv_nmos w=16u  l=1u   ng=2   $ 20 uA sink
+xp1snki  pcas1  vcmi   p1snk  avss  sg13_hv_nmos w=10u  l=0.5u ng=1   $ cascode of the sink
+xp1dio   pcas1  pcas1  avdd   avdd  sg13_hv_pmos w=1u   l=0.5u ng=1   $ PCAS1 Vsg plus the 0.3 V PBIAS needs
+
+* pcas2 stack
+xp2snkt  p2snk  ntail  avss   avss  sg13_hv_nmos w=16u  l=1u   ng=2   $ 20 uA sink
+xp2snki  pcas2  vcmi   p2snk  avss  sg13_hv_nmos w=10u  l=0.5u ng=1   $ cascode of the sink
+xp2top   p2mid  p2mid  avdd   avdd  sg13_hv_pmos w=16u  l=1u   ng=2   $ PBIAS density
+xp2bot   pcas2  pcas2  p2mid  avdd  sg13_hv_pmos w=48u  l=0.5u ng=4   $ PCAS2 Vsg with body effect, less its overdrive
+
+* decoupling
+xcncas1  ncas1  avss   cap_cmim w=10u l=10u                           $ about 0.15 pF each, holds the gates against the OTA's Cgd kick
+xcncas2  ncas2  avss   cap_cmim w=10u l=10u                           $ as above
+xcpcas2  pcas2  avdd   cap_cmim w=10u l=10u                           $ as above
+xcpcas1  pcas1  avdd   cap_cmim w=10u l=10u                           $ as above
+xcpbias  pbias  avdd   cap_cmim w=10u l=10u                           $ as above
+xcvcmi   vcmi   avss   cap_cmim w=20u l=20u                           $ about 0.6 pF, vcmi feeds the summing switches
+
+.ends bias
