@@ -9,8 +9,10 @@ import numpy as np
 from inicasc import MeasurementError
 from inicasc.checks import axis_and_signal, number, values
 
-# Widest low-frequency phase of a loop gain with the right sign, in degrees
-MAX_LOW_PHASE = 45.0
+# Phase range of a loop gain with the right sign at the lowest frequency, in
+# degrees. A dominant pole below the sweep can take it to -90, while a sign
+# error puts it near 180.
+LOW_PHASE_RANGE = (-120.0, 45.0)
 
 
 # -- probe ---------------------------------------------------------------------
@@ -85,7 +87,8 @@ def phase_margin_deg(freq, t):
     """180 degrees plus the phase of T at the unity crossing."""
     freq, t = _frequency_response(freq, t, "t")
     phase = np.degrees(np.unwrap(np.angle(t)))
-    if abs(phase[0]) > MAX_LOW_PHASE:
+    low, high = LOW_PHASE_RANGE
+    if not low <= phase[0] <= high:
         raise MeasurementError(f"T has a phase of {phase[0]:.1f} deg at {freq[0]:g} Hz, so it "
                                f"is not a loop gain of a negative feedback loop")
     index, fraction = _unity_crossing(freq, t)

@@ -6,14 +6,14 @@
 * pair A, outp against vcm
 xpa1     sense  outp   sa1    avss  sg13_hv_nmos w=40u  l=0.6u ng=4   $ wide, so Vgs stays near Vth and the sink keeps 0.15 V at outp = 1.10 V
 xpa2     refd   vcm    sa2    avss  sg13_hv_nmos w=40u  l=0.6u ng=4   $ matched to xpa1
-xra      sa1    sa2    avss   rppd  w=0.5u l=40u   b=0               $ about 20 kohm, linear over +/-0.5 V and sets the loop gain
+xra      sa1    sa2    avss   rppd  w=0.5u l=80u   b=0               $ about 40 kohm, linear over +/-0.5 V and sets the loop gain low enough for the phi1 load
 xsa1     sa1    ntail  avss   avss  sg13_hv_nmos w=24u  l=1u   ng=2   $ split tail, 30 uA at NTAIL density
 xsa2     sa2    ntail  avss   avss  sg13_hv_nmos w=24u  l=1u   ng=2   $ split tail, 30 uA at NTAIL density
 
 * pair B, outn against vcm
 xpb1     sense  outn   sb1    avss  sg13_hv_nmos w=40u  l=0.6u ng=4   $ matched to xpa1
 xpb2     refd   vcm    sb2    avss  sg13_hv_nmos w=40u  l=0.6u ng=4   $ matched to xpa1
-xrb      sb1    sb2    avss   rppd  w=0.5u l=40u   b=0               $ matched to xra
+xrb      sb1    sb2    avss   rppd  w=0.5u l=80u   b=0               $ matched to xra
 xsb1     sb1    ntail  avss   avss  sg13_hv_nmos w=24u  l=1u   ng=2   $ matched to xsa1
 xsb2     sb2    ntail  avss   avss  sg13_hv_nmos w=24u  l=1u   ng=2   $ matched to xsa1
 
@@ -23,10 +23,10 @@ xsb2     sb2    ntail  avss   avss  sg13_hv_nmos w=24u  l=1u   ng=2   $ matched 
 * common mode raises the cmfb node. The self-biased cascodes hold both mirror
 * drains at the same voltage to keep the 3:2 ratio exact, and cost only a
 * small drop so the sense node stays above the pair's triode edge.
-xlsense  senset sense  avdd   avdd  sg13_hv_pmos w=8u   l=1u   ng=2   $ 60 uA at about 0.35 V overdrive, for mirror accuracy
-xlsensc  sense  sense  senset avdd  sg13_hv_pmos w=32u  l=0.5u ng=4   $ four times the W/L of xlsense, so xlsense sits just in saturation
-xlmir    mirt   sense  avdd   avdd  sg13_hv_pmos w=12u  l=1u   ng=3   $ 1.5 units, 90 uA
-xlmirc   refd   sense  mirt   avdd  sg13_hv_pmos w=48u  l=0.5u ng=6   $ 1.5 units of xlsensc
+xlsense  senset sense  avdd   avdd  sg13_hv_pmos w=4u   l=0.5u ng=2   $ 60 uA at about 0.35 V overdrive, small so the sense pole sits far above the loop crossover
+xlsensc  sense  sense  senset avdd  sg13_hv_pmos w=16u  l=0.5u ng=4   $ four times the W/L of xlsense, so xlsense sits just in saturation
+xlmir    mirt   sense  avdd   avdd  sg13_hv_pmos w=6u   l=0.5u ng=3   $ 1.5 units, 90 uA
+xlmirc   refd   sense  mirt   avdd  sg13_hv_pmos w=24u  l=0.5u ng=6   $ 1.5 units of xlsensc
 xshift   refd   refd   cmfb   avss  sg13_hv_nmos w=4u   l=0.6u ng=1   $ level shift, holds refd near the sense node so the pairs see equal drain voltages
 xdcasc   cmfb   vcasc  mirror avss  sg13_hv_nmos w=10u  l=0.5u ng=1   $ INPUT density, puts the drive drain near the OTA tail voltage
 xdrive   mirror cmfb   avss   avss  sg13_hv_nmos w=14u  l=0.6u ng=2   $ one CMFB device, 30 uA, sets each of the four in the OTA
@@ -34,8 +34,8 @@ xdrive   mirror cmfb   avss   avss  sg13_hv_nmos w=14u  l=0.6u ng=2   $ one CMFB
 * cascode gate
 * The drive device must see the OTA tail voltage on its drain, or its
 * channel-length modulation becomes an output common-mode error.
-xvsrc    vcasc  sense  avdd   avdd  sg13_hv_pmos w=4u   l=1u   ng=1   $ half a sense unit, 15 uA
-xvdio    vcasc  vcasc  avss   avss  sg13_hv_nmos w=2.4u l=1u   ng=1   $ as the bias vcmi diode at 15 uA, INPUT Vgs plus the tail voltage
+xvsrc    vcasc  sense  avdd   avdd  sg13_hv_pmos w=2u   l=1u   ng=1   $ a quarter of xlsense in W/L, 15 uA
+xvdio    vcasc  vcasc  avss   avss  sg13_hv_nmos w=1.6u l=1u   ng=1   $ as the bias vcmi diode at 15 uA, INPUT Vgs plus the tail voltage
 
 * wire load estimates
 cwsense  sense  avss   15f

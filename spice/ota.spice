@@ -25,6 +25,13 @@ xpcas2b  outp   pcas2  y2b    avdd  sg13_hv_pmos w=80u  l=0.5u ng=8   $ matched 
 xpcas1b  y2b    pcas1  y1b    avdd  sg13_hv_pmos w=80u  l=0.5u ng=8   $ matched to half A
 xpbiasb  y1b    pbias  avdd   avdd  sg13_hv_pmos w=160u l=1u   ng=16  $ matched to half A
 
+* output compensation
+* In phi1 the outputs carry only their own parasitics, and the CMFB loop
+* crosses above its non-dominant poles. These caps hold its margin there and
+* cost the amplify phase about a fifth of its bandwidth.
+xccompp  outp   avss   cap_cmim w=12.9u l=12.9u                       $ 250 fF
+xccompn  outn   avss   cap_cmim w=12.9u l=12.9u                       $ 250 fF
+
 * wire load estimates
 cwtail   tail   avss   20f
 cwx1a    x1a    avss   10f

@@ -1,0 +1,46 @@
+* ota_gain.sp   open-loop differential gain with CMFB and bias
+*------------------------------------------------------------------------------
+* supply and references
+*------------------------------------------------------------------------------
+vsupply  supply   0        {vdd}
+rsupply  supply   avdd     0.5
+vground  avss     0        0
+
+vvcm     vcm_src  0        1.6
+rvcm     vcm_src  vcm      10
+
+iibias   supply   ibias    20u
+ribias   ibias    avss     10meg
+
+*------------------------------------------------------------------------------
+* amplifier, inputs on vcmi
+*------------------------------------------------------------------------------
+xota     inp    inn    outp   outn   cmfb   ntail  ncas1  ncas2  pcas2  pcas1  pbias  avdd  avss  ota
+xcmfb    outp   outn   vcm    cmfb   ntail  avdd   avss   cmfb
+xbias    ibias  ntail  ncas1  ncas2  pcas2  pcas1  pbias  vcmi   avdd   avss   bias
+
+vdrive   inp    vcmi     dc 0 ac 1
+vhold    inn    vcmi     dc 0
+
+* the amplify-phase load, about 1.1 pF a side
+coutp    outp   avss     1.1p
+coutn    outn   avss     1.1p
+
+.nodeset v(vcmi)=1.08 v(ntail)=0.77 v(cmfb)=0.79
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* input offset that puts the outputs at vcm, then the gain about it
+dc vdrive -2m 2m 2u
+let vod = v(outp) - v(outn)
+let drive = v(inp) - v(vcmi)
+meas dc offset find drive when vod=0
+alter vdrive dc = $&offset
+ac dec 10 1 1g
+let vod = v(outp) - v(outn)
+wrdata ota_gain.dat vod
+.endc
+.end

@@ -1,0 +1,103 @@
+* threshold.sp   sub-ADC comparator thresholds by bisection
+.include $ROOT/spice/subadc.spice
+
+*------------------------------------------------------------------------------
+* supply, ladder taps and input
+*------------------------------------------------------------------------------
+vsupply  supply  0      {vdd}
+rsupply  supply  avdd   0.5
+vground  avss    0      0
+
+* ladder taps as their Thevenin equivalents
+vthp     thp_tap 0      1.725
+rthp     thp_tap thp    1k
+vthn     thn_tap 0      1.475
+rthn     thn_tap thn    1k
+
+vinp     inp_src 0      1.6
+rinp     inp_src inp    50
+vinn     inn_src 0      1.6
+rinn     inn_src inn    50
+
+* sampling caps of the MDAC, bench estimate
+csinp    inp     0      1p
+csinn    inn     0      1p
+
+*------------------------------------------------------------------------------
+* clocks
+*------------------------------------------------------------------------------
+vphi1e   phi1e_src 0    pulse({vdd} 0 46.5n 0.3n 0.3n 53.2n 100n)
+rphi1e   phi1e_src phi1e 50
+vphi2    phi2_src 0     pulse(0 {vdd} 50n 0.3n 0.3n 47.2n 100n)
+rphi2    phi2_src phi2  50
+
+*------------------------------------------------------------------------------
+* sub-ADC and loads
+*------------------------------------------------------------------------------
+xsubadc  inp inn thp thn phi1e phi2 up upb mid midb down downb dh dl avdd avss subadc
+
+* MDAC switch gates
+cup      up      0      0.2p
+cupb     upb     0      0.2p
+cmid     mid     0      0.2p
+cmidb    midb    0      0.2p
+cdown    down    0      0.2p
+cdownb   downb   0      0.2p
+
+* code logic downstream, estimate
+cdh      dh      0      50f
+cdl      dl      0      50f
+
+.csparam supply_level = {vdd}
+.option method=gear reltol=1e-4
+
+.control
+set num_threads=1
+shell rm -f threshold.txt
+save v(dh) v(dl)
+let failed = 0
+
+* bisection of each threshold, one decision a step
+let side = 0
+repeat 2
+  let nominal = 0.25 - 0.5 * side
+  let lower = nominal - 0.25
+  let upper = nominal + 0.25
+  repeat 10
+    let level = (lower + upper) / 2
+    let positive = 1.6 + level / 2
+    let negative = 1.6 - level / 2
+    alter vinp dc = $&positive
+    alter vinn dc = $&negative
+    tran 0.2n 95n
+    if side = 0
+      let code = v(dh)[length(v(dh)) - 1] / supply_level
+    else
+      let code = v(dl)[length(v(dl)) - 1] / supply_level
+    end
+    if code > 0.7
+      let upper = level
+    else
+      if code < 0.3
+        let lower = level
+      else
+        echo "Error: step undecided at $&level V"
+        let failed = 1
+      end
+    end
+    destroy all
+  end
+  if side = 0
+    let found_high = (lower + upper) / 2
+  else
+    let found_low = (lower + upper) / 2
+  end
+  let side = side + 1
+end
+
+if failed = 0
+  echo "high $&found_high 0.25" > threshold.txt
+  echo "low $&found_low -0.25" >> threshold.txt
+end
+.endc
+.end

@@ -1,0 +1,75 @@
+*------------------------------------------------------------------------------
+* decoder.spice   Sub-ADC decoder, select drivers and comparator clock
+*------------------------------------------------------------------------------
+.subckt decoder qh ql phi1e phi2 clk up upb mid midb down downb dh dl avdd avss
+
+* comparator clock
+xclkp   clk     phi1e   avdd    avdd  sg13_hv_pmos w=8u   l=0.5u ng=2  $ two tails and eight precharge gates, about 40 fF
+xclkn   clk     phi1e   avss    avss  sg13_hv_nmos w=4u   l=0.6u ng=2  $ fall close to the rise
+
+* decision complements
+xqhbp   qhb     qh      avdd    avdd  sg13_hv_pmos w=6u   l=0.5u ng=1  $ drives about 25 um of gates for dh and dl
+xqhbn   qhb     qh      avss    avss  sg13_hv_nmos w=3u   l=0.6u ng=1  $ drives about 25 um of gates for dh and dl
+xqlbp   qlb     ql      avdd    avdd  sg13_hv_pmos w=6u   l=0.5u ng=1  $ matched to xqhbp
+xqlbn   qlb     ql      avss    avss  sg13_hv_nmos w=3u   l=0.6u ng=1  $ matched to xqhbn
+
+* up select gate
+xupap   upb_int qh      avdd    avdd  sg13_hv_pmos w=2u   l=0.5u ng=1  $ drives the two select predrivers
+xupbp   upb_int phi2    avdd    avdd  sg13_hv_pmos w=2u   l=0.5u ng=1  $ drives the two select predrivers
+xupan   upb_int qh      up_s1   avss  sg13_hv_nmos w=2u   l=0.6u ng=1  $ series pair, twice the inverter width
+xupbn   up_s1   phi2    avss    avss  sg13_hv_nmos w=2u   l=0.6u ng=1  $ series pair, twice the inverter width
+
+* mid select gate
+xmidap  midb_int ql     avdd    avdd  sg13_hv_pmos w=2u   l=0.5u ng=1  $ drives the two select predrivers
+xmidbp  midb_int qhb    avdd    avdd  sg13_hv_pmos w=2u   l=0.5u ng=1  $ drives the two select predrivers
+xmidcp  midb_int phi2   avdd    avdd  sg13_hv_pmos w=2u   l=0.5u ng=1  $ drives the two select predrivers
+xmidan  midb_int ql     mid_s1  avss  sg13_hv_nmos w=3u   l=0.6u ng=1  $ stack of three, three times the inverter width
+xmidbn  mid_s1  qhb     mid_s2  avss  sg13_hv_nmos w=3u   l=0.6u ng=1  $ stack of three
+xmidcn  mid_s2  phi2    avss    avss  sg13_hv_nmos w=3u   l=0.6u ng=1  $ stack of three
+
+* down select gate
+xdownap downb_int qlb   avdd    avdd  sg13_hv_pmos w=2u   l=0.5u ng=1  $ drives the two select predrivers
+xdownbp downb_int qhb   avdd    avdd  sg13_hv_pmos w=2u   l=0.5u ng=1  $ drives the two select predrivers
+xdowncp downb_int phi2  avdd    avdd  sg13_hv_pmos w=2u   l=0.5u ng=1  $ drives the two select predrivers
+xdownan downb_int qlb   down_s1 avss  sg13_hv_nmos w=3u   l=0.6u ng=1  $ stack of three
+xdownbn down_s1 qhb     down_s2 avss  sg13_hv_nmos w=3u   l=0.6u ng=1  $ stack of three
+xdowncn down_s2 phi2    avss    avss  sg13_hv_nmos w=3u   l=0.6u ng=1  $ stack of three
+
+* true-phase predrivers
+xupip   up_int  upb_int avdd    avdd  sg13_hv_pmos w=4u   l=0.5u ng=1  $ a quarter of the final driver
+xupin   up_int  upb_int avss    avss  sg13_hv_nmos w=2u   l=0.6u ng=1  $ a quarter of the final driver
+xmidip  mid_int midb_int avdd   avdd  sg13_hv_pmos w=4u   l=0.5u ng=1  $ a quarter of the final driver
+xmidin  mid_int midb_int avss   avss  sg13_hv_nmos w=2u   l=0.6u ng=1  $ a quarter of the final driver
+xdownip down_int downb_int avdd avdd  sg13_hv_pmos w=4u   l=0.5u ng=1  $ a quarter of the final driver
+xdownin down_int downb_int avss avss  sg13_hv_nmos w=2u   l=0.6u ng=1  $ a quarter of the final driver
+
+* select drivers
+xupp    up      upb_int avdd    avdd  sg13_hv_pmos w=16u  l=0.5u ng=4  $ 0.2 pF of switch gates in about 1 ns
+xupn    up      upb_int avss    avss  sg13_hv_nmos w=8u   l=0.6u ng=2  $ 0.2 pF of switch gates in about 1 ns
+xupbp2  upb     up_int  avdd    avdd  sg13_hv_pmos w=16u  l=0.5u ng=4  $ same load as up
+xupbn2  upb     up_int  avss    avss  sg13_hv_nmos w=8u   l=0.6u ng=2  $ same load as up
+xmidp   mid     midb_int avdd   avdd  sg13_hv_pmos w=16u  l=0.5u ng=4  $ same load as up
+xmidn   mid     midb_int avss   avss  sg13_hv_nmos w=8u   l=0.6u ng=2  $ same load as up
+xmidbp2 midb    mid_int avdd    avdd  sg13_hv_pmos w=16u  l=0.5u ng=4  $ same load as up
+xmidbn2 midb    mid_int avss    avss  sg13_hv_nmos w=8u   l=0.6u ng=2  $ same load as up
+xdownp  down    downb_int avdd  avdd  sg13_hv_pmos w=16u  l=0.5u ng=4  $ same load as up
+xdownn  down    downb_int avss  avss  sg13_hv_nmos w=8u   l=0.6u ng=2  $ same load as up
+xdownbp2 downb  down_int avdd   avdd  sg13_hv_pmos w=16u  l=0.5u ng=4  $ same load as up
+xdownbn2 downb  down_int avss   avss  sg13_hv_nmos w=8u   l=0.6u ng=2  $ same load as up
+
+* code outputs
+xdhp    dh      qhb     avdd    avdd  sg13_hv_pmos w=4u   l=0.5u ng=1  $ 50 fF in well under 1 ns
+xdhn    dh      qhb     avss    avss  sg13_hv_nmos w=2u   l=0.6u ng=1  $ 50 fF in well under 1 ns
+xdlap   dl      qhb     avdd    avdd  sg13_hv_pmos w=4u   l=0.5u ng=1  $ same strength as the dh driver
+xdlbp   dl      qlb     avdd    avdd  sg13_hv_pmos w=4u   l=0.5u ng=1  $ same strength as the dh driver
+xdlan   dl      qhb     dl_s1   avss  sg13_hv_nmos w=4u   l=0.6u ng=1  $ series pair, twice the inverter width
+xdlbn   dl_s1   qlb     avss    avss  sg13_hv_nmos w=4u   l=0.6u ng=1  $ series pair, twice the inverter width
+
+* wire load estimates
+cqhb    qhb       avss  3f
+cqlb    qlb       avss  3f
+cupbi   upb_int   avss  5f
+cmidbi  midb_int  avss  5f
+cdownbi downb_int avss  5f
+
+.ends decoder

@@ -1,0 +1,63 @@
+*------------------------------------------------------------------------------
+* strongarm.spice   StrongARM comparator, differential-difference input
+*------------------------------------------------------------------------------
+.subckt strongarm inp inn thp thn clk q qb avdd avss
+
+* tail
+xtail   tail  clk   avss  avss  sg13_hv_nmos w=8u   l=0.6u ng=4  $ full rail on the gate, wide so the tail is no bottleneck
+
+* input pairs
+xinp    left  inp   tail  avss  sg13_hv_nmos w=4u   l=0.6u ng=2  $ 2.4 um2 holds its offset share near 5 mV
+xthn    left  thn   tail  avss  sg13_hv_nmos w=4u   l=0.6u ng=2  $ equal to xinp, so the balance point is exact
+xinn    right inn   tail  avss  sg13_hv_nmos w=4u   l=0.6u ng=2  $ matched to xinp
+xthp    right thp   tail  avss  sg13_hv_nmos w=4u   l=0.6u ng=2  $ matched to xinp
+
+* regeneration
+xnleft  outm  outp  left  avss  sg13_hv_nmos w=4u   l=0.6u ng=1  $ latch gain against node load
+xnright outp  outm  right avss  sg13_hv_nmos w=4u   l=0.6u ng=1  $ matched to xnleft
+xpleft  outm  outp  avdd  avdd  sg13_hv_pmos w=4u   l=0.5u ng=1  $ latch pull-up, shortest safe length
+xpright outp  outm  avdd  avdd  sg13_hv_pmos w=4u   l=0.5u ng=1  $ matched to xpleft
+
+* precharge
+xrleft  left  clk   avdd  avdd  sg13_hv_pmos w=1u   l=0.5u ng=1  $ resets the input drains within 46 ns
+xrright right clk   avdd  avdd  sg13_hv_pmos w=1u   l=0.5u ng=1  $ matched to xrleft
+xrom    outm  clk   avdd  avdd  sg13_hv_pmos w=1u   l=0.5u ng=1  $ resets the outputs within 46 ns
+xrop    outp  clk   avdd  avdd  sg13_hv_pmos w=1u   l=0.5u ng=1  $ matched to xrom
+
+* output buffers
+xbmp    set    outm  avdd  avdd  sg13_hv_pmos w=4u   l=0.5u ng=1  $ same load on outm whatever the latch holds
+xbmn    set    outm  avss  avss  sg13_hv_nmos w=4u   l=0.6u ng=1  $ strong pull-down keeps the trip point low
+xbpp    reset  outp  avdd  avdd  sg13_hv_pmos w=4u   l=0.5u ng=1  $ mirror of xbmp
+xbpn    reset  outp  avss  avss  sg13_hv_nmos w=4u   l=0.6u ng=1  $ mirror of xbmn
+xsbp    setb   set   avdd  avdd  sg13_hv_pmos w=4u   l=0.5u ng=1  $ drives the latch pull-up gate
+xsbn    setb   set   avss  avss  sg13_hv_nmos w=2u   l=0.6u ng=1  $ drives the latch pull-up gate
+xrbp    resetb reset avdd  avdd  sg13_hv_pmos w=4u   l=0.5u ng=1  $ mirror of xsbp
+xrbn    resetb reset avss  avss  sg13_hv_nmos w=2u   l=0.6u ng=1  $ mirror of xsbn
+
+* set-reset latch
+xhu     hold   setb   avdd  avdd  sg13_hv_pmos w=4u   l=0.5u ng=1  $ drives hold up as holdb falls, so both edges are fast
+xhd     hold   reset  avss  avss  sg13_hv_nmos w=2u   l=0.6u ng=1  $ overpowers the keeper
+xhbu    holdb  resetb avdd  avdd  sg13_hv_pmos w=4u   l=0.5u ng=1  $ mirror of xhu
+xhbd    holdb  set    avss  avss  sg13_hv_nmos w=2u   l=0.6u ng=1  $ mirror of xhd
+
+* keeper
+xkp     hold   holdb  avdd  avdd  sg13_hv_pmos w=1u   l=1u   ng=1  $ long and weak, holds the state between decisions
+xkn     hold   holdb  avss  avss  sg13_hv_nmos w=1u   l=1u   ng=1  $ long and weak, holds the state between decisions
+xkbp    holdb  hold   avdd  avdd  sg13_hv_pmos w=1u   l=1u   ng=1  $ mirror of xkp
+xkbn    holdb  hold   avss  avss  sg13_hv_nmos w=1u   l=1u   ng=1  $ mirror of xkn
+
+* latch outputs
+xqp     q      holdb  avdd  avdd  sg13_hv_pmos w=4u   l=0.5u ng=1  $ about 15 fF of decoder gates
+xqn     q      holdb  avss  avss  sg13_hv_nmos w=2u   l=0.6u ng=1  $ about 15 fF of decoder gates
+xqbp    qb     hold   avdd  avdd  sg13_hv_pmos w=4u   l=0.5u ng=1  $ mirror of xqp
+xqbn    qb     hold   avss  avss  sg13_hv_nmos w=2u   l=0.6u ng=1  $ mirror of xqn
+
+* wire load estimates
+cleft   left  avss  2f
+cright  right avss  2f
+coutm   outm  avss  2f
+coutp   outp  avss  2f
+chold   hold  avss  1f
+choldb  holdb avss  1f
+
+.ends strongarm
