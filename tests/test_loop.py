@@ -104,6 +104,19 @@ def test_first_crossing_counts():
     assert loop.unity_gain_hz(freq, gain) == pytest.approx(math.sqrt(10.0))
 
 
+def test_dominant_pole_below_the_sweep():
+    # A sweep that starts a decade above the dominant pole begins near -84 deg
+    # and must still be read, while the same loop with its sign flipped must not.
+    freq = np.logspace(5, 10, 201)
+    gain = 1e4 / ((1 + 1j * freq / 1e4) * (1 + 1j * freq / 1e9))
+    crossing = loop.unity_gain_hz(freq, gain)
+    expected = 180 - math.degrees(math.atan(crossing / 1e4) + math.atan(crossing / 1e9))
+    assert loop.phase_margin_deg(freq, gain) == pytest.approx(expected, abs=0.5)
+    assert expected == pytest.approx(84.3, abs=0.5)
+    with pytest.raises(MeasurementError, match="negative feedback"):
+        loop.phase_margin_deg(freq, -gain)
+
+
 def test_wrong_sign(loop_gain):
     freq, gain = loop_gain
     with pytest.raises(MeasurementError, match="negative feedback"):

@@ -1,0 +1,134 @@
+inicasc design review
+=====================
+
+1 Findings
+----------
+
+The plan of the stage was reviewed before design work by readers who had no
+part in it. Each finding below was worked as a concrete failing case, and the
+plan was fixed before any circuit was drawn. No limit of the specification was
+eased. The table gives the case, its severity, the fix and the test or run
+that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - In the amplify-phase AC and noise benches the summing nodes touch only
+       capacitors, gates and open switches, so the operating point leaves
+       them off vcmi and INPUT in triode.
+     - serious
+     - Each summing node is biased from vcmi through a 1 GH bench inductor.
+       The loop is broken by a Tian probe at the OTA outputs.
+     - bench/loop_dm.sp and bench/noise.sp write v(sump), v(sumn) and
+       v(vcmi) at the operating point, and the post script voids the run
+       above 5 mV.
+   * - R2
+     - The CMFB loop was checked with the amplify-phase load only. In phi1
+       the outputs carry a fraction of it and the CM loop crosses 2.5 to 7
+       times higher.
+     - serious
+     - The CMFB loop gain is set by 40 kohm degeneration and each output
+       carries a 250 fF compensation capacitor, sized for the phi1 state.
+     - bench/loop_cm.sp runs both switch states and prints the worse margin.
+   * - R3
+     - Output common-mode accuracy was budgeted by loop gain. A few percent
+       of current imbalance between the PMOS and NMOS references moves the
+       output CM by tens of mV.
+     - serious
+     - The bias replicas reproduce the NTAIL and PBIAS drain voltages
+       (INPUT and PCAS1 replicas in each reference), the CMFB mirror is
+       cascoded, and its drive device is cascoded to the OTA tail voltage.
+     - output_cm at every corner; the stage bench prints the CMFB share of
+       the tail current.
+   * - R4
+     - A plain CMFB pair at outp = 1.10 V at slow_cold leaves its tail sink
+       0.07 to 0.13 V and loses 12 to 25 % of its current.
+     - serious
+     - Wide, rppd-degenerated pairs with split tails. At slow_cold, 3.0 V
+       and outp = 1.10 V the sink keeps 0.30 V.
+     - the stage bench includes the +/-1 V levels at every corner.
+   * - R5
+     - A settling bench with a floating load in phi1 and repeated inputs
+       starts phi2 near the final value and reads about 6 ns short.
+     - serious
+     - The next-stage plates are driven in phi1 to the opposite full-scale
+       residue, and each measured cycle follows a cycle of the opposite
+       full scale.
+     - bench/settle.sp prints the worse polarity and the differential
+       output at the start of phi2.
+   * - R6
+     - With the output short released at phi1's fall, the OTA runs open loop
+       until phi2 and its outputs slew the wrong way.
+     - serious
+     - The output short is driven by the complement of phi2.
+     - bench/settle.sp prints the differential output at the start of phi2.
+   * - R7
+     - A staircase threshold search takes 33 to 67 minutes of CI.
+     - serious
+     - Bisection to 1 mV inside one run per sample. No planted fault aims
+       at the threshold row.
+     - bench/threshold.sp; the CI time is recorded in the closing note.
+   * - R8
+     - The start-up bench applied the references before the supply and
+       forward-biased the PMOS switch wells.
+     - minor
+     - Every bench level ramps as a fixed fraction of avdd.
+     - bench/startup.sp at every corner.
+   * - R9
+     - The model's seeded noise would use most of the 1 mV agreement limit.
+     - minor
+     - The model agreement runs with the model's noise off.
+     - not built yet, listed in signoff/pending (model).
+   * - R10
+     - The sampled kT/C figure holds only with 1 pF per side.
+     - minor
+     - Cs = Cf = 0.5 pF per side.
+     - bench/noise.sp prints the sampled and amplify-phase parts apart.
+   * - R11
+     - 3.6 V exceeds the 3.3 V rating of the hv devices.
+     - minor
+     - Full-rail devices are at L of at least 0.6 um (NMOS) and 0.5 um
+       (PMOS).
+     - the peak-stress run at fast_cold is not built yet and is listed in
+       signoff/pending (stress_run).
+
+2 Second review
+---------------
+
+A second reading of the plan found two more cases. They are kept here with
+the state of each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The code pins dh and dl had no defined encoding or valid time, and no
+       row read them, so a swapped or stuck pin passed every row.
+     - serious
+     - dh = qh and dl = qh or ql (11, 01, 00 for D = +1, 0, -1), held from
+       the decision after phi1e falls to the next one and not gated by phi2.
+     - The stage bench reads both pins at the end of every phi2, and a wrong
+       or invalid code counts as hundreds of LSB in
+       stage.residue_error_lsb.
+   * - S2
+     - The planned half-cell holds only the OTA devices, so DRC, LVS and
+       extracted settling could pass with the CMFB pairs, split tails,
+       resistors and load still schematic.
+     - serious
+     - Each half-cell holds one CMFB difference pair with its sinks,
+       resistor and share of the load, and DRC, LVS and extraction run on
+       the combined OTA and CMFB core.
+     - not built yet, listed in signoff/pending (cmfb_in_half_cell).
