@@ -26,6 +26,8 @@ csinn    inn     0      1p
 *------------------------------------------------------------------------------
 * clocks
 *------------------------------------------------------------------------------
+* phi1e is written as a falling pulse, so the operating point of every step
+* is the precharge state and the first decision is the one read.
 vphi1e   phi1e_src 0    pulse({vdd} 0 46.5n 0.3n 0.3n 53.2n 100n)
 rphi1e   phi1e_src phi1e 50
 vphi2    phi2_src 0     pulse(0 {vdd} 50n 0.3n 0.3n 47.2n 100n)
@@ -49,17 +51,26 @@ cdh      dh      0      50f
 cdl      dl      0      50f
 
 .csparam supply_level = {vdd}
-.option method=gear reltol=1e-4
+.option method=gear
 
+*------------------------------------------------------------------------------
+* threshold search
+*------------------------------------------------------------------------------
 .control
 set num_threads=1
 shell rm -f threshold.txt
 save v(dh) v(dl)
 let failed = 0
 
-* bisection of each threshold, one decision a step
+* Each threshold is bisected over +/-0.25 V around nominal in 10 steps
+* (0.5 mV). A step runs one period and reads the code held at 95 ns.
 let side = 0
 repeat 2
+  if side = 0
+    set name = high
+  else
+    set name = low
+  end
   let nominal = 0.25 - 0.5 * side
   let lower = nominal - 0.25
   let upper = nominal + 0.25
@@ -69,7 +80,7 @@ repeat 2
     let negative = 1.6 - level / 2
     alter vinp dc = $&positive
     alter vinn dc = $&negative
-    tran 0.2n 95n
+    tran 0.5n 95n
     if side = 0
       let code = v(dh)[length(v(dh)) - 1] / supply_level
     else
@@ -81,7 +92,7 @@ repeat 2
       if code < 0.3
         let lower = level
       else
-        echo "Error: step undecided at $&level V"
+        echo "Error: the $name comparator is undecided at $&level V"
         let failed = 1
       end
     end

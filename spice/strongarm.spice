@@ -25,6 +25,8 @@ xrom    outm  clk   avdd  avdd  sg13_hv_pmos w=1u   l=0.5u ng=1  $ resets the ou
 xrop    outp  clk   avdd  avdd  sg13_hv_pmos w=1u   l=0.5u ng=1  $ matched to xrom
 
 * output buffers
+* The latch is driven through inverters, because its own gates on outm and
+* outp load them by the stored state and gave 80 mV of hysteresis.
 xbmp    set    outm  avdd  avdd  sg13_hv_pmos w=4u   l=0.5u ng=1  $ same load on outm whatever the latch holds
 xbmn    set    outm  avss  avss  sg13_hv_nmos w=4u   l=0.6u ng=1  $ strong pull-down keeps the trip point low
 xbpp    reset  outp  avdd  avdd  sg13_hv_pmos w=4u   l=0.5u ng=1  $ mirror of xbmp
@@ -42,9 +44,9 @@ xhbd    holdb  set    avss  avss  sg13_hv_nmos w=2u   l=0.6u ng=1  $ mirror of x
 
 * keeper
 xkp     hold   holdb  avdd  avdd  sg13_hv_pmos w=1u   l=1u   ng=1  $ long and weak, holds the state between decisions
-xkn     hold   holdb  avss  avss  sg13_hv_nmos w=1u   l=1u   ng=1  $ long and weak, holds the state between decisions
-xkbp    holdb  hold   avdd  avdd  sg13_hv_pmos w=1u   l=1u   ng=1  $ mirror of xkp
-xkbn    holdb  hold   avss  avss  sg13_hv_nmos w=1u   l=1u   ng=1  $ mirror of xkn
+xkn     hold   holdb  avss  avss  sg13_hv_nmos w=2u   l=1u   ng=1  $ twice xkbn, so the latch powers up with q low
+xkbp    holdb  hold   avdd  avdd  sg13_hv_pmos w=2u   l=1u   ng=1  $ twice xkp, so the latch powers up with q low
+xkbn    holdb  hold   avss  avss  sg13_hv_nmos w=1u   l=1u   ng=1  $ long and weak, holds the state between decisions
 
 * latch outputs
 xqp     q      holdb  avdd  avdd  sg13_hv_pmos w=4u   l=0.5u ng=1  $ about 15 fF of decoder gates

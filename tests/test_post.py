@@ -1,0 +1,138 @@
+#------------------------------------------------------------------------------
+# test_post.py   tests of the bench post scripts
+#------------------------------------------------------------------------------
+
+import math
+
+import numpy as np
+import pytest
+
+from inicasc import post
+
+VDD    = 3.3
+LEVELS = [-1.0, -0.6, -0.1, 0.1, 0.6, 1.0]
+CODES  = {+1: (VDD, VDD), 0: (0.0, VDD), -1: (0.0, 0.0)}
+
+
+def write_table(path, columns):
+    names = list(columns)
+    rows = np.column_stack([columns[name] for name in names])
+    lines = [" ".join(names)] + [" ".join(f"{value:.12e}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def ideal(level):
+    code = 1 if level > 0.25 else (-1 if level < -0.25 else 0)
+    return code, 2 * level - code
+
+
+def stage_columns(offset=0.0, gain=2.0, swap_pins=False):
+    # One sample every 0.5 ns, levels held for a whole period from t = 0
+    periods = len(LEVELS) + 1
+    t = np.arange(0, periods * post.PERIOD + 0.25e-9, 0.5e-9)
+    period = np.minimum((t / post.PERIOD).astype(int), periods - 1)
+    level = np.array([LEVELS[max(k - 1, 0)] for k in period])
+    columns = {"time": t, "v(inp)": 1.6 + level / 2, "v(inn)": 1.6 - level / 2,
+               "v(vcm)": np.full_like(t, 1.6)}
+    residue = np.array([gain / 2 * ideal(x)[1] + offset for x in level])
+    columns["v(outp)"] = 1.6 + residue / 2
+    columns["v(outn)"] = 1.6 - residue / 2
+    pins = np.array([CODES[ideal(x)[0]] for x in level])
+    columns["v(dh)"], columns["v(dl)"] = (pins[:, 1], pins[:, 0]) if swap_pins else (pins[:, 0], pins[:, 1])
+    columns["v(avdd)"] = np.full_like(t, VDD)
+    columns["i(vsupply)"] = np.full_like(t, -1e-3)
+    columns["@n.xdut.xota.xcmfb1a.nsg13_hv_nmos[ids]"] = np.full_like(t, 30e-6)
+    columns["@n.xdut.xota.xntaila.nsg13_hv_nmos[ids]"] = np.full_like(t, 140e-6)
+    return columns
+
+
+@pytest.fixture
+def run(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    monkeypatch.setenv("SIGNOFF_TEMP", "85")
+    return tmp_path
+
+
+def figures(capsys, bench):
+    assert post.main([bench]) == 0
+    found = {}
+    for line in capsys.readouterr().out.splitlines():
+        if " = " in line:
+            name, value = line.split(" = ")
+            found[name] = float(value)
+    return found
+
+
+# -- stage ---------------------------------------------------------------------
+
+def test_stage_ideal(run, capsys):
+    write_table(run / "stage.dat", stage_columns())
+    found = figures(capsys, "stage")
+    assert found["residue_error_lsb"] == pytest.approx(0, abs=1e-6)
+    assert found["gain_error_pct"] == pytest.approx(0, abs=1e-6)
+    assert found["cm_error_mv"] == pytest.approx(0, abs=1e-6)
+    assert found["power_mw"] == pytest.approx(3.3, rel=1e-6)
+    assert found["cmfb_share_min"] == pytest.approx(60 / 200, rel=1e-6)
+
+
+def test_stage_offset_and_gain(run, capsys):
+    write_table(run / "stage.dat", stage_columns(offset=3.906e-3, gain=2.004))
+    found = figures(capsys, "stage")
+    assert found["gain_error_pct"] == pytest.approx(0.2, rel=1e-3)
+    # worst error at Vin = +/-1 V: 0.002 x 1 V of gain plus the offset, at the input
+    assert found["residue_error_lsb"] == pytest.approx((0.002 + 3.906e-3) / 2 / (2 / 1024), rel=1e-3)
+
+
+def test_stage_swapped_pins(run, capsys):
+    write_table(run / "stage.dat", stage_columns(swap_pins=True))
+    found = figures(capsys, "stage")
+    assert found["residue_error_lsb"] > 200
+
+
+def test_stage_missing(run, capsys):
+    assert post.main(["stage"]) == 1
+    assert "no such file" in capsys.readouterr().err
+
+
+def test_stage_needs_vdd(run, capsys, monkeypatch):
+    write_table(run / "stage.dat", stage_columns())
+    monkeypatch.delenv("SIGNOFF_VDD")
+    assert post.main(["stage"]) == 1
+
+
+# -- settle --------------------------------------------------------------------
+
+def settle_columns(tau_first, tau_second):
+    t = np.arange(0, 3 * post.SETTLE_PERIOD, 0.05e-9)
+    vdiff = np.zeros_like(t)
+    for cycle, tau, sign in ((1, tau_first, +1), (2, tau_second, -1)):
+        begin = cycle * post.SETTLE_PERIOD + post.PHI2_START
+        inside = (t >= begin) & (t < begin + 200e-9)
+        vdiff[inside] = sign * (1 - np.exp(-(t[inside] - begin) / tau))
+    return {"time": t, "v(outp)": 1.6 + vdiff / 2, "v(outn)": 1.6 - vdiff / 2}
+
+
+@pytest.mark.parametrize("taus", [(2e-9, 3e-9), (3e-9, 2e-9)])
+def test_settle_worse_polarity(run, capsys, taus):
+    write_table(run / "settle.dat", settle_columns(*taus))
+    found = figures(capsys, "settle")
+    assert found["t_settle_ns"] == pytest.approx(3 * math.log(1 / 5e-4), rel=0.01)
+    assert found["v_start_mv"] == pytest.approx(0, abs=1e-3)
+
+
+# -- summing-node check --------------------------------------------------------
+
+@pytest.mark.parametrize("offset, good", [(4e-3, True), (6e-3, False), (-6e-3, False)])
+def test_summing_nodes(run, offset, good):
+    write_table(run / "op.dat", {"supply": [3.3], "v(vcmi)": [1.08],
+                                 "v(sump)": [1.08 + offset], "v(sumn)": [1.08]})
+    if good:
+        post.check_summing_nodes(run / "op.dat")
+    else:
+        with pytest.raises(post.MeasurementError, match="void"):
+            post.check_summing_nodes(run / "op.dat")
+
+
+def test_unknown_bench(capsys):
+    assert post.main(["nokit"]) == 2
