@@ -45,6 +45,15 @@ xp2snki  pcas2  vcmi   p2snk  avss  sg13_hv_nmos w=10u  l=0.5u ng=1   $ cascode 
 xp2top   p2mid  p2mid  avdd   avdd  sg13_hv_pmos w=16u  l=1u   ng=2   $ PBIAS density
 xp2bot   pcas2  pcas2  p2mid  avdd  sg13_hv_pmos w=48u  l=0.5u ng=4   $ PCAS2 Vsg with body effect, less its overdrive
 
+* start-up
+* Every branch conducts only once vcmi is up, so the bias has a second,
+* dead operating point. While vcmi is low the kick devices pull pbias and
+* pcas1 down, the PMOS sources lift vcmi, and once vcmi is up they turn off.
+xsupull  start  avss   avdd   avdd  sg13_hv_pmos w=0.5u l=20u  ng=1   $ weak pull-up, about a microampere
+xsusense start  vcmi   avss   avss  sg13_hv_nmos w=2u   l=1u   ng=1   $ pulls start to avss once vcmi passes Vth
+xsukickb pbias  start  avss   avss  sg13_hv_nmos w=1u   l=1u   ng=1   $ pulls pbias down while the bias is dead
+xsukickc pcas1  start  avss   avss  sg13_hv_nmos w=1u   l=1u   ng=1   $ opens the cascodes of the PMOS sources
+
 * decoupling
 xcncas1  ncas1  avss   cap_cmim w=10u l=10u                           $ about 0.15 pF each, holds the gates against the OTA's Cgd kick
 xcncas2  ncas2  avss   cap_cmim w=10u l=10u                           $ as above
