@@ -49,12 +49,12 @@ xmdac    inp    inn    sump   sumn   outp   outn   refp   vcm    refn   vcmi   u
 
 * The summing nodes touch only capacitors and gates in phi2, so they are
 * biased from vcmi through inductors that are open at loop frequencies.
-lsump    vcmi   sump   1g
-lsumn    vcmi   sumn   1g
-
-* Newton starts from the bias point, since the operating point of the
-* self-biased references can fail to converge from zero.
-.nodeset v(vcmi)=1.08 v(ntail)=0.77 v(cmfb_ota)=0.79
+* With the inductors on vcmi itself the operating point fails to converge at
+* slow_cold, so they hang from a bench source that the control section sets
+* to the solved vcmi, and the run is void where the two differ by 5 mV.
+vsumbias sumbias 0      1.1
+lsump    sumbias sump   1g
+lsumn    sumbias sumn   1g
 
 * Tian probe between the CMFB block and the OTA's CMFB gates
 vprobe   cmfb_ota cmfb_blk dc 0 ac 1
@@ -78,34 +78,40 @@ set wr_vecnames
 
 * amplify phase, summing nodes on the inductors
 op
+let solved = v(vcmi)
+alter vsumbias dc = $&solved
+op
+let solved = v(vcmi)
+set sumbias = $&solved
+alter vsumbias dc = $sumbias
+op
 wrdata loop_cm_op2.dat v(vcmi) v(sump) v(sumn)
 ac dec 40 100k 10g
 let vv = v(cmfb_ota)
 let iv = i(vprobe)
+wrdata loop_cm_phi2_vrun.dat vv iv
 alter @vprobe[acmag] = 0
 alter @iprobe[acmag] = 1
 ac dec 40 100k 10g
 let vi = v(cmfb_ota)
 let ii = i(vprobe)
-let vv = ac1.vv
-let iv = ac1.iv
-wrdata loop_cm_phi2.dat vv iv vi ii
+wrdata loop_cm_phi2_irun.dat vi ii
 
 * sampling phase, outputs shorted and the load off
 alterparam amplify = 0
 reset
+alter vsumbias dc = $sumbias
 alter @vprobe[acmag] = 1
 alter @iprobe[acmag] = 0
 ac dec 40 100k 10g
 let vv = v(cmfb_ota)
 let iv = i(vprobe)
+wrdata loop_cm_phi1_vrun.dat vv iv
 alter @vprobe[acmag] = 0
 alter @iprobe[acmag] = 1
 ac dec 40 100k 10g
 let vi = v(cmfb_ota)
 let ii = i(vprobe)
-let vv = ac3.vv
-let iv = ac3.iv
-wrdata loop_cm_phi1.dat vv iv vi ii
+wrdata loop_cm_phi1_irun.dat vi ii
 .endc
 .end

@@ -48,12 +48,12 @@ xmdac    inp    inn    sump   sumn   outp   outn   refp   vcm    refn   vcmi   u
 
 * The summing nodes touch only capacitors and gates in phi2, so they are
 * biased from vcmi through inductors that are open at loop frequencies.
-lsump    vcmi   sump   1g
-lsumn    vcmi   sumn   1g
-
-* Newton starts from the bias point, since the operating point of the
-* self-biased references can fail to converge from zero.
-.nodeset v(vcmi)=1.08 v(ntail)=0.77 v(cmfb)=0.79
+* With the inductors on vcmi itself the operating point fails to converge at
+* slow_cold, so they hang from a bench source that the control section sets
+* to the solved vcmi, and the run is void where the two differ by 5 mV.
+vsumbias sumbias 0      1.1
+lsump    sumbias sump   1g
+lsumn    sumbias sumn   1g
 
 * Tian probe, antisymmetric so that the P half sees the DM half circuit
 vprobep  outp   outp_ota  dc 0 ac 1
@@ -73,11 +73,19 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 op
+let solved = v(vcmi)
+alter vsumbias dc = $&solved
+op
+let solved = v(vcmi)
+set sumbias = $&solved
+alter vsumbias dc = $sumbias
+op
 wrdata loop_dm_op.dat v(vcmi) v(sump) v(sumn)
 
 ac dec 40 100k 10g
 let vv = v(outp)
 let iv = i(vprobep)
+wrdata loop_dm_vrun.dat vv iv
 
 alter @vprobep[acmag] = 0
 alter @vproben[acmag] = 0
@@ -86,8 +94,6 @@ alter @iproben[acmag] = 1
 ac dec 40 100k 10g
 let vi = v(outp)
 let ii = i(vprobep)
-let vv = ac1.vv
-let iv = ac1.iv
-wrdata loop_dm.dat vv iv vi ii
+wrdata loop_dm_irun.dat vi ii
 .endc
 .end

@@ -49,12 +49,12 @@ xmdac    inp    inn    sump   sumn   outp   outn   refp   vcm    refn   vcmi   u
 
 * The summing nodes touch only capacitors and gates in phi2, so they are
 * biased from vcmi through inductors that are open at loop frequencies.
-lsump    vcmi   sump   1g
-lsumn    vcmi   sumn   1g
-
-* Newton starts from the bias point, since the operating point of the
-* self-biased references can fail to converge from zero.
-.nodeset v(vcmi)=1.08 v(ntail)=0.77 v(cmfb)=0.79
+* With the inductors on vcmi itself the operating point fails to converge at
+* slow_cold, so they hang from a bench source that the control section sets
+* to the solved vcmi, and the run is void where the two differ by 5 mV.
+vsumbias sumbias 0      1.1
+lsump    sumbias sump   1g
+lsumn    sumbias sumn   1g
 
 * noiseless probe of the charge sampled on Cs and Cf, both sides
 esample  sampled 0 vol='((v(xmdac.cs_p) + v(xmdac.cf_p)) / 2 - v(sump)) - ((v(xmdac.cs_n) + v(xmdac.cf_n)) / 2 - v(sumn))'
@@ -73,6 +73,13 @@ set wr_vecnames
 
 * amplify phase, output noise over the closed-loop gain of two
 op
+let solved = v(vcmi)
+alter vsumbias dc = $&solved
+op
+let solved = v(vcmi)
+set sumbias = $&solved
+alter vsumbias dc = $sumbias
+op
 wrdata noise_op2.dat v(vcmi) v(sump) v(sumn)
 noise v(outp, outn) vinp dec 20 10k 10g
 setplot noise1
@@ -81,6 +88,7 @@ wrdata noise_amplify.dat onoise_spectrum
 * sampling phase, noise across the sampling capacitors
 alterparam amplify = 0
 reset
+alter vsumbias dc = $sumbias
 noise v(sampled) vinp dec 20 10k 100g
 setplot noise3
 wrdata noise_sampled.dat onoise_spectrum

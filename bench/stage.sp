@@ -72,6 +72,12 @@ cdl      dl       avss     20f
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
+
+* Newton fails on the whole stage at slow_cold, so the operating point falls
+* back to a 30 us transient with a 2 us supply ramp, long enough for the bias
+* references to settle.
+optran 1 1 1 10n 30u 2u
+
 set wr_singlescale
 set wr_vecnames
 save v(inp) v(inn) v(vcm) v(outp) v(outn) v(dh) v(dl) v(avdd) i(vsupply) @n.xdut.xota.xcmfb1a.nsg13_hv_nmos[ids] @n.xdut.xota.xntaila.nsg13_hv_nmos[ids]

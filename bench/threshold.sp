@@ -51,7 +51,7 @@ cdh      dh      0      50f
 cdl      dl      0      50f
 
 .csparam supply_level = {vdd}
-.option method=gear
+.option method=gear reltol=1e-4
 
 *------------------------------------------------------------------------------
 * threshold search

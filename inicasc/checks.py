@@ -3,6 +3,7 @@
 #------------------------------------------------------------------------------
 
 import math
+from pathlib import Path
 
 import numpy as np
 
@@ -86,3 +87,23 @@ def window(axis, start, stop, axis_name="t"):
         raise MeasurementError(f"window [{start:g}, {stop:g}] lies outside the data "
                                f"({axis_name} from {axis[0]:g} to {axis[-1]:g})")
     return max(start, axis[0]), min(stop, axis[-1])
+
+
+def read_text(path):
+    """Text of a result file, with a clear error where it is missing or unreadable."""
+    path = Path(path)
+    try:
+        return path.read_text()
+    except FileNotFoundError:
+        raise MeasurementError(f"{path}: no such file") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasurementError(f"{path}: cannot be read ({error})") from None
+
+
+def is_number(text):
+    """True where the text reads as a float."""
+    try:
+        float(text)
+    except ValueError:
+        return False
+    return True

@@ -129,17 +129,21 @@ def settle_bench():
     emit("v_start_mv", max(abs(start) for start in starts))
 
 
-def probe_loop_gain(path):
-    table = wrdata.read(path)
-    freq = table["frequency"].real
-    gain = loop.tian(table["vv"], table["iv"], table["vi"], table["ii"])
+def probe_loop_gain(folder, name):
+    """Loop gain from the voltage-probe and current-probe runs of a Tian probe."""
+    voltage = wrdata.read(folder / f"{name}_vrun.dat")
+    current = wrdata.read(folder / f"{name}_irun.dat")
+    freq = voltage["frequency"].real
+    if not np.array_equal(freq, current["frequency"].real):
+        raise MeasurementError(f"{name}: the two probe runs have different frequencies")
+    gain = loop.tian(voltage["vv"], voltage["iv"], current["vi"], current["ii"])
     return freq, gain
 
 
 def loop_dm():
     folder = run_dir()
     check_summing_nodes(folder / "loop_dm_op.dat")
-    freq, gain = probe_loop_gain(folder / "loop_dm.dat")
+    freq, gain = probe_loop_gain(folder, "loop_dm")
     emit("pm_deg", loop.phase_margin_deg(freq, gain))
     emit("ugf_mhz", loop.unity_gain_hz(freq, gain) / 1e6)
     emit("dc_loop_gain_db", loop.dc_gain_db(freq, gain))
@@ -150,7 +154,7 @@ def loop_cm():
     check_summing_nodes(folder / "loop_cm_op2.dat")
     margins = []
     for state in ("phi1", "phi2"):
-        freq, gain = probe_loop_gain(folder / f"loop_cm_{state}.dat")
+        freq, gain = probe_loop_gain(folder, f"loop_cm_{state}")
         margin = loop.phase_margin_deg(freq, gain)
         margins.append(margin)
         emit(f"pm_{state}_deg", margin)

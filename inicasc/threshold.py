@@ -7,15 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from inicasc import MeasurementError
-from inicasc.checks import number, values
-
-
-def _is_number(text):
-    try:
-        float(text)
-    except ValueError:
-        return False
-    return True
+from inicasc.checks import is_number, number, read_text, values
 
 
 def error_mv(found, nominal):
@@ -30,12 +22,7 @@ def error_mv(found, nominal):
 def read(path):
     """Thresholds from lines of name, found volts and nominal volts."""
     path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise MeasurementError(f"{path}: no such file") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise MeasurementError(f"{path}: cannot be read ({error})") from None
+    text = read_text(path)
 
     thresholds = {}
     for line_number, line in enumerate(text.splitlines(), 1):
@@ -46,7 +33,7 @@ def read(path):
             raise MeasurementError(f"{path}, line {line_number}: {len(fields)} fields where "
                                    f"name, found and nominal are expected")
         name = fields[0]
-        if _is_number(name):
+        if is_number(name):
             raise MeasurementError(f"{path}, line {line_number}: the line starts with a number "
                                    f"where a threshold name is expected")
         if name in thresholds:

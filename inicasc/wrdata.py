@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from inicasc import MeasurementError
+from inicasc.checks import is_number, read_text
 
 # Scales that must rise strictly from row to row
 SWEPT_SCALES = ("time", "frequency")
@@ -40,14 +41,6 @@ class Table:
         return len(self.scale)
 
 
-def _is_number(text):
-    try:
-        float(text)
-    except ValueError:
-        return False
-    return True
-
-
 def _group(path, header):
     """Pair adjacent equal names into complex vectors."""
     groups = []
@@ -67,12 +60,7 @@ def _group(path, header):
 def read(path):
     """Read a table written by wrdata with wr_singlescale and wr_vecnames."""
     path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise MeasurementError(f"{path}: no such file") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise MeasurementError(f"{path}: cannot be read ({error})") from None
+    text = read_text(path)
 
     lines = [(line_number, line.split()) for line_number, line in enumerate(text.splitlines(), 1)]
     lines = [(line_number, fields) for line_number, fields in lines if fields]
@@ -81,7 +69,7 @@ def read(path):
 
     # header
     _, header = lines[0]
-    if any(_is_number(name) for name in header):
+    if any(is_number(name) for name in header):
         raise MeasurementError(f"{path}: the first line is not a header of vector names")
     groups = _group(path, header)
     if groups[0][2] != 1:
