@@ -82,7 +82,7 @@ alter vsumbias dc = $sumbias
 op
 wrdata noise_op2.dat v(vcmi) v(sump) v(sumn)
 noise v(outp, outn) vinp dec 20 10k 10g
-setplot noise1
+setplot previous
 wrdata noise_amplify.dat onoise_spectrum
 
 * sampling phase, noise across the sampling capacitors
@@ -90,7 +90,7 @@ alterparam amplify = 0
 reset
 alter vsumbias dc = $sumbias
 noise v(sampled) vinp dec 20 10k 100g
-setplot noise3
+setplot previous
 wrdata noise_sampled.dat onoise_spectrum
 .endc
 .end
