@@ -83,3 +83,21 @@ named.
      - q fell through the series PMOS of the latch.
      - Direct pull-ups driven by the buffered complements make both edges
        about 1.06 ns.
+   * - Bias dead at slow_cold, vcmi at 0.1 V and ibias at 16 V
+     - Every reference branch conducts only through a replica whose gate is
+       vcmi, and vcmi needs pbias, so the bias has a second operating point
+       with no current anywhere.
+     - Start-up devices pull pbias and pcas1 down while vcmi is below Vth
+       and turn off once it is up.
+   * - No operating point of the stage at slow_cold
+     - Newton, gmin and source stepping all fail when the OTA inputs hang
+       on the bias vcmi together with the capacitor array, and the
+       default transient operating point (10 us, no supply ramp) leaves the
+       bias unsettled.
+     - The AC and noise benches bias the summing nodes from a bench source
+       set to the solved vcmi in two passes, and the run is void beyond
+       5 mV. The transient benches fall back to a 30 us transient operating
+       point with a 2 us supply ramp.
+   * - Threshold run stopped with timestep too small at fast_cold
+     - One mismatch sample hit the default tolerance at the latch edge.
+     - The threshold bench runs with reltol=1e-4.

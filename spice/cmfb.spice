@@ -28,7 +28,7 @@ xlsensc  sense  sense  senset avdd  sg13_hv_pmos w=16u  l=0.5u ng=4   $ four tim
 xlmir    mirt   sense  avdd   avdd  sg13_hv_pmos w=6u   l=0.5u ng=3   $ 1.5 units, 90 uA
 xlmirc   refd   sense  mirt   avdd  sg13_hv_pmos w=24u  l=0.5u ng=6   $ 1.5 units of xlsensc
 xshift   refd   refd   cmfb   avss  sg13_hv_nmos w=4u   l=0.6u ng=1   $ level shift, holds refd near the sense node so the pairs see equal drain voltages
-xdcasc   cmfb   vcasc  mirror avss  sg13_hv_nmos w=10u  l=0.5u ng=1   $ INPUT density, puts the drive drain near the OTA tail voltage
+xdcasc   cmfb   vcasc  mirror avss  sg13_hv_nmos w=10u  l=0.5u ng=1   $ near INPUT density, puts the drive drain near the OTA tail voltage
 xdrive   mirror cmfb   avss   avss  sg13_hv_nmos w=14u  l=0.6u ng=2   $ one CMFB device, 30 uA, sets each of the four in the OTA
 
 * cascode gate

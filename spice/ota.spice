@@ -7,7 +7,7 @@
 xntaila  tail   ntail  avss   avss  sg13_hv_nmos w=112u l=1u   ng=8   $ 140 uA at 1.25 uA/um, vdsat near 0.1 V leaves the stack its headroom
 xcmfb1a  tail   cmfb   avss   avss  sg13_hv_nmos w=14u  l=0.6u ng=2   $ 30 uA, equal to one CMFB mirror unit, short L keeps the cmfb pole high
 xcmfb2a  tail   cmfb   avss   avss  sg13_hv_nmos w=14u  l=0.6u ng=2   $ second CMFB share, placed above INPUT for a common centroid
-xinputa  x1a    inp    tail   avss  sg13_hv_nmos w=100u l=0.5u ng=10  $ 200 uA, gm/Id about 12 sets gm near 2.5 mS for the 166 MHz loop
+xinputa  x1a    inp    tail   avss  sg13_hv_nmos w=100u l=0.5u ng=10  $ 200 uA, gm/Id about 12 sets gm near 2.5 mS, so the loop crosses above 100 MHz
 xncas1a  x2a    ncas1  x1a    avss  sg13_hv_nmos w=60u  l=0.5u ng=6   $ first cascode, sees at most 0.5 V across it
 xncas2a  outn   ncas2  x2a    avss  sg13_hv_nmos w=60u  l=0.6u ng=6   $ drain on the output, so L is the full-rail 0.6 um
 xpcas2a  outn   pcas2  y2a    avdd  sg13_hv_pmos w=80u  l=0.5u ng=8   $ wide for a small vdsat at 200 uA

@@ -136,3 +136,55 @@ def test_summing_nodes(run, offset, good):
 
 def test_unknown_bench(capsys):
     assert post.main(["nokit"]) == 2
+
+
+# -- loop gain -----------------------------------------------------------------
+
+def probe_runs(run, name, gain):
+    # With the current run empty, the Tian relation gives T from v_v = T / (1 + T)
+    freq = np.logspace(5, 10, 101)
+    t = gain(freq)
+    v_v = t / (1 + t)
+    i_v = np.zeros_like(t)
+    v_i = np.zeros_like(t)
+    i_i = np.zeros_like(t)
+    write_complex(run / f"{name}_vrun.dat", freq, {"vv": v_v, "iv": i_v})
+    write_complex(run / f"{name}_irun.dat", freq, {"vi": v_i, "ii": i_i})
+    return freq, t
+
+
+def write_complex(path, freq, vectors):
+    header = ["frequency"] + [name for name in vectors for _ in (0, 1)]
+    rows = []
+    for index, f in enumerate(freq):
+        row = [f]
+        for values in vectors.values():
+            row += [values[index].real, values[index].imag]
+        rows.append(" ".join(f"{value:.12e}" for value in row))
+    path.write_text(" ".join(header) + "\n" + "\n".join(rows) + "\n")
+
+
+def two_pole(freq):
+    return 1e4 / ((1 + 1j * freq / 1e4) * (1 + 1j * freq / 3e8))
+
+
+def test_probe_loop_gain(run):
+    freq, expected = probe_runs(run, "loop_dm", two_pole)
+    read_freq, gain = post.probe_loop_gain(run, "loop_dm")
+    assert np.allclose(read_freq, freq)
+    assert np.allclose(gain, expected, rtol=1e-6)
+
+
+def test_probe_loop_gain_missing_run(run):
+    probe_runs(run, "loop_dm", two_pole)
+    (run / "loop_dm_irun.dat").unlink()
+    with pytest.raises(post.MeasurementError, match="no such file"):
+        post.probe_loop_gain(run, "loop_dm")
+
+
+def test_probe_loop_gain_frequencies_differ(run):
+    probe_runs(run, "loop_dm", two_pole)
+    freq = np.logspace(5, 10, 101) * 1.01
+    write_complex(run / "loop_dm_irun.dat", freq, {"vi": np.zeros(101, complex), "ii": np.zeros(101, complex)})
+    with pytest.raises(post.MeasurementError, match="different frequencies"):
+        post.probe_loop_gain(run, "loop_dm")

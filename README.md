@@ -18,11 +18,38 @@ inicasc is the first-stage residue amplifier of a 10-bit, 10 MS/s pipeline ADC o
 
 ## 1 Results
 
-The table below holds every row of the specification's limits file. Every figure is from the schematic (transistors with estimated wire loads, no layout yet) and was made by `signoff run signoff/inicasc.toml`, the run that `make check` calls. The worst corner is given where the row covers several. Rows that are not met, and parts not built yet, stand in signoff/pending.
+The table below holds every row of the specification's limits file. Every figure is from the schematic (transistors with estimated wire loads, no layout yet) and was made by `signoff run signoff/inicasc.toml`, the run that `make check` calls. Figures are in the unit of their limit, and the worst corner is given where the row covers several. The threshold row holds 20 fixed-seed mismatch samples at each corner. The run ends SIGNOFF OPEN, because the model agreement row and the parts not built yet stand in signoff/pending.
 
 | Row | Figure | Limit | Typical | Worst corner | State |
 |---|---|---|---|---|---|
-RESULTS_TABLE
+| function_typical | stage.residue_error_lsb | at most 1 LSB | 0.07359 | 0.07359 at typical | met |
+| function | stage.residue_error_lsb | at most 1 LSB | 0.07359 | 0.104 at fast_cold | met |
+| settling | settle.t_settle_ns | at most 40 ns | 15.73 | 22.56 at slow_hot | met |
+| phase_margin | loop_dm.pm_deg | at least 60 deg | 93.58 | 90.05 at fast_cold | met |
+| cmfb_phase_margin | loop_cm.pm_deg | at least 45 deg | 52.65 | 50.63 at fast_cold | met |
+| gain_error | stage.gain_error_pct | at most 0.15 % | 0.02293 | 0.02875 at fast_cold | met |
+| output_cm | stage.cm_error_mv | at most 50 mV | 14.93 | 23.78 at fast_cold | met |
+| threshold | threshold.error_mv | at most 100 mV | 34.91 (20 samples) | 35.89 at slow_hot sample 19 | met |
+| noise | noise.vn_in_uv | at most 250 uV | 150.9 | 154.7 at fast_cold temp 85 | met |
+| power | stage.power_mw | at most 4 mW | 2.505 | 2.505 at typical | met |
+| startup | startup.cm_error_mv | at most 50 mV | 13.05 | 18.27 at fast_cold | met |
+| model_agreement | model.residue_error_mv | at most 1 mV | not run | not run | not built, pending |
+| pipeline_sndr | pipeline.sndr_db | at least 57 dB (stretch) | not run | not run | not built, pending |
+| dc_gain | ota_gain.gain_db | at least 80 dB (stretch) | 88.64 | 85.48 at slow_hot | met (stretch) |
+
+The review findings need some figures that no row holds. They are printed by the same benches in the same run and are given below by corner.
+
+| Figure | typical | slow_hot | slow_cold | fast_cold |
+|---|---|---|---|---|
+| CMFB share of the tail current (stage) | 0.313 | 0.307 | 0.316 | 0.321 |
+| differential output at the start of phi2, worse polarity (settle) | 37.9 mV | 63.1 mV | 60.6 mV | 22.3 mV |
+| amplify-phase loop unity-gain frequency (loop_dm) | 117 MHz | 109 MHz | 134 MHz | 132 MHz |
+| CMFB margin in phi1 / phi2 (loop_cm) | 52.6 / 88.4 deg | 54.7 / 90.1 deg | 59.4 / 93.7 deg | 50.6 / 87.5 deg |
+| CMFB unity-gain frequency in phi1 / phi2 (loop_cm) | 60 / 19 MHz | 50 / 16 MHz | 55 / 17 MHz | 73 / 24 MHz |
+| sampled / amplify-phase noise at 85 C, input-referred (noise) | 98.8 / 114.1 uV | 94.4 / 117.8 uV | not run | 103.7 / 114.7 uV |
+| supply power (stage) | 2.51 mW | 2.25 mW | 2.26 mW | 2.78 mW |
+
+Noise is an estimate from .noise, since ngspice devices are silent in a transient. At slow_cold the stage and settle benches reach their operating point only through ngspice's transient fallback (a 30 us run with a 2 us supply ramp), and signoff notes this. Their figures there come from the transient that follows it.
 
 The code pins follow the comparator decisions, so dh dl reads 11, 01 and 00 for D = +1, 0 and -1. They are held from the decision, within 2 ns after phi1e falls, until the next one, and are not gated by phi2.
 
