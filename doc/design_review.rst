@@ -122,7 +122,9 @@ the state of each.
        the decision after phi1e falls to the next one and not gated by phi2.
      - The stage bench reads both pins at the end of every phi2, and a wrong
        or invalid code counts as hundreds of LSB in
-       stage.residue_error_lsb.
+       stage.residue_error_lsb. The planted fault
+       decoder_swapped_code_pins swaps the two pins and makes
+       function_typical read 512 LSB.
    * - S2
      - The planned half-cell holds only the OTA devices, so DRC, LVS and
        extracted settling could pass with the CMFB pairs, split tails,

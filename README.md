@@ -51,7 +51,7 @@ The review findings need some figures that no row holds. They are printed by the
 
 Noise is an estimate from .noise, since ngspice devices are silent in a transient. At slow_cold the stage and settle benches reach their operating point only through ngspice's transient fallback (a 30 us run with a 2 us supply ramp), and signoff notes this. Their figures there come from the transient that follows it.
 
-The code pins follow the comparator decisions, so dh dl reads 11, 01 and 00 for D = +1, 0 and -1. They are held from the decision, within 2 ns after phi1e falls, until the next one, and are not gated by phi2.
+The code pins follow the comparator decisions, so dh dl reads 11, 01 and 00 for D = +1, 0 and -1. The stage bench reads both pins at every level, so a wrong or invalid code fails the function rows. They are held from the decision, within 2 ns after phi1e falls, until the next one, and are not gated by phi2.
 
 ## 2 Commands
 
