@@ -49,7 +49,7 @@ The review findings need some figures that no row holds. They are printed by the
 | sampled / amplify-phase noise at 85 C, input-referred (noise) | 98.8 / 114.1 uV | 94.4 / 117.8 uV | not run | 103.7 / 114.7 uV |
 | supply power (stage) | 2.51 mW | 2.25 mW | 2.26 mW | 2.78 mW |
 
-Noise is an estimate from .noise, since ngspice devices are silent in a transient. At slow_cold the stage and settle benches reach their operating point only through ngspice's transient fallback (a 30 us run with a 2 us supply ramp), and signoff notes this. Their figures there come from the transient that follows it.
+Noise is an estimate from .noise, since ngspice devices are silent in a transient. At slow_cold the stage bench reaches its operating point only through ngspice's transient fallback (a 30 us run with a 2 us supply ramp), and signoff notes this. Its figures there come from the transient that follows it.
 
 The code pins follow the comparator decisions, so dh dl reads 11, 01 and 00 for D = +1, 0 and -1. The stage bench reads both pins at every level, so a wrong or invalid code fails the function rows. They are held from the decision, within 2 ns after phi1e falls, until the next one, and are not gated by phi2.
 
