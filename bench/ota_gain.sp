@@ -1,16 +1,5 @@
 * ota_gain.sp   open-loop differential gain with CMFB and bias
-*------------------------------------------------------------------------------
-* supply and references
-*------------------------------------------------------------------------------
-vsupply  supply   0        {vdd}
-rsupply  supply   avdd     0.5
-vground  avss     0        0
-
-vvcm     vcm_src  0        1.6
-rvcm     vcm_src  vcm      10
-
-iibias   supply   ibias    20u
-ribias   ibias    avss     10meg
+.include $ROOT/bench/supplies.spice
 
 *------------------------------------------------------------------------------
 * amplifier, inputs on vcmi

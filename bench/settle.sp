@@ -2,29 +2,7 @@
 .include $ROOT/spice/subadc.spice
 .include $ROOT/spice/stage.spice
 .include $ROOT/bench/nextstage.spice
-
-*------------------------------------------------------------------------------
-* supply and references
-*------------------------------------------------------------------------------
-vsupply  supply   0        {vdd}
-rsupply  supply   avdd     0.5
-vground  avss     0        0
-
-vvcm     vcm_src  0        1.6
-rvcm     vcm_src  vcm      10
-vrefp    refp_src 0        2.1
-rrefp    refp_src refp     10
-vrefn    refn_src 0        1.1
-rrefn    refn_src refn     10
-
-* ladder taps as their Thevenin equivalents
-vthp     thp_src  0        1.725
-rthp     thp_src  thp      1k
-vthn     thn_src  0        1.475
-rthn     thn_src  thn      1k
-
-iibias   supply   ibias    20u
-ribias   ibias    avss     10meg
+.include $ROOT/bench/supplies.spice
 
 *------------------------------------------------------------------------------
 * clocks, 250 ns period with phi2 lengthened to 200 ns, 0.3 ns edges
@@ -62,7 +40,7 @@ xdut     inp inn outp outn refp vcm refn thp thn ibias phi1 phi1e phi2 dh dl avd
 
 vvsum    vsum_src 0        1.1
 rvsum    vsum_src vsum     10
-xload    outp outn vsum platep platen platep platen phi1 phi2 avdd avss nextstage
+xload    outp outn vsum platep platen platep platen phi1 phi2 avdd_bench avss nextstage
 
 * code pins into a logic input each
 cdh      dh       avss     20f
@@ -72,9 +50,9 @@ cdl      dl       avss     20f
 .control
 set num_threads=1
 
-* Newton fails on the whole stage at slow_cold, so the operating point falls
-* back to a 30 us transient with a 2 us supply ramp, long enough for the bias
-* references to settle.
+* Newton can fail on the whole stage at slow_cold, as it does in the stage
+* bench. The operating point then falls back to a 30 us transient with a
+* 2 us supply ramp, long enough for the bias references to settle.
 optran 1 1 1 10n 30u 2u
 
 set wr_singlescale

@@ -2,29 +2,7 @@
 .include $ROOT/spice/subadc.spice
 .include $ROOT/spice/stage.spice
 .include $ROOT/bench/nextstage.spice
-
-*------------------------------------------------------------------------------
-* supply and references
-*------------------------------------------------------------------------------
-vsupply  supply   0        {vdd}
-rsupply  supply   avdd     0.5
-vground  avss     0        0
-
-vvcm     vcm_src  0        1.6
-rvcm     vcm_src  vcm      10
-vrefp    refp_src 0        2.1
-rrefp    refp_src refp     10
-vrefn    refn_src 0        1.1
-rrefn    refn_src refn     10
-
-* ladder taps as their Thevenin equivalents
-vthp     thp_src  0        1.725
-rthp     thp_src  thp      1k
-vthn     thn_src  0        1.475
-rthn     thn_src  thn      1k
-
-iibias   supply   ibias    20u
-ribias   ibias    avss     10meg
+.include $ROOT/bench/supplies.spice
 
 *------------------------------------------------------------------------------
 * clocks, 10 MHz, 0.3 ns edges
@@ -63,7 +41,7 @@ xdut     inp inn outp outn refp vcm refn thp thn ibias phi1 phi1e phi2 dh dl avd
 
 vvsum    vsum_src 0        1.1
 rvsum    vsum_src vsum     10
-xload    outp outn vsum vcm vcm vcm vcm phi1 phi2 avdd avss nextstage
+xload    outp outn vsum vcm vcm vcm vcm phi1 phi2 avdd_bench avss nextstage
 
 * code pins into a logic input each
 cdh      dh       avss     20f
@@ -80,8 +58,8 @@ optran 1 1 1 10n 30u 2u
 
 set wr_singlescale
 set wr_vecnames
-save v(inp) v(inn) v(vcm) v(outp) v(outn) v(dh) v(dl) v(avdd) i(vsupply) @n.xdut.xota.xcmfb1a.nsg13_hv_nmos[ids] @n.xdut.xota.xntaila.nsg13_hv_nmos[ids]
+save v(inp) v(inn) v(vcm) v(outp) v(outn) v(dh) v(dl) v(avdd) i(vsupply) @n.xdut.xota.xcmfb1a.nsg13_hv_nmos[ids] @n.xdut.xota.xcmfb2a.nsg13_hv_nmos[ids] @n.xdut.xota.xntaila.nsg13_hv_nmos[ids]
 tran 0.1n 1100n
-wrdata stage.dat v(inp) v(inn) v(vcm) v(outp) v(outn) v(dh) v(dl) v(avdd) i(vsupply) @n.xdut.xota.xcmfb1a.nsg13_hv_nmos[ids] @n.xdut.xota.xntaila.nsg13_hv_nmos[ids]
+wrdata stage.dat v(inp) v(inn) v(vcm) v(outp) v(outn) v(dh) v(dl) v(avdd) i(vsupply) @n.xdut.xota.xcmfb1a.nsg13_hv_nmos[ids] @n.xdut.xota.xcmfb2a.nsg13_hv_nmos[ids] @n.xdut.xota.xntaila.nsg13_hv_nmos[ids]
 .endc
 .end

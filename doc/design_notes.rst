@@ -88,7 +88,9 @@ named.
        vcmi, and vcmi needs pbias, so the bias has a second operating point
        with no current anywhere.
      - Start-up devices pull pbias and pcas1 down while vcmi is below Vth
-       and turn off once it is up.
+       and turn off once it is up. The first version pulled pbias alone and
+       did not start, because pcas1 floated high and held the cascodes of
+       the PMOS sources off.
    * - No operating point of the stage at slow_cold
      - Newton, gmin and source stepping all fail when the OTA inputs hang
        on the bias vcmi together with the capacitor array, and the
@@ -101,3 +103,14 @@ named.
    * - Threshold run stopped with timestep too small at fast_cold
      - One mismatch sample hit the default tolerance at the latch edge.
      - The threshold bench runs with reltol=1e-4.
+   * - Stage power read 2.51 mW at typical, 0.08 mW high
+     - The next-stage load's clock inverters and the ibias source drew from
+       the same bench supply as the stage.
+     - The bench load and ibias have a supply of their own, so the figure is
+       the power at the avdd pin (2.43 mW).
+   * - Loop benches lost the first probe run
+     - Plots are numbered across analysis types, so ac1 named an operating
+       point once the vcmi passes added op runs, and noise1 no longer held
+       the noise spectrum.
+     - Each probe run is written to its own file as soon as it is made, and
+       the noise spectrum is taken from the plot before the integrated one.

@@ -51,8 +51,9 @@ that covers it.
      - A plain CMFB pair at outp = 1.10 V at slow_cold leaves its tail sink
        0.07 to 0.13 V and loses 12 to 25 % of its current.
      - serious
-     - Wide, rppd-degenerated pairs with split tails. At slow_cold, 3.0 V
-       and outp = 1.10 V the sink keeps 0.30 V.
+     - Wide, rppd-degenerated pairs with split tails. A one-off DC run of
+       the OTA, CMFB and bias at ss, -40 C and 3.0 V (passives typical)
+       leaves the sink 0.28 V with outp = 1.10 V.
      - the stage bench includes the +/-1 V levels at every corner.
    * - R5
      - A settling bench with a floating load in phi1 and repeated inputs
@@ -94,8 +95,10 @@ that covers it.
    * - R11
      - 3.6 V exceeds the 3.3 V rating of the hv devices.
      - minor
-     - Full-rail devices are at L of at least 0.6 um (NMOS) and 0.5 um
-       (PMOS).
+     - Every device whose gate swings rail to rail (switches, clock and
+       select drivers, comparator, start-up devices) is at L of at least
+       0.6 um (NMOS) and 0.5 um (PMOS). Analog devices at 0.5 um NMOS have
+       their gates on bias levels below 2 V.
      - the peak-stress run at fast_cold is not built yet and is listed in
        signoff/pending (stress_run).
 

@@ -99,7 +99,8 @@ def stage():
         dh = residue.logic_level(value_at(t, table["v(dh)"], end), vdd)
         dl = residue.logic_level(value_at(t, table["v(dl)"], end), vdd)
         codes.append(residue.pin_code(dh, dl))
-        i_cmfb = 2 * value_at(t, table["@n.xdut.xota.xcmfb1a.nsg13_hv_nmos[ids]"], end)
+        i_cmfb = sum(value_at(t, table[f"@n.xdut.xota.{device}.nsg13_hv_nmos[ids]"], end)
+                     for device in ("xcmfb1a", "xcmfb2a"))
         i_ntail = value_at(t, table["@n.xdut.xota.xntaila.nsg13_hv_nmos[ids]"], end)
         share.append(residue.cmfb_share(i_cmfb, i_cmfb + i_ntail))
 
@@ -151,6 +152,7 @@ def loop_dm():
 
 def loop_cm():
     folder = run_dir()
+    check_summing_nodes(folder / "loop_cm_op1.dat")
     check_summing_nodes(folder / "loop_cm_op2.dat")
     margins = []
     for state in ("phi1", "phi2"):

@@ -6,7 +6,7 @@
 * pair A, outp against vcm
 xpa1     sense  outp   sa1    avss  sg13_hv_nmos w=40u  l=0.6u ng=4   $ wide, so Vgs stays near Vth and the sink keeps 0.15 V at outp = 1.10 V
 xpa2     refd   vcm    sa2    avss  sg13_hv_nmos w=40u  l=0.6u ng=4   $ matched to xpa1
-xra      sa1    sa2    avss   rppd  w=0.5u l=80u   b=0               $ about 40 kohm, linear over +/-0.5 V and sets the loop gain low enough for the phi1 load
+xra      sa1    sa2    avss   rppd  w=0.5u l=80u   b=0               $ about 40 kohm, 12 uA at 0.5 V stays well inside the 30 uA sinks, and sets the loop gain for the phi1 load
 xsa1     sa1    ntail  avss   avss  sg13_hv_nmos w=24u  l=1u   ng=2   $ split tail, 30 uA at NTAIL density
 xsa2     sa2    ntail  avss   avss  sg13_hv_nmos w=24u  l=1u   ng=2   $ split tail, 30 uA at NTAIL density
 
@@ -23,7 +23,7 @@ xsb2     sb2    ntail  avss   avss  sg13_hv_nmos w=24u  l=1u   ng=2   $ matched 
 * common mode raises the cmfb node. The self-biased cascodes hold both mirror
 * drains at the same voltage to keep the 3:2 ratio exact, and cost only a
 * small drop so the sense node stays above the pair's triode edge.
-xlsense  senset sense  avdd   avdd  sg13_hv_pmos w=4u   l=0.5u ng=2   $ 60 uA at about 0.35 V overdrive, small so the sense pole sits far above the loop crossover
+xlsense  senset sense  avdd   avdd  sg13_hv_pmos w=4u   l=0.5u ng=2   $ 60 uA at about 0.35 V overdrive, small to keep the sense pole away from the CM loop crossover
 xlsensc  sense  sense  senset avdd  sg13_hv_pmos w=16u  l=0.5u ng=4   $ four times the W/L of xlsense, so xlsense sits just in saturation
 xlmir    mirt   sense  avdd   avdd  sg13_hv_pmos w=6u   l=0.5u ng=3   $ 1.5 units, 90 uA
 xlmirc   refd   sense  mirt   avdd  sg13_hv_pmos w=24u  l=0.5u ng=6   $ 1.5 units of xlsensc

@@ -41,7 +41,8 @@ def stage_columns(offset=0.0, gain=2.0, swap_pins=False):
     columns["v(dh)"], columns["v(dl)"] = (pins[:, 1], pins[:, 0]) if swap_pins else (pins[:, 0], pins[:, 1])
     columns["v(avdd)"] = np.full_like(t, VDD)
     columns["i(vsupply)"] = np.full_like(t, -1e-3)
-    columns["@n.xdut.xota.xcmfb1a.nsg13_hv_nmos[ids]"] = np.full_like(t, 30e-6)
+    columns["@n.xdut.xota.xcmfb1a.nsg13_hv_nmos[ids]"] = np.full_like(t, 20e-6)
+    columns["@n.xdut.xota.xcmfb2a.nsg13_hv_nmos[ids]"] = np.full_like(t, 40e-6)
     columns["@n.xdut.xota.xntaila.nsg13_hv_nmos[ids]"] = np.full_like(t, 140e-6)
     return columns
 

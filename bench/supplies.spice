@@ -1,0 +1,25 @@
+*------------------------------------------------------------------------------
+* supplies.spice   bench supply, references, threshold taps and ibias
+*------------------------------------------------------------------------------
+* Only the IP draws from vsupply, so v(avdd) x i(vsupply) is the stage's own
+* power. ibias and the next-stage load have sources of their own.
+vsupply  supply   0        {vdd}
+rsupply  supply   avdd     0.5
+vground  avss     0        0
+vbench   avdd_bench 0      {vdd}
+
+vvcm     vcm_src  0        1.6
+rvcm     vcm_src  vcm      10
+vrefp    refp_src 0        2.1
+rrefp    refp_src refp     10
+vrefn    refn_src 0        1.1
+rrefn    refn_src refn     10
+
+* ladder taps as their Thevenin equivalents
+vthp     thp_src  0        1.725
+rthp     thp_src  thp      1k
+vthn     thn_src  0        1.475
+rthn     thn_src  thn      1k
+
+iibias   avdd_bench ibias  20u
+ribias   ibias    avss     10meg
