@@ -99,7 +99,11 @@ named.
      - The AC and noise benches bias the summing nodes from a bench source
        set to the solved vcmi in two passes, and the run is void beyond
        5 mV. The transient benches fall back to a 30 us transient operating
-       point with a 2 us supply ramp.
+       point with a 2 us supply ramp. Both are solver aids in the benches,
+       not circuit changes. The start-up bench, which ramps the supply from
+       zero with no operating point to solve, settles to within 18 mV of the
+       common-mode target at every corner, so the stage has the state that
+       the solver misses.
    * - Threshold run stopped with timestep too small at fast_cold
      - One mismatch sample hit the default tolerance at the latch edge.
      - The threshold bench runs with reltol=1e-4.
@@ -114,3 +118,8 @@ named.
        the noise spectrum.
      - Each probe run is written to its own file as soon as it is made, and
        the noise spectrum is taken from the plot before the integrated one.
+   * - Planted CMFB fault stopped applying
+     - A comment on the degeneration resistors was reworded after the patch
+       was made, so its hunk no longer matched and the fault check failed
+       with an error.
+     - The patch is made again from the current cmfb.spice.

@@ -18,20 +18,20 @@ inicasc is the first-stage residue amplifier of a 10-bit, 10 MS/s pipeline ADC o
 
 ## 1 Results
 
-The table below holds every row of the specification's limits file. Every figure is from the schematic (transistors with estimated wire loads, no layout yet) and was made by `signoff run signoff/inicasc.toml`, the run that `make check` calls. Figures are in the unit of their limit, and the worst corner is given where the row covers several. The threshold row holds 20 fixed-seed mismatch samples at each corner. The run ends SIGNOFF OPEN, because the model agreement row and the parts not built yet stand in signoff/pending.
+The table below holds every row of the specification's limits file. Every figure is from the schematic (transistors with estimated wire loads, no layout yet) and was made by `.ci/run` on a clean clone of the commit that holds this table (`make check`, which runs `signoff run signoff/inicasc.toml` at all four corners). The closing note of that run gives its time. Figures are in the unit of their limit, and the worst corner is given where the row covers several. The threshold row holds 20 fixed-seed mismatch samples at each corner. The run ends SIGNOFF OPEN, because the model agreement row and the parts not built yet stand in signoff/pending.
 
 | Row | Figure | Limit | Typical | Worst corner | State |
 |---|---|---|---|---|---|
-| function_typical | stage.residue_error_lsb | at most 1 LSB | 0.07359 | 0.07359 at typical | met |
-| function | stage.residue_error_lsb | at most 1 LSB | 0.07359 | 0.104 at fast_cold | met |
+| function_typical | stage.residue_error_lsb | at most 1 LSB | 0.07353 | 0.07353 at typical | met |
+| function | stage.residue_error_lsb | at most 1 LSB | 0.07353 | 0.104 at fast_cold | met |
 | settling | settle.t_settle_ns | at most 40 ns | 15.73 | 22.56 at slow_hot | met |
 | phase_margin | loop_dm.pm_deg | at least 60 deg | 93.58 | 90.05 at fast_cold | met |
 | cmfb_phase_margin | loop_cm.pm_deg | at least 45 deg | 52.65 | 50.63 at fast_cold | met |
-| gain_error | stage.gain_error_pct | at most 0.15 % | 0.02293 | 0.02875 at fast_cold | met |
+| gain_error | stage.gain_error_pct | at most 0.15 % | 0.0229 | 0.02876 at fast_cold | met |
 | output_cm | stage.cm_error_mv | at most 50 mV | 14.93 | 23.78 at fast_cold | met |
 | threshold | threshold.error_mv | at most 100 mV | 34.91 (20 samples) | 35.89 at slow_hot sample 19 | met |
 | noise | noise.vn_in_uv | at most 250 uV | 150.9 | 154.7 at fast_cold temp 85 | met |
-| power | stage.power_mw | at most 4 mW | 2.505 | 2.505 at typical | met |
+| power | stage.power_mw | at most 4 mW | 2.429 | 2.429 at typical | met |
 | startup | startup.cm_error_mv | at most 50 mV | 13.05 | 18.27 at fast_cold | met |
 | model_agreement | model.residue_error_mv | at most 1 mV | not run | not run | not built, pending |
 | pipeline_sndr | pipeline.sndr_db | at least 57 dB (stretch) | not run | not run | not built, pending |
@@ -47,7 +47,7 @@ The review findings need some figures that no row holds. They are printed by the
 | CMFB margin in phi1 / phi2 (loop_cm) | 52.6 / 88.4 deg | 54.7 / 90.1 deg | 59.4 / 93.7 deg | 50.6 / 87.5 deg |
 | CMFB unity-gain frequency in phi1 / phi2 (loop_cm) | 60 / 19 MHz | 50 / 16 MHz | 55 / 17 MHz | 73 / 24 MHz |
 | sampled / amplify-phase noise at 85 C, input-referred (noise) | 98.8 / 114.1 uV | 94.4 / 117.8 uV | not run | 103.7 / 114.7 uV |
-| supply power (stage) | 2.51 mW | 2.25 mW | 2.26 mW | 2.78 mW |
+| supply power at the avdd pin (stage) | 2.43 mW | 2.18 mW | 2.20 mW | 2.70 mW |
 
 Noise is an estimate from .noise, since ngspice devices are silent in a transient. At slow_cold the stage bench reaches its operating point only through ngspice's transient fallback (a 30 us run with a 2 us supply ramp), and signoff notes this. Its figures there come from the transient that follows it.
 
@@ -80,7 +80,7 @@ The project needs the tools below on PATH. `signoff` is the project's sign-off c
 | Path | Holds |
 |---|---|
 | spice/ | the stage, one block a file: ota, cmfb, bias, strongarm, decoder, mdac, and the parents subadc and stage |
-| bench/ | one ngspice deck a row, and the next-stage load (nextstage.spice) that the benches share |
+| bench/ | one ngspice deck a row, and the parts the decks share: the next-stage load (nextstage.spice), the bench supplies and references (supplies.spice) and the static switch states of the AC benches (amplify_state.spice) |
 | inicasc/ | measurement package: residue, gain, common mode, power, settling, loop gain, noise and threshold figures, and post.py for the benches |
 | tests/ | tests of the measurement package, their known-answer cases in tests/cases/ (written by make_cases.py), listed misses in misses.txt, planted faults in faults/ |
 | signoff/ | the locked limits file, the configuration inicasc.toml and the pending list |
