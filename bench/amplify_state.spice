@@ -25,13 +25,15 @@ rinn     inn_src  inn      50
 
 * summing-node bias
 * The summing nodes touch only capacitors and gates in phi2, so they are
-* biased through inductors that are open at loop frequencies. With the
-* inductors on vcmi itself the operating point fails to converge at
-* slow_cold, so they hang from a bench source that the deck sets to the
-* solved vcmi, and the run is void where the two differ by 5 mV.
-vsumbias sumbias 0      1.1
-lsump    sumbias sump   1g
-lsumn    sumbias sumn   1g
+* biased through inductors that are open at loop frequencies. The sources
+* behind them follow vcmi and close a weak DC servo around the differential
+* output, because Newton does not find the balanced state of the open-loop
+* OTA at every corner. The servo is gone above a few hertz, and the run is
+* void where a summing node ends more than 5 mV from vcmi.
+esump    sumbias_p 0    vol='v(vcmi) + 0.005 * (v(outp) - v(outn))'
+esumn    sumbias_n 0    vol='v(vcmi) - 0.005 * (v(outp) - v(outn))'
+lsump    sumbias_p sump 1g
+lsumn    sumbias_n sumn 1g
 
 * next-stage load, on its own supply
 vvsum    vsum_src 0        1.1

@@ -1,13 +1,15 @@
 * loop_dm.sp   amplify-phase differential loop gain by Tian probe
+.include $ROOT/spice/ota_core.spice
+.include $ROOT/spice/bias.spice
+.include $ROOT/spice/mdac.spice
 .include $ROOT/bench/nextstage.spice
 .include $ROOT/bench/supplies.spice
 .include $ROOT/bench/amplify_state.spice
 
 *------------------------------------------------------------------------------
-* stage blocks, loop broken at the OTA outputs
+* stage blocks, loop broken between the core outputs and the array
 *------------------------------------------------------------------------------
-xota     sumn   sump   outp_ota outn_ota cmfb ntail ncas1 ncas2 pcas2 pcas1 pbias avdd avss ota
-xcmfb    outp   outn   vcm    cmfb   ntail  avdd   avss   cmfb
+xcore    sumn   sump   outp_ota outn_ota vcm cmfb cmfb ntail ncas1 ncas2 pcas2 pcas1 pbias avdd avss ota_core
 xbias    ibias  ntail  ncas1  ncas2  pcas2  pcas1  pbias  vcmi   avdd   avss   bias
 xmdac    inp    inn    sump   sumn   outp   outn   refp   vcm    refn   vcmi   up     upb    mid  midb  down  downb
 +        phi1   phi1e  phi2   avdd   avss   mdac
@@ -18,17 +20,11 @@ iprobep  0      outp      dc 0 ac 0
 vproben  outn   outn_ota  dc 0 ac 1 180
 iproben  0      outn      dc 0 ac 0 180
 
+.option reltol=1e-4
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-op
-let solved = v(vcmi)
-alter vsumbias dc = $&solved
-op
-let solved = v(vcmi)
-set sumbias = $&solved
-alter vsumbias dc = $sumbias
 op
 wrdata loop_dm_op.dat v(vcmi) v(sump) v(sumn)
 

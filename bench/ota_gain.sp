@@ -1,11 +1,12 @@
 * ota_gain.sp   open-loop differential gain with CMFB and bias
+.include $ROOT/spice/ota_core.spice
+.include $ROOT/spice/bias.spice
 .include $ROOT/bench/supplies.spice
 
 *------------------------------------------------------------------------------
 * amplifier, inputs on vcmi
 *------------------------------------------------------------------------------
-xota     inp    inn    outp   outn   cmfb   ntail  ncas1  ncas2  pcas2  pcas1  pbias  avdd  avss  ota
-xcmfb    outp   outn   vcm    cmfb   ntail  avdd   avss   cmfb
+xcore    inp    inn    outp   outn   vcm    cmfb   cmfb   ntail  ncas1  ncas2  pcas2  pcas1  pbias  avdd  avss  ota_core
 xbias    ibias  ntail  ncas1  ncas2  pcas2  pcas1  pbias  vcmi   avdd   avss   bias
 
 vdrive   inp    vcmi     dc 0 ac 1
@@ -17,6 +18,7 @@ coutn    outn   avss     1.1p
 
 .nodeset v(vcmi)=1.08 v(ntail)=0.77 v(cmfb)=0.79
 
+.option reltol=1e-4
 .control
 set num_threads=1
 set wr_singlescale

@@ -1,4 +1,9 @@
 * settle.sp   full-scale residue settling with a 200 ns amplify phase
+.include $ROOT/spice/ota_core.spice
+.include $ROOT/spice/bias.spice
+.include $ROOT/spice/strongarm.spice
+.include $ROOT/spice/decoder.spice
+.include $ROOT/spice/mdac.spice
 .include $ROOT/spice/subadc.spice
 .include $ROOT/spice/stage.spice
 .include $ROOT/bench/nextstage.spice

@@ -1,4 +1,6 @@
 * threshold.sp   sub-ADC comparator thresholds by bisection
+.include $ROOT/spice/strongarm.spice
+.include $ROOT/spice/decoder.spice
 .include $ROOT/spice/subadc.spice
 
 *------------------------------------------------------------------------------

@@ -81,15 +81,15 @@ def check_summing_nodes(path):
 
 # -- benches -------------------------------------------------------------------
 
-def stage():
-    table = wrdata.read(run_dir() / "stage.dat")
+def stage_levels(table):
+    """Input level, residue, code and output common mode at the end of each phi2."""
     t = table["time"]
     vdd = corner_vdd()
     periods = int(round(t[-1] / PERIOD))
     if periods < 2:
-        raise MeasurementError(f"stage.dat holds {periods} periods, at least 2 needed")
+        raise MeasurementError(f"the run holds {periods} periods, at least 2 needed")
 
-    vin, vres, codes, vcm_out, share = [], [], [], [], []
+    vin, vres, codes, vcm_out, ends = [], [], [], [], []
     for k in range(1, periods):
         start = k * PERIOD
         vin.append(value_at(t, table["v(inp)"] - table["v(inn)"], start + INPUT_SAMPLE))
@@ -99,20 +99,39 @@ def stage():
         dh = residue.logic_level(value_at(t, table["v(dh)"], end), vdd)
         dl = residue.logic_level(value_at(t, table["v(dl)"], end), vdd)
         codes.append(residue.pin_code(dh, dl))
-        i_cmfb = sum(value_at(t, table[f"@n.xdut.xota.{device}.nsg13_hv_nmos[ids]"], end)
-                     for device in ("xcmfb1a", "xcmfb2a"))
-        i_ntail = value_at(t, table["@n.xdut.xota.xntaila.nsg13_hv_nmos[ids]"], end)
-        share.append(residue.cmfb_share(i_cmfb, i_cmfb + i_ntail))
+        ends.append(end)
+    return vin, vres, codes, vcm_out, ends
+
+
+def stage():
+    table = wrdata.read(run_dir() / "stage.dat")
+    t = table["time"]
+    vin, vres, codes, vcm_out, _ = stage_levels(table)
+    target = value_at(t, table["v(vcm)"], t[-1])
 
     for level, res, code in zip(vin, vres, codes):
         print(f"level {level:+.4f} V  residue {res:+.5f} V  code {code}")
     emit("residue_error_lsb", residue.residue_error_lsb(vin, vres, codes))
     emit("gain_error_pct", residue.gain_error_pct(vin, vres, codes))
-    emit("cm_error_mv", residue.cm_error_mv(vcm_out, value_at(t, table["v(vcm)"], t[-1])))
+    emit("offset_mv", residue.offset_mv(vin, vres, codes))
+    emit("cm_error_mv", residue.cm_error_mv(vcm_out, target))
+    emit("cm_offset_mv", residue.cm_offset_mv(vcm_out, target))
     emit("power_mw", power.mean_power_mw(t, table["v(avdd)"], -table["i(vsupply)"],
                                                PERIOD, PERIOD))
-    emit("cmfb_share_min", min(share))
-    emit("cmfb_share_max", max(share))
+
+
+def share():
+    table = wrdata.read(run_dir() / "share.dat")
+    t = table["time"]
+    _, _, _, _, ends = stage_levels(table)
+    shares = []
+    for end in ends:
+        i_cmfb = sum(value_at(t, table[f"@n.xdut.xcore.xota.{device}.nsg13_hv_nmos[ids]"], end)
+                     for device in ("xcmfb1a", "xcmfb2a"))
+        i_ntail = value_at(t, table["@n.xdut.xcore.xota.xntaila.nsg13_hv_nmos[ids]"], end)
+        shares.append(residue.cmfb_share(i_cmfb, i_cmfb + i_ntail))
+    emit("cmfb_share_min", min(shares))
+    emit("cmfb_share_max", max(shares))
 
 
 def settle_bench():
@@ -203,6 +222,7 @@ def threshold_bench():
 
 BENCHES = {
     "stage":     stage,
+    "share":     share,
     "settle":    settle_bench,
     "loop_dm":   loop_dm,
     "loop_cm":   loop_cm,

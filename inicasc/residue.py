@@ -113,6 +113,13 @@ def gain_error_pct(vin, vres, codes):
     return float(max(errors))
 
 
+def offset_mv(vin, vres, codes):
+    """Mean residue error over the levels, referred to the input, in mV."""
+    vin, vres, codes = _levels(vin, vres, codes)
+    ideal = np.array([2 * level - ideal_code(level) for level in vin])
+    return float(np.mean(vres - ideal) / 2 * 1e3)
+
+
 # -- common mode ---------------------------------------------------------------
 
 def cm_error_mv(vcm_out, vcm_target):
@@ -120,6 +127,13 @@ def cm_error_mv(vcm_out, vcm_target):
     vcm_out = values(vcm_out, "vcm_out")
     vcm_target = number(vcm_target, "vcm_target")
     return float(np.max(np.abs(vcm_out - vcm_target)) * 1e3)
+
+
+def cm_offset_mv(vcm_out, vcm_target):
+    """Mean output common-mode distance from its target over the levels, signed, in mV."""
+    vcm_out = values(vcm_out, "vcm_out")
+    vcm_target = number(vcm_target, "vcm_target")
+    return float(np.mean(vcm_out - vcm_target) * 1e3)
 
 
 def cmfb_share(i_cmfb, i_tail):

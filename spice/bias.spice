@@ -12,10 +12,10 @@ xrfilt   ibias  ntail  avss   rppd  w=0.5u l=20u   b=0               $ about 10 
 xcfilt   ntail  avss   cap_cmim w=20u l=20u                           $ about 0.6 pF
 
 * PMOS reference
-xpsnkt   psnk   ntail  avss   avss  sg13_hv_nmos w=16u  l=1u   ng=2   $ NTAIL replica, 20 uA
-xpsnki   pbias  vcmi   psnk   avss  sg13_hv_nmos w=10u  l=0.5u ng=1   $ INPUT replica keeps the sink's drain at the tail voltage
-xprefc   pbias  pcas1  prefs  avdd  sg13_hv_pmos w=8u   l=0.5u ng=1   $ PCAS1 replica, holds the PBIAS replica drain near avdd - 0.3 V
-xprefb   prefs  pbias  avdd   avdd  sg13_hv_pmos w=16u  l=1u   ng=2   $ PBIAS replica, 20 uA against 200 uA
+xpsnkt   psnk   ntail  avss   avss  sg13_hv_nmos w=64u  l=1u   ng=8   $ NTAIL replica at 80 uA, four times the reference, since its mismatch moves all of PBIAS and with it the output common mode
+xpsnki   pbias  vcmi   psnk   avss  sg13_hv_nmos w=40u  l=0.5u ng=4   $ INPUT replica keeps the sink drain at the tail voltage
+xprefc   pbias  pcas1  prefs  avdd  sg13_hv_pmos w=32u  l=0.5u ng=4   $ PCAS1 replica, holds the PBIAS replica drain near avdd - 0.3 V
+xprefb   prefs  pbias  avdd   avdd  sg13_hv_pmos w=64u  l=1u   ng=8   $ PBIAS replica, 80 uA against 200 uA, matched to xpsnkt in area
 
 * vcmi replica
 xvsrcb   vsrc   pbias  avdd   avdd  sg13_hv_pmos w=16u  l=1u   ng=2   $ 20 uA source, PBIAS density
@@ -49,7 +49,7 @@ xp2bot   pcas2  pcas2  p2mid  avdd  sg13_hv_pmos w=48u  l=0.5u ng=4   $ PCAS2 Vs
 * Every branch conducts only once vcmi is up, so the bias has a second,
 * dead operating point. While vcmi is low the kick devices pull pbias and
 * pcas1 down, the PMOS sources lift vcmi, and once vcmi is up they turn off.
-xsupull  start  avss   avdd   avdd  sg13_hv_pmos w=0.5u l=20u  ng=1   $ weak pull-up, about a microampere
+xsupull  start  avss   avdd   avdd  sg13_hv_pmos w=2u   l=20u  ng=1   $ weak pull-up, about 4 uA, strong enough that Newton finds the bias operating point
 xsusense start  vcmi   avss   avss  sg13_hv_nmos w=2u   l=1u   ng=1   $ pulls start to avss once vcmi passes Vth
 xsukickb pbias  start  avss   avss  sg13_hv_nmos w=1u   l=1u   ng=1   $ pulls pbias down while the bias is dead
 xsukickc pcas1  start  avss   avss  sg13_hv_nmos w=1u   l=1u   ng=1   $ opens the cascodes of the PMOS sources

@@ -6,16 +6,16 @@
 * pair A, outp against vcm
 xpa1     sense  outp   sa1    avss  sg13_hv_nmos w=40u  l=0.6u ng=4   $ wide, so Vgs stays near Vth and the sink keeps 0.15 V at outp = 1.10 V
 xpa2     refd   vcm    sa2    avss  sg13_hv_nmos w=40u  l=0.6u ng=4   $ matched to xpa1
-xra      sa1    sa2    avss   rppd  w=0.5u l=80u   b=0               $ about 40 kohm, 12 uA at 0.5 V stays well inside the 30 uA sinks, and sets the loop gain for the phi1 load
-xsa1     sa1    ntail  avss   avss  sg13_hv_nmos w=24u  l=1u   ng=2   $ split tail, 30 uA at NTAIL density
-xsa2     sa2    ntail  avss   avss  sg13_hv_nmos w=24u  l=1u   ng=2   $ split tail, 30 uA at NTAIL density
+xra      sa1    sa2    avss   rppd  w=0.5u l=40u   b=0               $ about 20 kohm, 19 uA at 0.5 V stays inside the 30 uA sinks
+xsa1     sa1    ntail  avss   avss  sg13_hv_nmos w=23u  l=1u   ng=2   $ split tail, 30 uA; one um under NTAIL density because its drain sits 0.5 V higher
+xsa2     sa2    ntail  avss   avss  sg13_hv_nmos w=23u  l=1u   ng=2   $ matched to xsa1
 
 * pair B, outn against vcm
 xpb1     sense  outn   sb1    avss  sg13_hv_nmos w=40u  l=0.6u ng=4   $ matched to xpa1
 xpb2     refd   vcm    sb2    avss  sg13_hv_nmos w=40u  l=0.6u ng=4   $ matched to xpa1
-xrb      sb1    sb2    avss   rppd  w=0.5u l=80u   b=0               $ matched to xra
-xsb1     sb1    ntail  avss   avss  sg13_hv_nmos w=24u  l=1u   ng=2   $ matched to xsa1
-xsb2     sb2    ntail  avss   avss  sg13_hv_nmos w=24u  l=1u   ng=2   $ matched to xsa1
+xrb      sb1    sb2    avss   rppd  w=0.5u l=40u   b=0               $ matched to xra
+xsb1     sb1    ntail  avss   avss  sg13_hv_nmos w=23u  l=1u   ng=2   $ matched to xsa1
+xsb2     sb2    ntail  avss   avss  sg13_hv_nmos w=23u  l=1u   ng=2   $ matched to xsa1
 
 * load
 * The sense current is mirrored 3:2 onto the reference side and the excess
@@ -36,10 +36,5 @@ xdrive   mirror cmfb   avss   avss  sg13_hv_nmos w=14u  l=0.6u ng=2   $ one CMFB
 * channel-length modulation becomes an output common-mode error.
 xvsrc    vcasc  sense  avdd   avdd  sg13_hv_pmos w=2u   l=1u   ng=1   $ a quarter of xlsense in W/L, 15 uA
 xvdio    vcasc  vcasc  avss   avss  sg13_hv_nmos w=1.6u l=1u   ng=1   $ as the bias vcmi diode at 15 uA, INPUT Vgs plus the tail voltage
-
-* wire load estimates
-cwsense  sense  avss   15f
-cwrefd   refd   avss   15f
-cwcmfb   cmfb   avss   15f
 
 .ends cmfb

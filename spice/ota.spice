@@ -27,17 +27,10 @@ xpbiasb  y1b    pbias  avdd   avdd  sg13_hv_pmos w=160u l=1u   ng=16  $ matched 
 
 * output compensation
 * In phi1 the outputs carry only their own parasitics, and the CMFB loop
-* crosses above its non-dominant poles. These caps hold its margin there and
-* cost the amplify phase about a fifth of its bandwidth.
-xccompp  outp   avss   cap_cmim w=12.9u l=12.9u                       $ 250 fF
-xccompn  outn   avss   cap_cmim w=12.9u l=12.9u                       $ 250 fF
-
-* wire load estimates
-cwtail   tail   avss   20f
-cwx1a    x1a    avss   10f
-cwx1b    x1b    avss   10f
-cwoutp   outp   avss   30f
-cwoutn   outn   avss   30f
-cwcmfb   cmfb   avss   20f
+* crosses above its non-dominant poles. These caps hold its margin there with
+* the low CMFB degeneration that its matching needs, and cost the amplify
+* phase about a quarter of its bandwidth.
+xccompp  outp   avss   cap_cmim w=20u   l=20u                         $ 600 fF
+xccompn  outn   avss   cap_cmim w=20u   l=20u                         $ 600 fF
 
 .ends ota

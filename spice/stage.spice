@@ -5,9 +5,9 @@
 
 * amplifier
 * sump drives the OTA input that pulls outp down, so Cf of the P side
-* closes the loop from outp to sump.
-xota     sumn   sump   outp   outn   cmfb   ntail  ncas1  ncas2  pcas2  pcas1  pbias  avdd  avss  ota
-xcmfb    outp   outn   vcm    cmfb   ntail  avdd   avss   cmfb
+* closes the loop from outp to sump. The CMFB drive and gate ports of the
+* core are joined here.
+xcore    sumn   sump   outp   outn   vcm    cmfb   cmfb   ntail  ncas1  ncas2  pcas2  pcas1  pbias  avdd  avss  ota_core
 xbias    ibias  ntail  ncas1  ncas2  pcas2  pcas1  pbias  vcmi   avdd   avss   bias
 
 * sub-ADC

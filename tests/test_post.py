@@ -26,7 +26,7 @@ def ideal(level):
     return code, 2 * level - code
 
 
-def stage_columns(offset=0.0, gain=2.0, swap_pins=False):
+def stage_columns(offset=0.0, gain=2.0, swap_pins=False, cm=0.0):
     # One sample every 0.5 ns, levels held for a whole period from t = 0
     periods = len(LEVELS) + 1
     t = np.arange(0, periods * post.PERIOD + 0.25e-9, 0.5e-9)
@@ -35,15 +35,21 @@ def stage_columns(offset=0.0, gain=2.0, swap_pins=False):
     columns = {"time": t, "v(inp)": 1.6 + level / 2, "v(inn)": 1.6 - level / 2,
                "v(vcm)": np.full_like(t, 1.6)}
     residue = np.array([gain / 2 * ideal(x)[1] + offset for x in level])
-    columns["v(outp)"] = 1.6 + residue / 2
-    columns["v(outn)"] = 1.6 - residue / 2
+    columns["v(outp)"] = 1.6 + cm + residue / 2
+    columns["v(outn)"] = 1.6 + cm - residue / 2
     pins = np.array([CODES[ideal(x)[0]] for x in level])
     columns["v(dh)"], columns["v(dl)"] = (pins[:, 1], pins[:, 0]) if swap_pins else (pins[:, 0], pins[:, 1])
     columns["v(avdd)"] = np.full_like(t, VDD)
     columns["i(vsupply)"] = np.full_like(t, -1e-3)
-    columns["@n.xdut.xota.xcmfb1a.nsg13_hv_nmos[ids]"] = np.full_like(t, 20e-6)
-    columns["@n.xdut.xota.xcmfb2a.nsg13_hv_nmos[ids]"] = np.full_like(t, 40e-6)
-    columns["@n.xdut.xota.xntaila.nsg13_hv_nmos[ids]"] = np.full_like(t, 140e-6)
+    return columns
+
+
+def share_columns(cmfb1, cmfb2, ntail):
+    columns = stage_columns()
+    t = columns["time"]
+    columns["@n.xdut.xcore.xota.xcmfb1a.nsg13_hv_nmos[ids]"] = np.full_like(t, cmfb1)
+    columns["@n.xdut.xcore.xota.xcmfb2a.nsg13_hv_nmos[ids]"] = np.full_like(t, cmfb2)
+    columns["@n.xdut.xcore.xota.xntaila.nsg13_hv_nmos[ids]"] = np.full_like(t, ntail)
     return columns
 
 
@@ -74,7 +80,9 @@ def test_stage_ideal(run, capsys):
     assert found["gain_error_pct"] == pytest.approx(0, abs=1e-6)
     assert found["cm_error_mv"] == pytest.approx(0, abs=1e-6)
     assert found["power_mw"] == pytest.approx(3.3, rel=1e-6)
-    assert found["cmfb_share_min"] == pytest.approx(60 / 200, rel=1e-6)
+    assert found["offset_mv"] == pytest.approx(0, abs=1e-6)
+    assert found["cm_offset_mv"] == pytest.approx(0, abs=1e-6)
+    assert "cmfb_share_min" not in found
 
 
 def test_stage_offset_and_gain(run, capsys):
@@ -83,6 +91,17 @@ def test_stage_offset_and_gain(run, capsys):
     assert found["gain_error_pct"] == pytest.approx(0.2, rel=1e-3)
     # worst error at Vin = +/-1 V: 0.002 x 1 V of gain plus the offset, at the input
     assert found["residue_error_lsb"] == pytest.approx((0.002 + 3.906e-3) / 2 / (2 / 1024), rel=1e-3)
+    # the gain term averages out over the symmetric levels
+    assert found["offset_mv"] == pytest.approx(3.906 / 2, rel=1e-3)
+
+
+@pytest.mark.parametrize("cm", [0.012, -0.031])
+def test_stage_common_mode(run, capsys, cm):
+    write_table(run / "stage.dat", stage_columns(cm=cm))
+    found = figures(capsys, "stage")
+    assert found["cm_offset_mv"] == pytest.approx(cm * 1e3, rel=1e-6)
+    assert found["cm_error_mv"] == pytest.approx(abs(cm) * 1e3, rel=1e-6)
+    assert found["residue_error_lsb"] == pytest.approx(0, abs=1e-6)
 
 
 def test_stage_swapped_pins(run, capsys):
@@ -100,6 +119,26 @@ def test_stage_needs_vdd(run, capsys, monkeypatch):
     write_table(run / "stage.dat", stage_columns())
     monkeypatch.delenv("SIGNOFF_VDD")
     assert post.main(["stage"]) == 1
+
+
+# -- CMFB share ----------------------------------------------------------------
+
+def test_share(run, capsys):
+    write_table(run / "share.dat", share_columns(20e-6, 40e-6, 140e-6))
+    found = figures(capsys, "share")
+    assert found["cmfb_share_min"] == pytest.approx(60 / 200, rel=1e-6)
+    assert found["cmfb_share_max"] == pytest.approx(60 / 200, rel=1e-6)
+
+
+def test_share_reversed_current(run, capsys):
+    write_table(run / "share.dat", share_columns(-20e-6, -40e-6, 140e-6))
+    assert post.main(["share"]) == 1
+
+
+def test_share_missing(run, capsys):
+    write_table(run / "stage.dat", stage_columns())
+    assert post.main(["share"]) == 1
+    assert "no such file" in capsys.readouterr().err
 
 
 # -- settle --------------------------------------------------------------------

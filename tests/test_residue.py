@@ -155,6 +155,26 @@ def test_cm_error_rejects():
         residue.cm_error_mv([1.6], math.nan)
 
 
+def test_cm_offset_signed():
+    assert residue.cm_offset_mv([1.59, 1.61, 1.63], 1.6) == pytest.approx(10.0, rel=1e-9)
+    assert residue.cm_offset_mv([1.57, 1.59], 1.6) == pytest.approx(-20.0, rel=1e-9)
+    with pytest.raises(MeasurementError):
+        residue.cm_offset_mv([1.6, math.nan], 1.6)
+    with pytest.raises(MeasurementError):
+        residue.cm_offset_mv([], 1.6)
+
+
+def test_offset():
+    levels = [-0.8, -0.1, 0.1, 0.8]
+    ideal = [2 * x - residue.ideal_code(x) for x in levels]
+    assert residue.offset_mv(levels, [r + 0.004 for r in ideal], [residue.ideal_code(x) for x in levels]) \
+        == pytest.approx(2.0, rel=1e-9)
+    assert residue.offset_mv(levels, [r - 0.010 for r in ideal], [residue.ideal_code(x) for x in levels]) \
+        == pytest.approx(-5.0, rel=1e-9)
+    with pytest.raises(MeasurementError):
+        residue.offset_mv(levels, ideal[:-1], [0, 0, 0])
+
+
 def test_cmfb_share():
     assert residue.cmfb_share(2e-6, 10e-6) == pytest.approx(0.2)
     with pytest.raises(MeasurementError, match="swapped"):
