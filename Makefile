@@ -1,23 +1,70 @@
 #------------------------------------------------------------------------------
 # Makefile   inicasc build, stage run and checks
 #------------------------------------------------------------------------------
-PYTHON  ?= python3
-SIGNOFF ?= signoff
-CONFIGS := $(wildcard signoff/*.toml)
-CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+PYTHON   ?= python3
+KPYTHON  ?= $(or $(PYTHON_EXE),$(PYTHON))
+SIGNOFF  ?= signoff
+PDK_ROOT ?= /opt/pdk
+KIT      := $(PDK_ROOT)/ihp-sg13g2
+CONFIGS  := $(wildcard signoff/*.toml)
+CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
+GDS      := build/gds/ota_core.gds
 
-.PHONY: all stage test check pending clean
+.PHONY: all stage layout lvs rules plot share cm-rank test check pending clean
 
-# Nothing is generated yet, so the default target runs the stage at typical.
-all: stage
+all: layout stage
 
-stage:
-	$(SIGNOFF) sim signoff/inicasc.toml stage --corner typical
+stage: layout
+	$(SIGNOFF) sim signoff/inicasc.toml stage --corner typical --samples 0
 
+#------------------------------------------------------------------------------
+# drawn core
+#------------------------------------------------------------------------------
+# layout is phony, so a patched copy of the script always draws again
+layout:
+	KLAYOUT_PATH=$(KIT)/libs.tech/klayout klayout -zz -r layout/ota_core.py
+
+# The kit's reader takes M, R and C lines only and stops on $ comments, so the
+# core netlist is flattened into that form first. run_lvs.py exits 0 on a
+# mismatch, so its log is read.
+lvs: layout
+	rm -rf build/lvs && mkdir -p build/lvs
+	cat spice/ota.spice spice/cmfb.spice spice/ota_core.spice | sed -e 's/\$$.*//' -e '/^\.include/d' \
+	    -e 's/^x\(.* sg13_hv_[np]mos \)/M\1/' -e 's/^x\(.* rppd \)/R\1/' -e 's/^x\(.* cap_cmim \)/C\1/' \
+	    > build/lvs/ota_core.cdl
+	$(KPYTHON) $(KIT)/libs.tech/klayout/tech/lvs/run_lvs.py --layout=$(GDS) \
+	    --netlist=build/lvs/ota_core.cdl --topcell=ota_core --run_dir=build/lvs > build/lvs/run.log 2>&1 \
+	    || { tail -20 build/lvs/run.log; exit 1; }
+	@grep -q "Netlists match" build/lvs/ota_core.log \
+	    && echo "lvs: the kit's KLayout deck matches ota_core" \
+	    || { echo "lvs: the kit's KLayout deck does not match ota_core (build/lvs/ota_core.log)"; exit 1; }
+
+rules: layout
+	$(KPYTHON) layout/rules.py $(GDS) --top ota_core
+
+plot: layout
+	$(KPYTHON) layout/plot_layout.py
+
+#------------------------------------------------------------------------------
+# records outside CI
+#------------------------------------------------------------------------------
+# CMFB share of the tail current (review R3), from device currents of the
+# schematic, since the extracted core renumbers its devices
+share: layout
+	$(SIGNOFF) sim signoff/inicasc.toml share --schematic \
+	    --corner typical,slow_hot,slow_cold,fast_cold --out build/share
+
+# output common-mode spread of each device group, DC, 20 seeds at typical
+cm-rank:
+	$(PYTHON) bench/cm_rank.py --seeds 20 --jobs 4
+
+#------------------------------------------------------------------------------
+# checks
+#------------------------------------------------------------------------------
 test:
 	$(PYTHON) -m pytest -q tests
 
-check: test
+check: test lvs rules
 	@set -e; for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		$(SIGNOFF) run $$config; \

@@ -34,8 +34,9 @@ that covers it.
        the outputs carry a fraction of it and the CM loop crosses 2.5 to 7
        times higher.
      - serious
-     - The CMFB loop gain is set by 40 kohm degeneration and each output
-       carries a 250 fF compensation capacitor, sized for the phi1 state.
+     - The CMFB loop gain is set by its rppd degeneration (20 kohm since the
+       drawn core) and each output carries a compensation capacitor (600 fF),
+       sized for the phi1 state.
      - bench/loop_cm.sp runs both switch states and prints the worse margin.
    * - R3
      - Output common-mode accuracy was budgeted by loop gain. A few percent
@@ -136,4 +137,76 @@ the state of each.
      - Each half-cell holds one CMFB difference pair with its sinks,
        resistor and share of the load, and DRC, LVS and extraction run on
        the combined OTA and CMFB core.
-     - not built yet, listed in signoff/pending (cmfb_in_half_cell).
+     - layout/ota_core.py draws the pair, sinks, resistor, load share and
+       compensation capacitor in each half-cell, and DRC, LVS and extraction
+       run on the combined core in both configurations.
+
+3 Review of the drawn core
+--------------------------
+
+The plan for the drawn core (the parent ota_core, the row
+output_cm_mismatch, the configuration ota_core.toml and the half-cell
+contents) was read once more against the sign-off command's documented
+behaviour and the first-cut circuit. Each finding below was checked, and the
+plan was fixed. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - ota_core.toml listing bias, strongarm, decoder and mdac with no
+       layout, so that the settle deck gets them, fails its one row, since
+       a listed cell of kind analog with no layout has no netlist to
+       simulate.
+     - serious
+     - signoff/ota_core.toml lists ota_core alone, and every deck includes
+       the files of the blocks it uses. Kind models drops a deck's own
+       copies of listed cells, so one deck serves both configurations.
+     - ``signoff run signoff/ota_core.toml``: DRC, LVS and extraction of
+       the core, and the settling row met on the extracted core at every
+       corner.
+   * - T2
+     - The CMFB loop could not be opened on the flat extracted core, and
+       the AC benches instantiated ota and cmfb by name, so they would stop
+       or run the schematic.
+     - serious
+     - ota_core brings the CMFB drive and the OTA's CMFB gates out as
+       cmfb_drive and cmfb_gate, joined in stage.spice. loop_cm probes
+       between them, loop_dm between the core outputs and the array, and
+       loop_dm, loop_cm, noise and ota_gain instantiate ota_core.
+     - loop_cm, loop_dm, noise and ota_gain in ``signoff run
+       signoff/inicasc.toml``, on the extracted core at every corner of
+       their rows.
+   * - T3
+     - The stage bench read device currents for the CMFB share, which the
+       extracted netlist renames, so every stage row would fail.
+     - serious
+     - Row benches read ports and nets only. The CMFB share moved to
+       bench/share.sp, run on the schematic by ``make share``.
+     - the stage rows (function_typical, function, gain_error, output_cm,
+       power, output_cm_mismatch) on the extracted core.
+   * - T4
+     - output_cm_mismatch would pass for only about 40 % of seed sets, and
+       more CMFB loop gain costs its phase margin.
+     - serious
+     - Contributors ranked one device group at a time, then the PBIAS
+       replicas enlarged fourfold, the CMFB degeneration halved with the
+       output compensation raised to 600 fF to keep the margin, and the
+       split-tail sinks trimmed for their drain voltage (doc/design_notes.rst,
+       section 2).
+     - output_cm_mismatch on the extracted core, 20 samples at typical, with
+       the signed common-mode offset (cm_offset_mv) and the residue offset
+       (offset_mv) printed by every sample.
+   * - T5
+     - A mismatch offset in the model would break model_agreement, which
+       compares with the transistor stage without mismatch.
+     - minor
+     - The agreement run takes the offset of its own nominal run, and the
+       mismatch sigma goes to the datasheet.
+     - not built yet, listed in signoff/pending (model).

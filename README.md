@@ -18,50 +18,66 @@ inicasc is the first-stage residue amplifier of a 10-bit, 10 MS/s pipeline ADC o
 
 ## 1 Results
 
-The table below holds every row of the specification's limits file. Every figure is from the schematic (transistors with estimated wire loads, no layout yet) and was made by `.ci/run` on a clean clone of the commit that holds this table (`make check`, which runs `signoff run signoff/inicasc.toml` at all four corners). The closing note of that run gives its time. Figures are in the unit of their limit, and the worst corner is given where the row covers several. The threshold row holds 20 fixed-seed mismatch samples at each corner. The run ends SIGNOFF OPEN, because the model agreement row and the parts not built yet stand in signoff/pending.
+The OTA and CMFB core (ota_core) is drawn by layout/ota_core.py and passes the kit's KLayout DRC deck with zero errors, the LVS of `signoff run` (Magic and Netgen) and the kit's KLayout LVS deck (`make lvs`). The project's own rule script (`make rules`) finds no LU.b or wide-metal spacing violation. The core measures 57.9 x 208.0 um (ota_core.area_um2 = 12035, reported and not binding).
 
-| Row | Figure | Limit | Typical | Worst corner | State |
-|---|---|---|---|---|---|
-| function_typical | stage.residue_error_lsb | at most 1 LSB | 0.07353 | 0.07353 at typical | met |
-| function | stage.residue_error_lsb | at most 1 LSB | 0.07353 | 0.104 at fast_cold | met |
-| settling | settle.t_settle_ns | at most 40 ns | 15.73 | 22.56 at slow_hot | met |
-| phase_margin | loop_dm.pm_deg | at least 60 deg | 93.58 | 90.05 at fast_cold | met |
-| cmfb_phase_margin | loop_cm.pm_deg | at least 45 deg | 52.65 | 50.63 at fast_cold | met |
-| gain_error | stage.gain_error_pct | at most 0.15 % | 0.0229 | 0.02876 at fast_cold | met |
-| output_cm | stage.cm_error_mv | at most 50 mV | 14.93 | 23.78 at fast_cold | met |
-| threshold | threshold.error_mv | at most 100 mV | 34.91 (20 samples) | 35.89 at slow_hot sample 19 | met |
-| noise | noise.vn_in_uv | at most 250 uV | 150.9 | 154.7 at fast_cold temp 85 | met |
-| power | stage.power_mw | at most 4 mW | 2.429 | 2.429 at typical | met |
-| startup | startup.cm_error_mv | at most 50 mV | 13.05 | 18.27 at fast_cold | met |
-| model_agreement | model.residue_error_mv | at most 1 mV | not run | not run | not built, pending |
-| pipeline_sndr | pipeline.sndr_db | at least 57 dB (stretch) | not run | not run | not built, pending |
-| dc_gain | ota_gain.gain_db | at least 80 dB (stretch) | 88.64 | 85.48 at slow_hot | met (stretch) |
+Every row of signoff/inicasc.toml simulates the extracted core (Magic, capacitance only) with the bias, MDAC, comparators and decoder as schematics. The column Netlist says so: "extracted core" means ota_core from its layout and the other blocks from their SPICE netlists. The figures below were made by `signoff run signoff/inicasc.toml` and `signoff run signoff/ota_core.toml` on the commit that holds this table, the runs that `make check` makes; the closing note of the clean-clone CI run gives its time. Figures are in the unit of their limit, and the worst corner is given where the row covers several. The threshold row holds 20 fixed-seed mismatch samples at each corner, and output_cm_mismatch 20 at typical. signoff/inicasc.toml ends SIGNOFF OPEN, because the model agreement row and the parts not built yet stand in signoff/pending. signoff/ota_core.toml ends SIGNOFF PASS.
 
-The review findings need some figures that no row holds. They are printed by the same benches in the same run and are given below by corner.
+| Row | Figure | Limit | Typical | Worst corner | Netlist | State |
+|---|---|---|---|---|---|---|
+| settling (ota_core.toml) | settle.t_settle_ns | at most 40 ns | 17.82 | 24.53 at slow_hot | extracted core | met |
+| function_typical | stage.residue_error_lsb | at most 1 LSB | 0.0692 | 0.0692 at typical | extracted core | met |
+| function | stage.residue_error_lsb | at most 1 LSB | 0.0692 | 0.0967 at fast_cold | extracted core | met |
+| settling | settle.t_settle_ns | at most 40 ns | 17.82 | 24.53 at slow_hot | extracted core | met |
+| phase_margin | loop_dm.pm_deg | at least 60 deg | 92.03 | 89.37 at fast_cold | extracted core | met |
+| cmfb_phase_margin | loop_cm.pm_deg | at least 45 deg | 54.21 | 51.60 at fast_cold | extracted core | met |
+| gain_error | stage.gain_error_pct | at most 0.15 % | 0.0218 | 0.0269 at fast_cold | extracted core | met |
+| output_cm | stage.cm_error_mv | at most 50 mV | 6.78 | 17.62 at fast_cold | extracted core | met |
+| output_cm_mismatch | stage.cm_error_mv | at most 50 mV | 28.96 (20 samples) | 28.96 at sample 6 | extracted core | met |
+| threshold | threshold.error_mv | at most 100 mV | 34.91 (20 samples) | 35.89 at slow_hot sample 19 | schematic (sub-ADC alone) | met |
+| noise | noise.vn_in_uv | at most 250 uV | 133.0 | 138.4 at fast_cold, 85 C | extracted core | met (estimate) |
+| power | stage.power_mw | at most 4 mW | 2.627 | 2.627 at typical | extracted core | met |
+| startup | startup.cm_error_mv | at most 50 mV | 1.86 | 10.31 at slow_cold | extracted core | met |
+| model_agreement | model.residue_error_mv | at most 1 mV | not run | not run | model | not built, pending |
+| pipeline_sndr | pipeline.sndr_db | at least 57 dB (stretch) | not run | not run | model | not built, pending |
+| dc_gain | ota_gain.gain_db | at least 80 dB (stretch) | 88.69 | 85.53 at slow_hot | extracted core | met (stretch) |
+
+The review findings need some figures that no row holds. They are printed by the same benches in the same run and are given below by corner, on the extracted core. The CMFB share is read from device currents, so it comes from the schematic (`make share`).
 
 | Figure | typical | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|
-| CMFB share of the tail current (stage) | 0.313 | 0.307 | 0.316 | 0.321 |
-| differential output at the start of phi2, worse polarity (settle) | 37.9 mV | 63.1 mV | 60.6 mV | 22.3 mV |
-| amplify-phase loop unity-gain frequency (loop_dm) | 117 MHz | 109 MHz | 134 MHz | 132 MHz |
-| CMFB margin in phi1 / phi2 (loop_cm) | 52.6 / 88.4 deg | 54.7 / 90.1 deg | 59.4 / 93.7 deg | 50.6 / 87.5 deg |
-| CMFB unity-gain frequency in phi1 / phi2 (loop_cm) | 60 / 19 MHz | 50 / 16 MHz | 55 / 17 MHz | 73 / 24 MHz |
-| sampled / amplify-phase noise at 85 C, input-referred (noise) | 98.8 / 114.1 uV | 94.4 / 117.8 uV | not run | 103.7 / 114.7 uV |
-| supply power at the avdd pin (stage) | 2.43 mW | 2.18 mW | 2.20 mW | 2.70 mW |
+| differential output at the start of phi2, worse polarity (settle) | 38.7 mV | 64.3 mV | 63.1 mV | 22.6 mV |
+| amplify-phase loop unity-gain frequency (loop_dm) | 91.5 MHz | 81.1 MHz | 101.8 MHz | 107.5 MHz |
+| CMFB margin in phi1 / phi2 (loop_cm) | 54.2 / 79.4 deg | 56.5 / 82.1 deg | 60.5 / 84.4 deg | 51.6 / 77.4 deg |
+| CMFB unity-gain frequency in phi1 / phi2 (loop_cm) | 64.5 / 29.8 MHz | 52.7 / 24.7 MHz | 57.8 / 26.4 MHz | 79.4 / 36.4 MHz |
+| sampled / amplify-phase noise at 85 C, input-referred (noise) | 97.9 / 90.0 uV | 93.7 / 90.8 uV | not run | 102.8 / 92.7 uV |
+| signed output common-mode offset, mean over the levels (stage) | -4.6 mV | +7.4 mV | +10.2 mV | -15.5 mV |
+| supply power at the avdd pin (stage) | 2.63 mW | 2.35 mW | 2.37 mW | 2.93 mW |
 
-Noise is an estimate from .noise, since ngspice devices are silent in a transient. At slow_cold the stage bench reaches its operating point only through ngspice's transient fallback (a 30 us run with a 2 us supply ramp), and signoff notes this. Its figures there come from the transient that follows it.
+Over the 20 mismatch samples at typical the signed output common-mode offset has a mean of -5.3 mV and a sigma of 11.3 mV, and the residue offset, referred to the input, a mean of 0.30 mV and a sigma of 1.99 mV (extracted core, from the samples of the same run). The sigma budget of 9 mV for the common mode is not met; doc/design_notes.rst (section 2) gives the ranking of contributors and the attempts.
+
+Noise is an estimate from .noise, since ngspice devices are silent in a transient. The transient benches keep ngspice's transient fallback for the operating point (a 30 us run with a 2 us supply ramp), but in this run every one of them found its operating point by Newton with gmin stepping, slow_cold included.
 
 The code pins follow the comparator decisions, so dh dl reads 11, 01 and 00 for D = +1, 0 and -1. The stage bench reads both pins at every level, so a wrong or invalid code fails the function rows. They are held from the decision, within 2 ns after phi1e falls, until the next one, and are not gated by phi2.
 
+Three planted faults are caught by `signoff run`: a PBIAS replica of the bias typed 46 um instead of 64 um (output_cm), the decoder's code pins swapped (function_typical), and the input labels of the two half-cells swapped in the layout script (LVS of ota_core.toml).
+
 ## 2 Commands
 
-Two commands cover the work. `make` runs the whole stage at typical and prints its results. `make check` runs the measurement tests, then `signoff run` on every configuration in signoff/, and prints signoff/pending. CI calls `.ci/run`, which installs what it needs and runs `make check`.
+`make check` is the test command. It runs the measurement and rule tests, draws the core, runs the kit's KLayout LVS deck and the project's own rule script on it, runs `signoff run` on each configuration in signoff/, and prints signoff/pending. CI calls `.ci/run`, which installs what it needs and runs `make check`.
 
 | Command | Does |
 |---|---|
-| `make` | `signoff sim signoff/inicasc.toml stage --corner typical` |
-| `make check` | pytest on tests/, `signoff run` on each configuration, then signoff/pending |
-| `make test` | the measurement tests alone |
+| `make` | draws the core and runs the stage at typical, without mismatch |
+| `make check` | everything below marked CI, then `signoff run` on signoff/inicasc.toml and signoff/ota_core.toml |
+| `make test` | the measurement and rule tests (CI) |
+| `make layout` | draws the core into build/gds/ota_core.gds (CI) |
+| `make lvs` | the kit's KLayout LVS deck on the core against spice/ota_core.spice, failing on a mismatch (CI) |
+| `make rules` | layout/rules.py, the specification's LU.b and wide-metal spacing rules measured on the core, failing on any violation (CI) |
+| `make plot` | the layout picture doc/ota_core_layout.png |
+| `make share` | the CMFB share of the tail current at every corner, on the schematic (review R3) |
+| `make cm-rank` | the output common-mode spread of each device group (doc/design_notes.rst, section 2) |
+| `make crossings` | each block's shortest bench at the crossings of the ranges, on the extracted core |
+| `make stress` | peak device voltages over start-up and full-scale cycles at fast_cold (review R11) |
 
 ## 3 Tools
 
@@ -73,16 +89,19 @@ The project needs the tools below on PATH. `signoff` is the project's sign-off c
 | ngspice 45 | every bench, with the IHP SG13G2 models under $PDK_ROOT/ihp-sg13g2 |
 | Python 3 with numpy | the measurement package inicasc/, run as post scripts |
 | pytest | the measurement tests |
+| KLayout with its Python module | the layout script, the kit's DRC and LVS decks, layout/rules.py and the layout picture |
+| Magic, Netgen | extraction and LVS inside `signoff run` |
 | GNU make, patch | the Makefile and the planted-fault patches |
 
 ## 4 Tree
 
 | Path | Holds |
 |---|---|
-| spice/ | the stage, one block a file: ota, cmfb, bias, strongarm, decoder, mdac, and the parents subadc and stage |
-| bench/ | one ngspice deck a row, and the parts the decks share: the next-stage load (nextstage.spice), the bench supplies and references (supplies.spice) and the static switch states of the AC benches (amplify_state.spice) |
+| spice/ | the stage, one block a file: ota, cmfb, bias, strongarm, decoder, mdac, and the parents ota_core (the drawn core), subadc and stage |
+| layout/ | ota_core.py (the core layout), rules.py (own rule checks) and plot_layout.py (the layout picture) |
+| bench/ | one ngspice deck a row, and the parts the decks share: the next-stage load (nextstage.spice), the bench supplies and references (supplies.spice), the clocks and input levels of the stage (stage_levels.spice) and the static switch states of the AC benches (amplify_state.spice); the schematic-only CMFB share deck (share.sp) and the mismatch ranking script (cm_rank.py) |
 | inicasc/ | measurement package: residue, gain, common mode, power, settling, loop gain, noise and threshold figures, and post.py for the benches |
-| tests/ | tests of the measurement package, their known-answer cases in tests/cases/ (written by make_cases.py), listed misses in misses.txt, planted faults in faults/ |
-| signoff/ | the locked limits file, the configuration inicasc.toml and the pending list |
-| doc/ | the design review table and the design notes |
+| tests/ | tests of the measurement package and of layout/rules.py, their known-answer cases written by tests/cases/make_cases.py and tests/cases/make_layouts.py, listed misses in misses.txt, planted faults in faults/ |
+| signoff/ | the locked limits files, the configurations inicasc.toml (every row, kind models) and ota_core.toml (the drawn core, kind analog), and the pending list |
+| doc/ | the design review table, the design notes and the layout picture |
 | .ci/run | CI entry point |
