@@ -10,7 +10,7 @@ CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 GDS      := build/gds/ota_core.gds
 
-.PHONY: all stage layout lvs rules plot share cm-rank test check pending clean
+.PHONY: all stage layout lvs rules plot share cm-rank crossings stress test check pending clean
 
 all: layout stage
 
@@ -57,6 +57,15 @@ share: layout
 # output common-mode spread of each device group, DC, 20 seeds at typical
 cm-rank:
 	$(PYTHON) bench/cm_rank.py --seeds 20 --jobs 4
+
+# each block's shortest bench at the crossings of the ranges, extracted core
+crossings: layout
+	$(SIGNOFF) sim bench/crossings.toml ota_gain loop_cm loop_dm startup threshold stage settle \
+	    --samples 0 -j 3 --out build/crossings
+
+# peak device voltages over start-up and full-scale cycles at fast_cold (R11)
+stress:
+	$(SIGNOFF) sim bench/crossings.toml stress --corner fast_cold --schematic --out build/stress
 
 #------------------------------------------------------------------------------
 # checks

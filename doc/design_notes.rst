@@ -123,3 +123,609 @@ named.
        was made, so its hunk no longer matched and the fault check failed
        with an error.
      - The patch is made again from the current cmfb.spice.
+   * - Output common mode 46.6 mV from vcm in the worst of 20 mismatch
+       samples at typical
+     - The 20 uA NTAIL replica of the PMOS reference set all of PBIAS
+       through 1:20, and the 40 kohm degeneration scaled every CMFB
+       offset.
+     - PBIAS replicas at four times the area, degeneration halved and the
+       output compensation raised to 600 fF (section 2). The worst sample
+       on the extracted core reads 29.0 mV.
+   * - CMFB margin fell 8 to 10 deg with larger drive or mirror devices
+     - Their gates load the cmfb and sense nodes, whose poles sit just
+       above the phi1 crossover.
+     - Both keep their first-cut sizes (section 2).
+   * - Output common mode -12 mV at typical and -17 mV at fast_cold (DC)
+     - The split-tail sinks sit 0.5 V higher than NTAIL on their drains,
+       and DIBL made them 8 % heavy, so the CMFB devices wanted more than
+       PBIAS less NTAIL leaves them.
+     - Sinks trimmed from 24 to 23 um. The systematic error lies between
+       -8.9 and +10.3 mV over the corners (DC).
+   * - AC benches without an operating point once the PBIAS replicas grew
+     - Newton failed on the bias alone, where the start-up node rests at a
+       few mV between a 0.5 um pull-up and the vcmi sense device. The
+       transient fallback cannot settle summing nodes that hang on 1 GH
+       inductors, so loop_cm and loop_dm were void.
+     - The start-up pull-up is 2 um (about 4 uA). The summing-node sources
+       of the AC benches follow vcmi and close a weak DC servo on the
+       differential output, which replaces the two solve passes, and the AC
+       benches run with reltol=1e-4. The stage bench now solves at
+       slow_cold by gmin stepping as well.
+   * - 600 fF compensation capacitor did not fit beside the degeneration
+     - The half-cell left 13 um between the resistor and the output track.
+     - The capacitor sits beyond the output track, and the avss lane runs
+       on to its bottom plate.
+   * - Decoder devices at up to 4.35 V at fast_cold
+     - The inner nodes of the select stacks floated when phi2 fell, were
+       kicked to -0.83 V and stayed there on their junctions.
+     - phi2 device at the output end of each stack and the inner nodes held
+       at avss while phi2 is low (section 4).
+   * - LVS found the degeneration ends open with two resistor segments
+     - The strap of the second sink stayed where the last of four segments
+       had been.
+     - The strap position follows the segment count.
+
+2 Output common mode over mismatch
+----------------------------------
+
+The first-cut stage at typical gave 3.6 to 46.6 mV of output common-mode
+error over the 20 fixed-seed samples of output_cm_mismatch (schematic,
+``signoff sim signoff/inicasc.toml stage --corner typical`` on the first-cut
+netlists). The budget for the drawn core is a systematic error of at most
+10 mV and a sigma of at most 9 mV, because extraction splits devices and
+the fixed seeds then give new draws.
+
+Contributors were ranked with ``make cm-rank`` (bench/cm_rank.py). It solves
+the DC operating point of the core and the bias with the differential loop
+closed by 10 Mohm dividers, for 20 seeds, with mismatch switched off
+(mm_ok=0) on every device outside one group. The table gives the sigma of
+the DC output common mode for the first cut (the same method on its
+netlists) and for the final design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Device group
+     - First cut (mV)
+     - Final (mV)
+   * - bias replicas (NTAIL replica xpsnkt, PBIAS replica xprefb and their cascodes)
+     - 16.4
+     - 5.1
+   * - CMFB split-tail sinks
+     - 10.3
+     - 5.6
+   * - CMFB drive against the OTA's CMFB devices
+     - 8.3
+     - 4.9
+   * - CMFB PMOS mirror
+     - 7.5
+     - 4.4
+   * - NTAIL and PBIAS
+     - 3.4
+     - 2.1
+   * - CMFB pairs and degeneration
+     - 1.5
+     - 1.6
+   * - every device
+     - 22.8
+     - 11.7
+
+Within the bias group the NTAIL replica of the PMOS reference (xpsnkt) gave
+12.3 mV alone and the PBIAS replica (xprefb) 4.8 mV, because a 20 uA
+replica sets all 400 uA of PBIAS. The errors of the bias group and of the
+drive act as a current imbalance in the OTA and divide by the CMFB
+transconductance. The sink and mirror errors act at the CMFB input and
+scale with the degeneration resistance.
+
+The attempts are listed below with the worst CMFB phase margin on the
+schematic (fast_cold, loop_cm with ``--schematic``) and the DC sigma of
+every device from cm_rank.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 44 16 16 16
+
+   * - Step
+     - Change
+     - CMFB margin
+     - DC sigma
+     - Kept
+   * - 0
+     - first cut (40 kohm, 250 fF)
+     - 53.8 deg
+     - 22.8 mV
+     - base
+   * - 1
+     - PBIAS replicas 4 x (80 uA), degeneration 20 kohm, 500 fF
+     - 45.9 deg
+     - 11.7 mV
+     - no, margin
+   * - 2
+     - as 1 with 30 kohm and 400 fF
+     - 52.1 deg
+     - 16.0 mV
+     - no, spread
+   * - 3
+     - as 2 with the drive and CMFB devices at 0.9 um, area 2.25 x
+     - 41.6 deg
+     - 15.3 mV
+     - no, margin
+   * - 4
+     - as 2 with the sense mirror at 0.75 um, area 2.25 x
+     - 43.9 deg
+     - 14.8 mV
+     - no, margin and a 13 mV shift
+   * - 5
+     - as 1 with 600 fF
+     - 50.0 deg
+     - 11.7 mV
+     - yes
+
+Larger drive and mirror devices load the cmfb and sense nodes, whose poles
+sit just above the phi1 crossover, so every step that enlarged them lost
+8 to 10 deg. A lower degeneration divides every contributor, and the
+larger output capacitance brings the phi1 crossover back. The amplify
+phase pays with about a quarter of its bandwidth (settling at slow_hot
+22.6 to 24.6 ns on the schematic). The sinks were trimmed from 24 to 23 um,
+because their drains sit 0.5 V above NTAIL's and DIBL made them 8 % heavy,
+which had left a systematic error of -12 mV at typical and -17 mV at
+fast_cold (DC). The systematic error after the trim lies between -8.9 and
++10.3 mV over the four corners (DC).
+
+On the stage bench at typical over the 20 samples, the final design gives
+the figures below. The schematic run is ``signoff sim
+signoff/inicasc.toml stage --corner typical --schematic``, and the extracted
+run is the output_cm_mismatch row of ``signoff run signoff/inicasc.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Figure
+     - Schematic
+     - Extracted core
+   * - worst output common-mode error (row figure)
+     - 27.6 mV
+     - 29.0 mV
+   * - signed common-mode offset, nominal run
+     - -4.7 mV
+     - -4.6 mV
+   * - signed common-mode offset over the samples, mean and sigma
+     - sigma 12.1 mV (mean not computed)
+     - -5.3 mV, 11.3 mV
+   * - residue offset at the input over the samples, sigma
+     - 3.0 mV
+     - 2.0 mV
+
+The sigma budget of 9 mV is not met. The row is met with 21 mV to spare, and
+a sigma below 9 mV would need larger mirror, drive and sink devices, each of
+which costs the CMFB loop more phase margin than the specification's 45 deg
+leaves at fast_cold. The systematic error meets its 10 mV budget at
+typical (-4.6 mV) but reads -15.5 mV at fast_cold, where output_cm holds it
+(17.6 mV against 50 mV).
+
+
+3 Crossings
+-----------
+
+The shortest bench of each block was run once, outside CI, at the crossings
+that the specification's ranges allow. The cases are corners of
+bench/crossings.toml, which is kept out of signoff/ so that ``make check`` does
+not run it. Its rows hold the specification's limits at the four cases. The
+threshold bench holds the sub-ADC alone, so its figures are schematic. Every
+other bench simulates the extracted OTA and CMFB core with the bias, MDAC,
+comparators and decoder as schematics.
+
+The four cases are given below with the reason for each choice.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 9 9 11 9 47
+
+   * - Case
+     - Process
+     - Supply
+     - Temp.
+     - Passives
+     - Choice
+   * - slow_cold
+     - ss
+     - 3.0 V
+     - -40 C
+     - wcs
+     - Slow and cold. This is the locked slow_cold corner, so its figures
+       repeat that corner's on the same netlist.
+   * - fast_hot_low
+     - ff
+     - 3.0 V
+     - 85 C
+     - bcs
+     - Fast and hot at the low supply.
+   * - slow_bcs
+     - ss
+     - 3.0 V
+     - -40 C
+     - bcs
+     - Slow transistors against fast passives. The smaller bcs capacitors and
+       rppd degeneration raise the crossing of both loops towards their
+       other poles, and ss devices have their highest gm at -40 C and their
+       least headroom at 3.0 V. The case is slow_cold with the passives
+       swapped.
+   * - fast_wcs
+     - ff
+     - 3.6 V
+     - -40 C
+     - wcs
+     - Fast transistors against slow passives. The larger wcs rppd
+       degeneration lowers the CMFB loop gain, and the output common-mode
+       error of the locked corners is largest at fast_cold. The case is
+       fast_cold with the passives swapped.
+
+The GDS was built with
+``KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/ota_core.py``
+and the benches were run with the command below, three ngspice runs at a
+time, in 23 minutes. Each run's deck, log and post output are in
+build/cross/crossings/spec/BENCH/CASE.
+
+.. code-block:: sh
+
+   signoff sim bench/crossings.toml ota_gain loop_cm loop_dm startup threshold \
+       stage settle --samples 0 -j 3 --out build/cross/crossings
+
+The crossings were run before the decoder's inner-node fix (section 4). The
+fix touches no analog path, and the stage at typical and fast_cold gave the
+same figures to within 0.0002 LSB and 0.02 mV after it.
+
+The figures that carry a limit are given below against it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 13 10 17 12 10 11 10 10 7
+
+   * - Block
+     - Bench
+     - Figure
+     - Limit
+     - slow_cold
+     - fast_hot_low
+     - slow_bcs
+     - fast_wcs
+     - State
+   * - OTA and bias
+     - ota_gain
+     - gain_db
+     - at least 80 dB (stretch)
+     - 89.92
+     - 78.69
+     - 89.92
+     - 91.07
+     - missed
+   * - CMFB loop
+     - loop_cm
+     - pm_deg
+     - at least 45 deg
+     - 60.48
+     - 46.38
+     - 51.50
+     - 60.63
+     - met
+   * - Amplify loop
+     - loop_dm
+     - pm_deg
+     - at least 60 deg
+     - 93.05
+     - 92.21
+     - 91.51
+     - 90.63
+     - met
+   * - Bias start-up
+     - startup
+     - cm_error_mv
+     - at most 50 mV
+     - 10.31
+     - 2.829
+     - 10.14
+     - 9.234
+     - met
+   * - Comparators
+     - threshold
+     - error_mv
+     - at most 100 mV
+     - 2.686
+     - 4.150
+     - 3.662
+     - 2.686
+     - met
+   * - MDAC and stage
+     - stage
+     - residue_error_lsb
+     - at most 1 LSB
+     - 0.0605
+     - 0.1156
+     - 0.0664
+     - 0.0843
+     - met
+   * - MDAC and stage
+     - stage
+     - gain_error_pct
+     - at most 0.15 %
+     - 0.0196
+     - 0.0415
+     - 0.0215
+     - 0.0236
+     - met
+   * - MDAC and stage
+     - stage
+     - cm_error_mv
+     - at most 50 mV
+     - 10.41
+     - 7.066
+     - 10.27
+     - 16.91
+     - met
+   * - Settling
+     - settle
+     - t_settle_ns
+     - at most 40 ns
+     - 18.55
+     - 21.14
+     - 16.08
+     - 15.74
+     - met
+
+The same runs print the figures below, which have no limit at these cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure (bench)
+     - slow_cold
+     - fast_hot_low
+     - slow_bcs
+     - fast_wcs
+   * - CMFB margin in phi1 / phi2 (loop_cm)
+     - 60.5 / 84.4 deg
+     - 46.4 / 75.5 deg
+     - 51.5 / 79.6 deg
+     - 60.6 / 82.0 deg
+   * - CMFB unity-gain frequency in phi1 / phi2 (loop_cm)
+     - 58 / 26 MHz
+     - 70 / 34 MHz
+     - 76 / 35 MHz
+     - 60 / 27 MHz
+   * - Amplify-phase loop unity-gain frequency (loop_dm)
+     - 102 MHz
+     - 75 MHz
+     - 112 MHz
+     - 97 MHz
+   * - Differential output at the start of phi2, worse polarity (settle)
+     - 63.1 mV
+     - 36.2 mV
+     - 61.6 mV
+     - 23.0 mV
+   * - Supply power at the avdd pin (stage)
+     - 2.37 mW
+     - 2.37 mW
+     - 2.37 mW
+     - 2.93 mW
+
+Every binding row is met at every case. The threshold figures are the
+systematic error of nominal devices, because no mismatch sample was run at
+the crossings. The noise and share benches were not run at the crossings,
+and the power limit applies at typical only.
+
+The stretch row dc_gain is missed at fast_hot_low, with 78.69 dB against
+80 dB. It gates nothing and is listed here as a miss. An operating-point
+print of the schematic OTA in the ota_gain circuit at fast_hot_low and
+slow_hot, from a one-off deck that is not kept, gives the same 78.69 dB and
+shows the cause. The ncas1 level is two stacked diode drops and vcmi is
+one, so as Vth falls with ff devices at 85 C, ncas1 falls to 1.29 V (1.57 V
+at slow_hot) while vcmi falls only to 1.04 V (1.15 V). INPUT is then left with a Vds of
+0.171 V against its Vdsat of 0.182 V, and its output conductance rises from
+87 uS to 244 uS. Both levels come from the bias current and not from avdd,
+so fast and hot at 3.6 V should give the same figure. That case was not
+run.
+
+The CMFB margin at fast_hot_low is 46.38 deg, 1.4 deg above its limit, in
+the phi1 state. The slow_cold and slow_bcs cases differ only in their
+passives, and the bcs passives take 9.0 deg off the phi1 margin there (60.48
+to 51.50 deg). The fast_hot_low case has the same bcs passives with ff
+devices at 85 C.
+
+4 Device stress
+---------------
+
+The sg13_hv devices are rated for 3.3 V, and their Vgs limit holds only at
+L of at least 0.6 um (NMOS) and 0.5 um (PMOS). The deck bench/stress.sp
+runs the whole stage on its schematics at fast_cold (ff, 3.6 V, -40 C, bcs
+passives), a corner that bench/crossings.toml holds for this run alone.
+Every level ramps with avdd from zero over 1 us, the input rests at
+mid-scale until 2.06 us, and it then takes +1 V and -1 V in turn for eight
+periods, to 2.9 us. The post script reads the drain, gate, source and bulk
+nets of every MOS device under xdut from the run's netlist, and prints the
+peak magnitude of each device's Vgs, Vgd and Vds over the whole run. The
+next-stage load is outside the IP and is not counted. The run took
+4 minutes. The figures below are from the run after the decoder fix, made
+by the command below (``make stress`` writes to build/stress instead).
+
+.. code-block:: sh
+
+   signoff sim bench/crossings.toml stress --corner fast_cold --schematic \
+       --out build/stress2
+
+Of the 215 devices, 119 exceed 3.3 V and the highest peak is 3.91 V. Every
+one of the 119 is at its rated length or longer, so no gate above 3.3 V sits
+on a short device (gate_short_l_count is 0). The OTA core, CMFB and bias
+stay at or below 2.70 V, apart from the start-up pull-up xbias.xsupull, and
+the MDAC switches at or below 3.12 V. The first run, before the decoder
+fix, found a third class: the inner nodes of the decoder's select stacks
+floated when phi2 fell, were kicked to -0.83 V and held there by their
+junctions for up to 150 ns, which put up to 4.35 V across xdownan. Each
+select stack now has its phi2 device at the output end and every inner node
+held at avss while phi2 is low, and the dl stack's inner node is held while
+xdlan is off. The decoder now peaks at 3.76 V. The devices above 3.3 V fall
+into the two classes below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 9 14 70
+
+   * - Class
+     - Devices
+     - Peak
+     - Reason or fix
+   * - A
+     - 68
+     - 3.60 to 3.70 V
+     - MDAC clock inverters, most decoder gates and select drivers, the
+       comparator's tail, reset and regenerative devices and buffer
+       pull-ups, and the start-up pull-up xbias.xsupull (L = 20 um). Each
+       carries the 3.6 V rail plus at most 0.1 V of switching overshoot,
+       at its rated length or longer. Acceptable, as the review assumed
+       (R11).
+   * - B
+     - 51
+     - 3.70 to 3.91 V
+     - Comparator keepers, set-reset latch, buffers, output inverters and
+       outm and outp reset devices, and in the decoder the decision
+       inverters, the dl drivers and the new inner-node pull-downs. Their
+       nodes are kicked beyond the rails by up to 0.31 V for under 1 ns at
+       each reset and decision. The largest kick is on hold and holdb. At
+       the reset edge setb rises in 0.2 ns and couples through the
+       gate-drain capacitance of xhu into hold, which only the weak keeper
+       holds, so hold reaches 3.91 V. This is beyond what the review
+       accepted for the 3.6 V corner, and it stays open in signoff/pending
+       (stress_overshoot). The fix is to soften the edges that kick these
+       nodes (setb and resetb into hold and holdb, clk into outm and outp
+       through xrom and xrop) or to add capacitance on the kicked nodes,
+       and then to run the stress bench again.
+
+Every device above 3.3 V is listed below with its L, its three peaks and
+its class. The rows are the over lines of the post script's output
+(post.log of the run), worst first, with the xdut prefix dropped.
+
+.. csv-table::
+   :header: "Device", "L (um)", "Vgs peak (V)", "Vgd peak (V)", "Vds peak (V)", "Class"
+   :widths: 40, 10, 12, 12, 12, 8
+
+   xsubadc.xhigh.xkbn, 1.00, 3.896, 3.913, 3.848, B
+   xsubadc.xhigh.xkbp, 1.00, 3.768, 3.913, 3.801, B
+   xsubadc.xhigh.xkn, 1.00, 3.848, 3.913, 3.896, B
+   xsubadc.xhigh.xkp, 1.00, 3.801, 3.913, 3.768, B
+   xsubadc.xlow.xkbn, 1.00, 3.896, 3.913, 3.848, B
+   xsubadc.xlow.xkbp, 1.00, 3.771, 3.913, 3.796, B
+   xsubadc.xlow.xkn, 1.00, 3.848, 3.913, 3.896, B
+   xsubadc.xlow.xkp, 1.00, 3.796, 3.913, 3.771, B
+   xsubadc.xlow.xhd, 0.60, 3.658, 3.896, 3.896, B
+   xsubadc.xhigh.xhd, 0.60, 3.655, 3.896, 3.896, B
+   xsubadc.xlow.xqbn, 0.60, 3.896, 3.895, 3.743, B
+   xsubadc.xhigh.xqbn, 0.60, 3.896, 3.895, 3.743, B
+   xsubadc.xlow.xqbp, 0.50, 3.771, 3.895, 3.679, B
+   xsubadc.xhigh.xqbp, 0.50, 3.768, 3.895, 3.681, B
+   xsubadc.xhigh.xhbd, 0.60, 3.658, 3.848, 3.848, B
+   xsubadc.xhigh.xqn, 0.60, 3.848, 3.842, 3.704, B
+   xsubadc.xlow.xhbd, 0.60, 3.654, 3.848, 3.848, B
+   xsubadc.xlow.xqn, 0.60, 3.848, 3.841, 3.736, B
+   xsubadc.xhigh.xqp, 0.50, 3.801, 3.842, 3.650, B
+   xsubadc.xlow.xqp, 0.50, 3.796, 3.841, 3.651, B
+   xsubadc.xhigh.xhbu, 0.50, 3.673, 3.733, 3.801, B
+   xsubadc.xlow.xhbu, 0.50, 3.671, 3.724, 3.796, B
+   xsubadc.xlow.xbmn, 0.60, 3.783, 3.783, 3.654, B
+   xsubadc.xhigh.xbpn, 0.60, 3.783, 3.783, 3.655, B
+   xsubadc.xlow.xbmp, 0.50, 3.631, 3.783, 3.671, B
+   xsubadc.xhigh.xbpp, 0.50, 3.632, 3.783, 3.672, B
+   xsubadc.xhigh.xbmn, 0.60, 3.782, 3.781, 3.658, B
+   xsubadc.xhigh.xbmp, 0.50, 3.629, 3.781, 3.667, B
+   xsubadc.xlow.xbpn, 0.60, 3.781, 3.781, 3.658, B
+   xsubadc.xlow.xbpp, 0.50, 3.632, 3.781, 3.667, B
+   xsubadc.xlow.xhu, 0.50, 3.673, 3.734, 3.771, B
+   xsubadc.xhigh.xrom, 0.50, 3.638, 3.771, 3.629, B
+   xsubadc.xlow.xrom, 0.50, 3.638, 3.769, 3.631, B
+   xsubadc.xhigh.xrop, 0.50, 3.638, 3.769, 3.632, B
+   xsubadc.xhigh.xhu, 0.50, 3.671, 3.725, 3.768, B
+   xsubadc.xlow.xrop, 0.50, 3.638, 3.768, 3.632, B
+   xsubadc.xdecode.xmidk1, 0.60, 3.663, 3.759, 2.688, B
+   xsubadc.xdecode.xmidk2, 0.60, 3.663, 3.756, 2.663, B
+   xsubadc.xdecode.xdownk1, 0.60, 3.663, 3.741, 2.688, B
+   xsubadc.xdecode.xmidcn, 0.60, 3.600, 3.643, 3.738, B
+   xsubadc.xhigh.xrbn, 0.60, 3.655, 3.668, 3.738, B
+   xsubadc.xlow.xsbn, 0.60, 3.654, 3.668, 3.738, B
+   xsubadc.xdecode.xdlap, 0.50, 3.666, 3.668, 3.737, B
+   xsubadc.xdecode.xdlbp, 0.50, 3.673, 3.683, 3.737, B
+   xsubadc.xdecode.xqlbn, 0.60, 3.736, 3.728, 3.697, B
+   xsubadc.xhigh.xsbn, 0.60, 3.658, 3.664, 3.729, B
+   xsubadc.xlow.xrbn, 0.60, 3.658, 3.664, 3.728, B
+   xsubadc.xdecode.xqlbp, 0.50, 3.651, 3.728, 3.673, B
+   xsubadc.xdecode.xdlk, 0.60, 3.704, 3.701, 2.838, B
+   xsubadc.xdecode.xqhbn, 0.60, 3.704, 3.699, 3.685, B
+   xsubadc.xdecode.xupan, 0.60, 3.704, 3.703, 2.697, B
+   xsubadc.xdecode.xqhbp, 0.50, 3.650, 3.699, 3.666, A
+   xsubadc.xdecode.xdownk2, 0.60, 3.663, 3.699, 0.436, A
+   xsubadc.xdecode.xdlbn, 0.60, 3.697, 3.686, 2.838, A
+   xsubadc.xdecode.xmidan, 0.60, 3.695, 3.694, 2.688, A
+   xsubadc.xdecode.xdhn, 0.60, 3.685, 3.682, 3.693, A
+   xsubadc.xdecode.xdownan, 0.60, 3.692, 3.692, 2.944, A
+   xsubadc.xdecode.xdowncn, 0.60, 3.600, 3.681, 3.691, A
+   xsubadc.xdecode.xdlan, 0.60, 3.672, 3.668, 3.690, A
+   xsubadc.xdecode.xdownbn, 0.60, 3.685, 3.687, 0.436, A
+   xsubadc.xdecode.xmidbn, 0.60, 3.685, 3.684, 2.663, A
+   xsubadc.xdecode.xdhp, 0.50, 3.666, 3.682, 3.663, A
+   xsubadc.xdecode.xmidn, 0.60, 3.643, 3.681, 3.638, A
+   xsubadc.xdecode.xmidp, 0.50, 3.681, 3.681, 3.633, A
+   xsubadc.xdecode.xmidap, 0.50, 3.651, 3.679, 3.681, A
+   xsubadc.xdecode.xmidbp, 0.50, 3.666, 3.681, 3.681, A
+   xsubadc.xdecode.xmidcp, 0.50, 3.600, 3.643, 3.681, A
+   xsubadc.xdecode.xmidip, 0.50, 3.681, 3.680, 3.628, A
+   xsubadc.xdecode.xdownin, 0.60, 3.681, 3.680, 3.634, A
+   xsubadc.xdecode.xdownn, 0.60, 3.681, 3.681, 3.642, A
+   xsubadc.xdecode.xdowncp, 0.50, 3.600, 3.681, 3.679, A
+   xsubadc.xdecode.xdownp, 0.50, 3.679, 3.681, 3.631, A
+   xsubadc.xdecode.xmidin, 0.60, 3.643, 3.680, 3.634, A
+   xsubadc.xdecode.xdownip, 0.50, 3.679, 3.680, 3.628, A
+   xsubadc.xdecode.xdownap, 0.50, 3.673, 3.678, 3.679, A
+   xsubadc.xdecode.xdownbp, 0.50, 3.666, 3.679, 3.679, A
+   xsubadc.xhigh.xrbp, 0.50, 3.672, 3.668, 3.673, A
+   xsubadc.xlow.xsbp, 0.50, 3.671, 3.668, 3.673, A
+   xmdac.xphi1en, 0.60, 3.600, 3.616, 3.672, A
+   xsubadc.xhigh.xsbp, 0.50, 3.667, 3.664, 3.671, A
+   xsubadc.xlow.xrbp, 0.50, 3.667, 3.664, 3.671, A
+   xmdac.xphi1n, 0.60, 3.601, 3.602, 3.668, A
+   xsubadc.xdecode.xupk1, 0.60, 3.663, 3.663, 2.697, A
+   xsubadc.xdecode.xp2bn, 0.60, 3.601, 3.628, 3.663, A
+   xmdac.xphi2n, 0.60, 3.601, 3.604, 3.662, A
+   xmdac.xphi2p, 0.50, 3.600, 3.604, 3.658, A
+   xsubadc.xdecode.xclkn, 0.60, 3.600, 3.600, 3.655, A
+   xsubadc.xhigh.xtail, 0.60, 3.655, 3.654, 1.551, A
+   xsubadc.xlow.xtail, 0.60, 3.655, 3.654, 1.551, A
+   xsubadc.xhigh.xrright, 0.50, 3.638, 3.654, 3.640, A
+   xsubadc.xlow.xrleft, 0.50, 3.638, 3.654, 3.640, A
+   xsubadc.xlow.xrright, 0.50, 3.638, 3.654, 3.640, A
+   xsubadc.xhigh.xrleft, 0.50, 3.638, 3.654, 3.640, A
+   xsubadc.xdecode.xupap, 0.50, 3.650, 3.650, 3.651, A
+   xsubadc.xdecode.xupbp, 0.50, 3.600, 3.646, 3.651, A
+   xsubadc.xdecode.xupip, 0.50, 3.651, 3.650, 3.626, A
+   xsubadc.xdecode.xupp, 0.50, 3.651, 3.649, 3.627, A
+   xsubadc.xdecode.xupin, 0.60, 3.646, 3.650, 3.633, A
+   xsubadc.xdecode.xupn, 0.60, 3.646, 3.649, 3.642, A
+   xsubadc.xdecode.xmidbn2, 0.60, 3.634, 3.634, 3.649, A
+   xsubadc.xdecode.xdownbn2, 0.60, 3.634, 3.634, 3.649, A
+   xsubadc.xdecode.xupbn2, 0.60, 3.633, 3.633, 3.648, A
+   xsubadc.xdecode.xp2bp, 0.50, 3.600, 3.628, 3.647, A
+   xsubadc.xdecode.xupbn, 0.60, 3.600, 3.646, 3.628, A
+   xmdac.xphi1p, 0.50, 3.601, 3.602, 3.643, A
+   xmdac.xphi1ep, 0.50, 3.600, 3.616, 3.643, A
+   xsubadc.xdecode.xclkp, 0.50, 3.600, 3.600, 3.638, A
+   xsubadc.xdecode.xdownbp2, 0.50, 3.628, 3.634, 3.622, A
+   xsubadc.xdecode.xmidbp2, 0.50, 3.628, 3.634, 3.633, A
+   xsubadc.xdecode.xupbp2, 0.50, 3.626, 3.633, 3.623, A
+   xsubadc.xhigh.xpleft, 0.50, 3.632, 3.615, 3.629, A
+   xsubadc.xhigh.xpright, 0.50, 3.629, 3.615, 3.632, A
+   xsubadc.xlow.xpleft, 0.50, 3.632, 3.615, 3.631, A
+   xsubadc.xlow.xpright, 0.50, 3.631, 3.615, 3.632, A
+   xsubadc.xlow.xnleft, 0.60, 3.617, 3.615, 3.623, A
+   xsubadc.xhigh.xnright, 0.60, 3.618, 3.615, 3.623, A
+   xsubadc.xhigh.xnleft, 0.60, 3.615, 3.615, 3.623, A
+   xsubadc.xlow.xnright, 0.60, 3.618, 3.615, 3.623, A
+   xbias.xsupull, 20.00, 3.600, 1.270, 3.528, A

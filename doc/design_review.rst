@@ -100,8 +100,11 @@ that covers it.
        select drivers, comparator, start-up devices) is at L of at least
        0.6 um (NMOS) and 0.5 um (PMOS). Analog devices at 0.5 um NMOS have
        their gates on bias levels below 2 V.
-     - the peak-stress run at fast_cold is not built yet and is listed in
-       signoff/pending (stress_run).
+     - ``make stress`` (bench/stress.sp at fast_cold), recorded in
+       doc/design_notes.rst, section 4. No device above 3.3 V is shorter
+       than its rated L. 51 comparator and decoder devices peak at 3.70 to
+       3.91 V for under 1 ns at clock edges, which stays open in
+       signoff/pending (stress_overshoot).
 
 2 Second review
 ---------------

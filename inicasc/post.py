@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from inicasc import MeasurementError, loop, noise, power, residue, settle, threshold, wrdata
+from inicasc import MeasurementError, loop, noise, power, residue, settle, stress, threshold, wrdata
 from inicasc.waveform import value_at
 
 # Clock of the stage benches. The input is read 1.5 ns before phi1e falls,
@@ -230,6 +230,7 @@ BENCHES = {
     "startup":   startup,
     "ota_gain":  ota_gain,
     "threshold": threshold_bench,
+    "stress":    stress.bench,
 }
 
 

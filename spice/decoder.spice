@@ -13,27 +13,40 @@ xqhbn   qhb     qh      avss    avss  sg13_hv_nmos w=3u   l=0.6u ng=1  $ drives 
 xqlbp   qlb     ql      avdd    avdd  sg13_hv_pmos w=6u   l=0.5u ng=1  $ matched to xqhbp
 xqlbn   qlb     ql      avss    avss  sg13_hv_nmos w=3u   l=0.6u ng=1  $ matched to xqhbn
 
+* phi2 complement for the stack pull-downs
+xp2bp   phi2b   phi2    avdd    avdd  sg13_hv_pmos w=2u   l=0.5u ng=1  $ six small gates
+xp2bn   phi2b   phi2    avss    avss  sg13_hv_nmos w=1u   l=0.6u ng=1  $ six small gates
+
 * up select gate
+* In each select stack the phi2 device sits at the output end, and every
+* inner node is held at avss while phi2 is low. A floating inner node was
+* kicked to -0.8 V by the falling phi2 edge and held there by its junction,
+* which put 4.3 V across the device above it.
 xupap   upb_int qh      avdd    avdd  sg13_hv_pmos w=2u   l=0.5u ng=1  $ drives the two select predrivers
 xupbp   upb_int phi2    avdd    avdd  sg13_hv_pmos w=2u   l=0.5u ng=1  $ drives the two select predrivers
-xupan   upb_int qh      up_s1   avss  sg13_hv_nmos w=2u   l=0.6u ng=1  $ series pair, twice the inverter width
-xupbn   up_s1   phi2    avss    avss  sg13_hv_nmos w=2u   l=0.6u ng=1  $ series pair, twice the inverter width
+xupbn   upb_int phi2    up_s1   avss  sg13_hv_nmos w=2u   l=0.6u ng=1  $ series pair, twice the inverter width
+xupan   up_s1   qh      avss    avss  sg13_hv_nmos w=2u   l=0.6u ng=1  $ series pair, twice the inverter width
+xupk1   up_s1   phi2b   avss    avss  sg13_hv_nmos w=1u   l=0.6u ng=1  $ inner node to avss in phi1
 
 * mid select gate
 xmidap  midb_int ql     avdd    avdd  sg13_hv_pmos w=2u   l=0.5u ng=1  $ drives the two select predrivers
 xmidbp  midb_int qhb    avdd    avdd  sg13_hv_pmos w=2u   l=0.5u ng=1  $ drives the two select predrivers
 xmidcp  midb_int phi2   avdd    avdd  sg13_hv_pmos w=2u   l=0.5u ng=1  $ drives the two select predrivers
-xmidan  midb_int ql     mid_s1  avss  sg13_hv_nmos w=3u   l=0.6u ng=1  $ stack of three, three times the inverter width
-xmidbn  mid_s1  qhb     mid_s2  avss  sg13_hv_nmos w=3u   l=0.6u ng=1  $ stack of three
-xmidcn  mid_s2  phi2    avss    avss  sg13_hv_nmos w=3u   l=0.6u ng=1  $ stack of three
+xmidcn  midb_int phi2   mid_s1  avss  sg13_hv_nmos w=3u   l=0.6u ng=1  $ stack of three, three times the inverter width
+xmidan  mid_s1  ql      mid_s2  avss  sg13_hv_nmos w=3u   l=0.6u ng=1  $ stack of three
+xmidbn  mid_s2  qhb     avss    avss  sg13_hv_nmos w=3u   l=0.6u ng=1  $ stack of three
+xmidk1  mid_s1  phi2b   avss    avss  sg13_hv_nmos w=1u   l=0.6u ng=1  $ inner node to avss in phi1
+xmidk2  mid_s2  phi2b   avss    avss  sg13_hv_nmos w=1u   l=0.6u ng=1  $ inner node to avss in phi1
 
 * down select gate
 xdownap downb_int qlb   avdd    avdd  sg13_hv_pmos w=2u   l=0.5u ng=1  $ drives the two select predrivers
 xdownbp downb_int qhb   avdd    avdd  sg13_hv_pmos w=2u   l=0.5u ng=1  $ drives the two select predrivers
 xdowncp downb_int phi2  avdd    avdd  sg13_hv_pmos w=2u   l=0.5u ng=1  $ drives the two select predrivers
-xdownan downb_int qlb   down_s1 avss  sg13_hv_nmos w=3u   l=0.6u ng=1  $ stack of three
-xdownbn down_s1 qhb     down_s2 avss  sg13_hv_nmos w=3u   l=0.6u ng=1  $ stack of three
-xdowncn down_s2 phi2    avss    avss  sg13_hv_nmos w=3u   l=0.6u ng=1  $ stack of three
+xdowncn downb_int phi2  down_s1 avss  sg13_hv_nmos w=3u   l=0.6u ng=1  $ stack of three
+xdownan down_s1 qlb     down_s2 avss  sg13_hv_nmos w=3u   l=0.6u ng=1  $ stack of three
+xdownbn down_s2 qhb     avss    avss  sg13_hv_nmos w=3u   l=0.6u ng=1  $ stack of three
+xdownk1 down_s1 phi2b   avss    avss  sg13_hv_nmos w=1u   l=0.6u ng=1  $ inner node to avss in phi1
+xdownk2 down_s2 phi2b   avss    avss  sg13_hv_nmos w=1u   l=0.6u ng=1  $ inner node to avss in phi1
 
 * true-phase predrivers
 xupip   up_int  upb_int avdd    avdd  sg13_hv_pmos w=4u   l=0.5u ng=1  $ a quarter of the final driver
@@ -64,6 +77,7 @@ xdlap   dl      qhb     avdd    avdd  sg13_hv_pmos w=4u   l=0.5u ng=1  $ same st
 xdlbp   dl      qlb     avdd    avdd  sg13_hv_pmos w=4u   l=0.5u ng=1  $ same strength as the dh driver
 xdlan   dl      qhb     dl_s1   avss  sg13_hv_nmos w=4u   l=0.6u ng=1  $ series pair, twice the inverter width
 xdlbn   dl_s1   qlb     avss    avss  sg13_hv_nmos w=4u   l=0.6u ng=1  $ series pair, twice the inverter width
+xdlk    dl_s1   qh      avss    avss  sg13_hv_nmos w=1u   l=0.6u ng=1  $ inner node to avss whenever xdlan is off
 
 * wire load estimates
 cqhb    qhb       avss  3f

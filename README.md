@@ -45,6 +45,7 @@ The review findings need some figures that no row holds. They are printed by the
 
 | Figure | typical | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|
+| CMFB share of the tail current, schematic (`make share`) | 0.312 | 0.307 | 0.316 | 0.321 |
 | differential output at the start of phi2, worse polarity (settle) | 38.7 mV | 64.3 mV | 63.1 mV | 22.6 mV |
 | amplify-phase loop unity-gain frequency (loop_dm) | 91.5 MHz | 81.1 MHz | 101.8 MHz | 107.5 MHz |
 | CMFB margin in phi1 / phi2 (loop_cm) | 54.2 / 79.4 deg | 56.5 / 82.1 deg | 60.5 / 84.4 deg | 51.6 / 77.4 deg |
@@ -53,11 +54,13 @@ The review findings need some figures that no row holds. They are printed by the
 | signed output common-mode offset, mean over the levels (stage) | -4.6 mV | +7.4 mV | +10.2 mV | -15.5 mV |
 | supply power at the avdd pin (stage) | 2.63 mW | 2.35 mW | 2.37 mW | 2.93 mW |
 
-Over the 20 mismatch samples at typical the signed output common-mode offset has a mean of -5.3 mV and a sigma of 11.3 mV, and the residue offset, referred to the input, a mean of 0.30 mV and a sigma of 1.99 mV (extracted core, from the samples of the same run). The sigma budget of 9 mV for the common mode is not met; doc/design_notes.rst (section 2) gives the ranking of contributors and the attempts.
+Over the 20 mismatch samples at typical the signed output common-mode offset has a mean of -5.3 mV and a sigma of 11.3 mV, and the residue offset, referred to the input, a mean of 0.30 mV and a sigma of 1.99 mV (extracted core, from the samples of the same run). The design budget of 9 mV for that sigma is not met, and doc/design_notes.rst (section 2) gives the ranking of contributors and the attempts.
 
 Noise is an estimate from .noise, since ngspice devices are silent in a transient. The transient benches keep ngspice's transient fallback for the operating point (a 30 us run with a 2 us supply ramp), but in this run every one of them found its operating point by Newton with gmin stepping, slow_cold included.
 
 The code pins follow the comparator decisions, so dh dl reads 11, 01 and 00 for D = +1, 0 and -1. The stage bench reads both pins at every level, so a wrong or invalid code fails the function rows. They are held from the decision, within 2 ns after phi1e falls, until the next one, and are not gated by phi2.
+
+The crossings of the ranges and the device stress were run once outside CI (`make crossings`, `make stress`), and doc/design_notes.rst (sections 3 and 4) holds their figures. Every binding row holds at the four crossings. The CMFB margin is lowest at ff, 3.0 V, 85 C with bcs passives (46.4 deg against 45). The stretch row dc_gain reads 78.7 dB there, which stays in signoff/pending (crossing_dc_gain). At fast_cold no device above 3.3 V is shorter than its rated length, and 51 comparator and decoder devices see 3.70 to 3.91 V for under 1 ns at clock edges, which also stays in signoff/pending (stress_overshoot).
 
 Three planted faults are caught by `signoff run`: a PBIAS replica of the bias typed 46 um instead of 64 um (output_cm), the decoder's code pins swapped (function_typical), and the input labels of the two half-cells swapped in the layout script (LVS of ota_core.toml).
 
@@ -99,8 +102,8 @@ The project needs the tools below on PATH. `signoff` is the project's sign-off c
 |---|---|
 | spice/ | the stage, one block a file: ota, cmfb, bias, strongarm, decoder, mdac, and the parents ota_core (the drawn core), subadc and stage |
 | layout/ | ota_core.py (the core layout), rules.py (own rule checks) and plot_layout.py (the layout picture) |
-| bench/ | one ngspice deck a row, and the parts the decks share: the next-stage load (nextstage.spice), the bench supplies and references (supplies.spice), the clocks and input levels of the stage (stage_levels.spice) and the static switch states of the AC benches (amplify_state.spice); the schematic-only CMFB share deck (share.sp) and the mismatch ranking script (cm_rank.py) |
-| inicasc/ | measurement package: residue, gain, common mode, power, settling, loop gain, noise and threshold figures, and post.py for the benches |
+| bench/ | one ngspice deck a row, and the parts the decks share: the next-stage load (nextstage.spice), the bench supplies and references (supplies.spice), the clocks and input levels of the stage (stage_levels.spice) and the static switch states of the AC benches (amplify_state.spice); the schematic-only CMFB share deck (share.sp), the mismatch ranking script (cm_rank.py), and the crossing corners with the stress run (crossings.toml, stress.sp) |
+| inicasc/ | measurement package: residue, gain, common mode, power, settling, loop gain, noise, threshold and device stress figures, and post.py for the benches |
 | tests/ | tests of the measurement package and of layout/rules.py, their known-answer cases written by tests/cases/make_cases.py and tests/cases/make_layouts.py, listed misses in misses.txt, planted faults in faults/ |
 | signoff/ | the locked limits files, the configurations inicasc.toml (every row, kind models) and ota_core.toml (the drawn core, kind analog), and the pending list |
 | doc/ | the design review table, the design notes and the layout picture |
