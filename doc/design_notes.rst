@@ -130,7 +130,7 @@ named.
        offset.
      - PBIAS replicas at four times the area, degeneration halved and the
        output compensation raised to 600 fF (section 2). The worst sample
-       on the extracted core reads 29.0 mV.
+       on the extracted core reads 28.9 mV.
    * - CMFB margin fell 8 to 10 deg with larger drive or mirror devices
      - Their gates load the cmfb and sense nodes, whose poles sit just
        above the phi1 crossover.
@@ -276,7 +276,8 @@ fast_cold (DC). The systematic error after the trim lies between -8.9 and
 On the stage bench at typical over the 20 samples, the final design gives
 the figures below. The schematic run is ``signoff sim
 signoff/inicasc.toml stage --corner typical --schematic``, and the extracted
-run is the output_cm_mismatch row of ``signoff run signoff/inicasc.toml``.
+run is the output_cm_mismatch row of ``signoff run signoff/inicasc.toml``
+in the clean-clone CI run of commit 66cfad0.
 
 .. list-table::
    :header-rows: 1
@@ -287,13 +288,13 @@ run is the output_cm_mismatch row of ``signoff run signoff/inicasc.toml``.
      - Extracted core
    * - worst output common-mode error (row figure)
      - 27.6 mV
-     - 29.0 mV
+     - 28.9 mV
    * - signed common-mode offset, nominal run
      - -4.7 mV
      - -4.6 mV
    * - signed common-mode offset over the samples, mean and sigma
      - sigma 12.1 mV (mean not computed)
-     - -5.3 mV, 11.3 mV
+     - -5.2 mV, 11.3 mV
    * - residue offset at the input over the samples, sigma
      - 3.0 mV
      - 2.0 mV
@@ -517,7 +518,8 @@ the crossings. The noise and share benches were not run at the crossings,
 and the power limit applies at typical only.
 
 The stretch row dc_gain is missed at fast_hot_low, with 78.69 dB against
-80 dB. It gates nothing and is listed here as a miss. An operating-point
+80 dB. It gates nothing and stays in signoff/pending (crossing_dc_gain). An
+operating-point
 print of the schematic OTA in the ota_gain circuit at fast_hot_low and
 slow_hot, from a one-off deck that is not kept, gives the same 78.69 dB and
 shows the cause. The ncas1 level is two stacked diode drops and vcmi is
@@ -525,8 +527,14 @@ one, so as Vth falls with ff devices at 85 C, ncas1 falls to 1.29 V (1.57 V
 at slow_hot) while vcmi falls only to 1.04 V (1.15 V). INPUT is then left with a Vds of
 0.171 V against its Vdsat of 0.182 V, and its output conductance rises from
 87 uS to 244 uS. Both levels come from the bias current and not from avdd,
-so fast and hot at 3.6 V should give the same figure. That case was not
-run.
+and an operating point at ff, 3.6 V, 85 C (DC, the OTA closed by 10 Mohm
+dividers as in bench/cm_rank.py) gives INPUT 0.175 V against 0.181 V, the
+same condition. Over typical, the four locked corners and both fast hot
+cases, INPUT's Vds spans 0.17 to 0.46 V while NCAS1 keeps only 20 to 30 mV
+above its saturation voltage and NCAS2 has no more than 0.25 V to spare
+with an output at 1.10 V. ncas1 can therefore not simply be raised. Its
+reference needs a temperature coefficient that follows the tail voltage,
+and that change is not made yet.
 
 The CMFB margin at fast_hot_low is 46.38 deg, 1.4 deg above its limit, in
 the phi1 state. The slow_cold and slow_bcs cases differ only in their

@@ -20,22 +20,22 @@ inicasc is the first-stage residue amplifier of a 10-bit, 10 MS/s pipeline ADC o
 
 The OTA and CMFB core (ota_core) is drawn by layout/ota_core.py and passes the kit's KLayout DRC deck with zero errors, the LVS of `signoff run` (Magic and Netgen) and the kit's KLayout LVS deck (`make lvs`). The project's own rule script (`make rules`) finds no LU.b or wide-metal spacing violation. The core measures 57.9 x 208.0 um (ota_core.area_um2 = 12035, reported and not binding).
 
-Every row of signoff/inicasc.toml simulates the extracted core (Magic, capacitance only) with the bias, MDAC, comparators and decoder as schematics. The column Netlist says so: "extracted core" means ota_core from its layout and the other blocks from their SPICE netlists. The figures below were made by `signoff run signoff/inicasc.toml` and `signoff run signoff/ota_core.toml` on the commit that holds this table, the runs that `make check` makes; the closing note of the clean-clone CI run gives its time. Figures are in the unit of their limit, and the worst corner is given where the row covers several. The threshold row holds 20 fixed-seed mismatch samples at each corner, and output_cm_mismatch 20 at typical. signoff/inicasc.toml ends SIGNOFF OPEN, because the model agreement row and the parts not built yet stand in signoff/pending. signoff/ota_core.toml ends SIGNOFF PASS.
+Every row of signoff/inicasc.toml simulates the extracted core (Magic, capacitance only) with the bias, MDAC, comparators and decoder as schematics. The column Netlist says so: "extracted core" means ota_core from its layout and the other blocks from their SPICE netlists. The figures below were made by `.ci/run` on a clean clone of commit 66cfad0 (`make check`, with `signoff run signoff/inicasc.toml` and `signoff run signoff/ota_core.toml`), which took 27 min 54 s on 8 cores. The commits after it change only documents. Figures are in the unit of their limit, and the worst corner is given where the row covers several. The threshold row holds 20 fixed-seed mismatch samples at each corner, and output_cm_mismatch 20 at typical. signoff/inicasc.toml ends SIGNOFF OPEN, because the model agreement row and the parts not built yet stand in signoff/pending. signoff/ota_core.toml ends SIGNOFF PASS.
 
 | Row | Figure | Limit | Typical | Worst corner | Netlist | State |
 |---|---|---|---|---|---|---|
 | settling (ota_core.toml) | settle.t_settle_ns | at most 40 ns | 17.82 | 24.53 at slow_hot | extracted core | met |
-| function_typical | stage.residue_error_lsb | at most 1 LSB | 0.0692 | 0.0692 at typical | extracted core | met |
-| function | stage.residue_error_lsb | at most 1 LSB | 0.0692 | 0.0967 at fast_cold | extracted core | met |
+| function_typical | stage.residue_error_lsb | at most 1 LSB | 0.0691 | 0.0691 at typical | extracted core | met |
+| function | stage.residue_error_lsb | at most 1 LSB | 0.0691 | 0.0969 at fast_cold | extracted core | met |
 | settling | settle.t_settle_ns | at most 40 ns | 17.82 | 24.53 at slow_hot | extracted core | met |
 | phase_margin | loop_dm.pm_deg | at least 60 deg | 92.03 | 89.37 at fast_cold | extracted core | met |
 | cmfb_phase_margin | loop_cm.pm_deg | at least 45 deg | 54.21 | 51.60 at fast_cold | extracted core | met |
-| gain_error | stage.gain_error_pct | at most 0.15 % | 0.0218 | 0.0269 at fast_cold | extracted core | met |
+| gain_error | stage.gain_error_pct | at most 0.15 % | 0.0217 | 0.0270 at fast_cold | extracted core | met |
 | output_cm | stage.cm_error_mv | at most 50 mV | 6.78 | 17.62 at fast_cold | extracted core | met |
-| output_cm_mismatch | stage.cm_error_mv | at most 50 mV | 28.96 (20 samples) | 28.96 at sample 6 | extracted core | met |
+| output_cm_mismatch | stage.cm_error_mv | at most 50 mV | 28.92 (20 samples) | 28.92 at sample 6 | extracted core | met |
 | threshold | threshold.error_mv | at most 100 mV | 34.91 (20 samples) | 35.89 at slow_hot sample 19 | schematic (sub-ADC alone) | met |
 | noise | noise.vn_in_uv | at most 250 uV | 133.0 | 138.4 at fast_cold, 85 C | extracted core | met (estimate) |
-| power | stage.power_mw | at most 4 mW | 2.627 | 2.627 at typical | extracted core | met |
+| power | stage.power_mw | at most 4 mW | 2.631 | 2.631 at typical | extracted core | met |
 | startup | startup.cm_error_mv | at most 50 mV | 1.86 | 10.31 at slow_cold | extracted core | met |
 | model_agreement | model.residue_error_mv | at most 1 mV | not run | not run | model | not built, pending |
 | pipeline_sndr | pipeline.sndr_db | at least 57 dB (stretch) | not run | not run | model | not built, pending |
@@ -46,15 +46,15 @@ The review findings need some figures that no row holds. They are printed by the
 | Figure | typical | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|
 | CMFB share of the tail current, schematic (`make share`) | 0.312 | 0.307 | 0.316 | 0.321 |
-| differential output at the start of phi2, worse polarity (settle) | 38.7 mV | 64.3 mV | 63.1 mV | 22.6 mV |
+| differential output at the start of phi2, worse polarity (settle) | 38.7 mV | 64.3 mV | 63.0 mV | 22.6 mV |
 | amplify-phase loop unity-gain frequency (loop_dm) | 91.5 MHz | 81.1 MHz | 101.8 MHz | 107.5 MHz |
 | CMFB margin in phi1 / phi2 (loop_cm) | 54.2 / 79.4 deg | 56.5 / 82.1 deg | 60.5 / 84.4 deg | 51.6 / 77.4 deg |
 | CMFB unity-gain frequency in phi1 / phi2 (loop_cm) | 64.5 / 29.8 MHz | 52.7 / 24.7 MHz | 57.8 / 26.4 MHz | 79.4 / 36.4 MHz |
 | sampled / amplify-phase noise at 85 C, input-referred (noise) | 97.9 / 90.0 uV | 93.7 / 90.8 uV | not run | 102.8 / 92.7 uV |
 | signed output common-mode offset, mean over the levels (stage) | -4.6 mV | +7.4 mV | +10.2 mV | -15.5 mV |
-| supply power at the avdd pin (stage) | 2.63 mW | 2.35 mW | 2.37 mW | 2.93 mW |
+| supply power at the avdd pin (stage) | 2.63 mW | 2.36 mW | 2.38 mW | 2.93 mW |
 
-Over the 20 mismatch samples at typical the signed output common-mode offset has a mean of -5.3 mV and a sigma of 11.3 mV, and the residue offset, referred to the input, a mean of 0.30 mV and a sigma of 1.99 mV (extracted core, from the samples of the same run). The design budget of 9 mV for that sigma is not met, and doc/design_notes.rst (section 2) gives the ranking of contributors and the attempts.
+Over the 20 mismatch samples at typical the signed output common-mode offset has a mean of -5.2 mV and a sigma of 11.3 mV, and the residue offset, referred to the input, a mean of 0.27 mV and a sigma of 1.96 mV (extracted core, from the samples of the same run). The design budget of 9 mV for that sigma is not met, and doc/design_notes.rst (section 2) gives the ranking of contributors and the attempts.
 
 Noise is an estimate from .noise, since ngspice devices are silent in a transient. The transient benches keep ngspice's transient fallback for the operating point (a 30 us run with a 2 us supply ramp), but in this run every one of them found its operating point by Newton with gmin stepping, slow_cold included.
 
