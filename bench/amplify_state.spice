@@ -26,9 +26,9 @@ rinn     inn_src  inn      50
 * summing-node bias
 * The summing nodes touch only capacitors and gates in phi2, so they are
 * biased through inductors that are open at loop frequencies. The sources
-* behind them follow vcmi and close a weak DC servo around the differential
-* output, because Newton does not find the balanced state of the open-loop
-* OTA at every corner. The servo is gone above a few hertz, and the run is
+* behind them follow vcmi, so no second solve pass is needed, and close a
+* weak DC servo around the differential output, so the operating point is
+* that of a closed loop. The servo is gone above a few hertz, and the run is
 * void where a summing node ends more than 5 mV from vcmi.
 esump    sumbias_p 0    vol='v(vcmi) + 0.005 * (v(outp) - v(outn))'
 esumn    sumbias_n 0    vol='v(vcmi) - 0.005 * (v(outp) - v(outn))'

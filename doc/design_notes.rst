@@ -146,7 +146,7 @@ named.
        few mV between a 0.5 um pull-up and the vcmi sense device. The
        transient fallback cannot settle summing nodes that hang on 1 GH
        inductors, so loop_cm and loop_dm were void.
-     - The start-up pull-up is 2 um (about 4 uA). The summing-node sources
+     - The start-up pull-up is 2 um (about 8 uA at typical). The summing-node sources
        of the AC benches follow vcmi and close a weak DC servo on the
        differential output, which replaces the two solve passes, and the AC
        benches run with reltol=1e-4. The stage bench now solves at

@@ -49,7 +49,7 @@ xp2bot   pcas2  pcas2  p2mid  avdd  sg13_hv_pmos w=48u  l=0.5u ng=4   $ PCAS2 Vs
 * Every branch conducts only once vcmi is up, so the bias has a second,
 * dead operating point. While vcmi is low the kick devices pull pbias and
 * pcas1 down, the PMOS sources lift vcmi, and once vcmi is up they turn off.
-xsupull  start  avss   avdd   avdd  sg13_hv_pmos w=2u   l=20u  ng=1   $ weak pull-up, about 4 uA, strong enough that Newton finds the bias operating point
+xsupull  start  avss   avdd   avdd  sg13_hv_pmos w=2u   l=20u  ng=1   $ weak pull-up, about 8 uA, strong enough that Newton finds the bias operating point
 xsusense start  vcmi   avss   avss  sg13_hv_nmos w=2u   l=1u   ng=1   $ pulls start to avss once vcmi passes Vth
 xsukickb pbias  start  avss   avss  sg13_hv_nmos w=1u   l=1u   ng=1   $ pulls pbias down while the bias is dead
 xsukickc pcas1  start  avss   avss  sg13_hv_nmos w=1u   l=1u   ng=1   $ opens the cascodes of the PMOS sources
