@@ -55,9 +55,9 @@ cdl      dl       avss     20f
 .control
 set num_threads=1
 
-* Newton can fail on the whole stage at slow_cold, as it does in the stage
-* bench. The operating point then falls back to a 30 us transient with a
-* 2 us supply ramp, long enough for the bias references to settle.
+* Where Newton fails on the whole stage, the operating point falls back to
+* a 30 us transient with a 2 us supply ramp, long enough for the bias
+* references to settle.
 optran 1 1 1 10n 30u 2u
 
 set wr_singlescale

@@ -12,8 +12,8 @@
 .control
 set num_threads=1
 
-* Newton fails on the whole stage at slow_cold, so the operating point falls
-* back to a 30 us transient with a 2 us supply ramp, long enough for the bias
+* Where Newton fails on the whole stage, the operating point falls back to
+* a 30 us transient with a 2 us supply ramp, long enough for the bias
 * references to settle.
 optran 1 1 1 10n 30u 2u
 

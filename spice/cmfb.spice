@@ -7,7 +7,7 @@
 xpa1     sense  outp   sa1    avss  sg13_hv_nmos w=40u  l=0.6u ng=4   $ wide, so Vgs stays near Vth and the sink keeps 0.15 V at outp = 1.10 V
 xpa2     refd   vcm    sa2    avss  sg13_hv_nmos w=40u  l=0.6u ng=4   $ matched to xpa1
 xra      sa1    sa2    avss   rppd  w=0.5u l=40u   b=0               $ about 20 kohm, 19 uA at 0.5 V stays inside the 30 uA sinks
-xsa1     sa1    ntail  avss   avss  sg13_hv_nmos w=23u  l=1u   ng=2   $ split tail, 30 uA; one um under NTAIL density because its drain sits 0.5 V higher
+xsa1     sa1    ntail  avss   avss  sg13_hv_nmos w=23u  l=1u   ng=2   $ split tail, 30 uA, 1 um narrower than NTAIL density, as its drain sits 0.5 V higher
 xsa2     sa2    ntail  avss   avss  sg13_hv_nmos w=23u  l=1u   ng=2   $ matched to xsa1
 
 * pair B, outn against vcm

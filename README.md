@@ -102,7 +102,7 @@ The project needs the tools below on PATH. `signoff` is the project's sign-off c
 |---|---|
 | spice/ | the stage, one block a file: ota, cmfb, bias, strongarm, decoder, mdac, and the parents ota_core (the drawn core), subadc and stage |
 | layout/ | ota_core.py (the core layout), rules.py (own rule checks) and plot_layout.py (the layout picture) |
-| bench/ | one ngspice deck a row, and the parts the decks share: the next-stage load (nextstage.spice), the bench supplies and references (supplies.spice), the clocks and input levels of the stage (stage_levels.spice) and the static switch states of the AC benches (amplify_state.spice); the schematic-only CMFB share deck (share.sp), the mismatch ranking script (cm_rank.py), and the crossing corners with the stress run (crossings.toml, stress.sp) |
+| bench/ | one ngspice deck a row, and the parts the decks share: the next-stage load (nextstage.spice), the bench supplies and references (supplies.spice), the clocks and input levels of the stage (stage_levels.spice) and the static switch states of the AC benches (amplify_state.spice); the schematic-only CMFB share deck (share.sp), the mismatch ranking script (cm_rank.py), the crossing corners with the stress run (crossings.toml, stress.sp), and the cells and benches that both stage configurations include (benches.toml) |
 | inicasc/ | measurement package: residue, gain, common mode, power, settling, loop gain, noise, threshold and device stress figures, and post.py for the benches |
 | tests/ | tests of the measurement package and of layout/rules.py, their known-answer cases written by tests/cases/make_cases.py and tests/cases/make_layouts.py, listed misses in misses.txt, planted faults in faults/ |
 | signoff/ | the locked limits files, the configurations inicasc.toml (every row, kind models) and ota_core.toml (the drawn core, kind analog), and the pending list |
