@@ -20,7 +20,7 @@ inicasc is the first-stage residue amplifier of a 10-bit, 10 MS/s pipeline ADC o
 
 The OTA and CMFB core (ota_core) is drawn by layout/ota_core.py and passes the kit's KLayout DRC deck with zero errors, the LVS of `signoff run` (Magic and Netgen) and the kit's KLayout LVS deck (`make lvs`). The project's own rule script (`make rules`) finds no LU.b or wide-metal spacing violation. The core measures 57.9 x 208.0 um (ota_core.area_um2 = 12035, reported and not binding).
 
-Every row of signoff/inicasc.toml simulates the extracted core (Magic, capacitance only) with the bias, MDAC, comparators and decoder as schematics. The column Netlist says so: "extracted core" means ota_core from its layout and the other blocks from their SPICE netlists. The figures below were made by `.ci/run` on a clean clone of commit 66cfad0 (`make check`, with `signoff run signoff/inicasc.toml` and `signoff run signoff/ota_core.toml`), which took 27 min 54 s on 8 cores. The commits after it change only documents and comments, and a second clean-clone run of commit f317f28 (28 min 0 s) gave the same value for every row. Figures are in the unit of their limit, and the worst corner is given where the row covers several. The threshold row holds 20 fixed-seed mismatch samples at each corner, and output_cm_mismatch 20 at typical. signoff/inicasc.toml ends SIGNOFF OPEN, because the model agreement row and the parts not built yet stand in signoff/pending. signoff/ota_core.toml ends SIGNOFF PASS.
+Every row of signoff/inicasc.toml simulates the extracted core (Magic, capacitance only) with the bias, MDAC, comparators and decoder as schematics. The column Netlist says so: "extracted core" means ota_core from its layout and the other blocks from their SPICE netlists. The figures below were made by `.ci/run` on a clean clone of commit 66cfad0 (`make check`, with `signoff run signoff/inicasc.toml` and `signoff run signoff/ota_core.toml`), which took 27 min 54 s on 8 cores. The commits after it change only documents, comments and the arrangement of the configuration files, and clean-clone runs of commits f317f28 (28 min 0 s) and 1435892 (27 min 43 s) gave the same value for every row. Figures are in the unit of their limit, and the worst corner is given where the row covers several. The threshold row holds 20 fixed-seed mismatch samples at each corner, and output_cm_mismatch 20 at typical. signoff/inicasc.toml ends SIGNOFF OPEN, because the model agreement row and the parts not built yet stand in signoff/pending. signoff/ota_core.toml ends SIGNOFF PASS.
 
 | Row | Figure | Limit | Typical | Worst corner | Netlist | State |
 |---|---|---|---|---|---|---|
