@@ -10,7 +10,7 @@ CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 GDS      := build/gds/ota_core.gds
 
-.PHONY: all stage layout lvs rules plot share cm-rank crossings stress test check pending clean
+.PHONY: all stage layout lvs rules plot plots share cm-rank crossings stress linearity test model-check check pending clean
 
 all: layout stage
 
@@ -67,13 +67,33 @@ crossings: layout
 stress:
 	$(SIGNOFF) sim bench/crossings.toml stress --corner fast_cold --schematic --out build/stress
 
+# code-density DNL and INL of the model pipeline, with the parameters that
+# the pipeline bench takes from the block benches at typical
+linearity: layout
+	$(SIGNOFF) sim signoff/inicasc.toml pipeline --corner typical --out build/linearity
+	$(PYTHON) -m inicasc.linearity build/linearity/codes build/linearity/spec/pipeline/typical/command.log
+
+# datasheet plots from one signoff sim of their benches at typical
+PLOT_BENCHES := settle loop_dm loop_cm noise pipeline
+PLOT_SIM     := $(SIGNOFF) sim signoff/inicasc.toml $(PLOT_BENCHES) --corner typical --out build/plots -j 2
+
+plots: layout
+	$(PLOT_SIM)
+	$(PYTHON) doc/plots.py build/plots --command "$(PLOT_SIM)" --benches $(PLOT_BENCHES)
+
 #------------------------------------------------------------------------------
 # checks
 #------------------------------------------------------------------------------
 test:
 	$(PYTHON) -m pytest -q tests
 
-check: test lvs rules
+# self-checking testbench of the stage model, in Icarus
+model-check:
+	mkdir -p build/model
+	iverilog -g2012 -o build/model/stage_tb.vvp model/stage.sv model/stage_tb.sv
+	vvp -n build/model/stage_tb.vvp
+
+check: test model-check lvs rules
 	@set -e; for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		$(SIGNOFF) run $$config; \

@@ -1,21 +1,23 @@
 *------------------------------------------------------------------------------
 * amplify_state.spice   static switch states and load for AC benches
 *------------------------------------------------------------------------------
-* amplify = 1 holds the amplify phase (phi2 high, mid selected), 0 the
-* sampling phase (phi1 and phi1e high, outputs shorted, load off)
+* amplify = 1 holds the amplify phase (phi2 high, the select of code
+* asserted), 0 the sampling phase (phi1 and phi1e high, outputs shorted, load
+* off, no select asserted)
 .param amplify = 1
+.param code    = 0
 vphi1    phi1_src  0  {(1 - amplify) * vdd}
 rphi1    phi1_src  phi1   50
 vphi1e   phi1e_src 0  {(1 - amplify) * vdd}
 rphi1e   phi1e_src phi1e  50
 vphi2    phi2_src  0  {amplify * vdd}
 rphi2    phi2_src  phi2   50
-vup      up    0  0
-vupb     upb   0  {vdd}
-vmid     mid   0  {amplify * vdd}
-vmidb    midb  0  {(1 - amplify) * vdd}
-vdown    down  0  0
-vdownb   downb 0  {vdd}
+vup      up    0  {code > 0  ? amplify * vdd : 0}
+vupb     upb   0  {code > 0  ? (1 - amplify) * vdd : vdd}
+vmid     mid   0  {code == 0 ? amplify * vdd : 0}
+vmidb    midb  0  {code == 0 ? (1 - amplify) * vdd : vdd}
+vdown    down  0  {code < 0  ? amplify * vdd : 0}
+vdownb   downb 0  {code < 0  ? (1 - amplify) * vdd : vdd}
 
 * inputs at mid-scale
 vinp     inp_src  0        dc 1.6 ac 0

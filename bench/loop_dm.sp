@@ -28,7 +28,7 @@ set wr_vecnames
 op
 wrdata loop_dm_op.dat v(vcmi) v(sump) v(sumn)
 
-ac dec 40 100k 10g
+ac dec 40 1k 10g
 let vv = v(outp)
 let iv = i(vprobep)
 wrdata loop_dm_vrun.dat vv iv
@@ -37,9 +37,13 @@ alter @vprobep[acmag] = 0
 alter @vproben[acmag] = 0
 alter @iprobep[acmag] = 1
 alter @iproben[acmag] = 1
-ac dec 40 100k 10g
+ac dec 40 1k 10g
 let vi = v(outp)
 let ii = i(vprobep)
-wrdata loop_dm_irun.dat vi ii
+
+* feedback factor, read here because the voltage probe of the first run splits
+* the output and leaves only 1 / (1 + T) of its volt on the array side
+let beta = (v(sump) - v(sumn)) / (v(outp) - v(outn))
+wrdata loop_dm_irun.dat vi ii beta
 .endc
 .end

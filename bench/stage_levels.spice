@@ -1,19 +1,7 @@
 *------------------------------------------------------------------------------
-* stage_levels.spice   clocks, ten input levels, stage and load
+* stage_levels.spice   ten input levels of the stage bench
 *------------------------------------------------------------------------------
-.include supplies.spice
-.include nextstage.spice
-
-*------------------------------------------------------------------------------
-* clocks, 10 MHz, 0.3 ns edges
-*------------------------------------------------------------------------------
-* phi1 and phi1e start high, so the operating point has every plate driven
-vphi1    phi1_src  0  pulse({vdd} 0 47.2n 0.3n 0.3n 52.2n 100n)
-rphi1    phi1_src  phi1   50
-vphi1e   phi1e_src 0  pulse({vdd} 0 46.2n 0.3n 0.3n 53.2n 100n)
-rphi1e   phi1e_src phi1e  50
-vphi2    phi2_src  0  pulse(0 {vdd} 50n   0.3n 0.3n 47.2n 100n)
-rphi2    phi2_src  phi2   50
+.include stage_clocks.spice
 
 *------------------------------------------------------------------------------
 * input levels
@@ -33,16 +21,3 @@ vinn     inn_src  0  pwl(0 2.100
 + 660n 1.575 660.3n 1.525   760n 1.525  760.3n 1.400  860n 1.400  860.3n 1.250
 + 960n 1.250 960.3n 1.100)
 rinn     inn_src  inn      50
-
-*------------------------------------------------------------------------------
-* stage and next-stage load
-*------------------------------------------------------------------------------
-xdut     inp inn outp outn refp vcm refn thp thn ibias phi1 phi1e phi2 dh dl avdd avss stage
-
-vvsum    vsum_src 0        1.1
-rvsum    vsum_src vsum     10
-xload    outp outn vsum vcm vcm vcm vcm phi1 phi2 avdd_bench avss nextstage
-
-* code pins into a logic input each
-cdh      dh       avss     20f
-cdl      dl       avss     20f

@@ -164,6 +164,18 @@ named.
      - The strap of the second sink stayed where the last of four segments
        had been.
      - The strap position follows the segment count.
+   * - Model feedback factor read 0.25 at 1 kHz against 0.41 at 1 MHz
+     - The ratio of summing-node to output voltage was read in the
+       voltage-probe run of loop_dm, where the probe splits the output and
+       the array side carries only 1 / (1 + T) of the injected volt, so the
+       core's own coupling from its output set the summing node below the
+       OTA pole.
+     - The ratio is read in the current-probe run, where the output is one
+       node. It reads 0.4061 from 1 kHz to 30 MHz (section 5).
+   * - Self-checking model bench failed every level with unknown codes
+     - Icarus 13 reads $isunknown of a concatenation of automatic task
+       arguments as unknown.
+     - Each code pin is tested on its own, and the bench passes.
 
 2 Output common mode over mismatch
 ----------------------------------
@@ -737,3 +749,93 @@ its class. The rows are the over lines of the post script's output
    xsubadc.xhigh.xnleft, 0.60, 3.615, 3.615, 3.623, A
    xsubadc.xlow.xnright, 0.60, 3.618, 3.615, 3.623, A
    xbias.xsupull, 20.00, 3.600, 1.270, 3.528, A
+
+5 Stage model
+-------------
+
+model/stage.sv is the real-number model of the stage. Its parameters come
+from block decks at the corner of the run, and never from a fit to the
+stage's residue. ``python3 -m inicasc.model`` (the model bench) runs the decks
+below through the corner header and the cells of ``signoff``, so the OTA core
+is the extracted one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 20 54
+
+   * - Parameter
+     - Deck
+     - Reading
+   * - OPEN_LOOP_GAIN_DB
+     - ota_gain.sp
+     - differential gain at 1 Hz, outputs at vcm
+   * - LOOP_UGF_MHZ
+     - loop_dm.sp
+     - unity crossing of the Tian-probe loop gain
+   * - FEEDBACK_FACTOR
+     - loop_dm.sp
+     - summing-node to output ratio of the current-probe run at 1 MHz
+   * - CAP_RATIO
+     - dac_gain.sp
+     - reference-to-residue gain at 1 kHz with up selected, times
+       (1 + T) / T with T from loop_dm at the same frequency
+   * - SLEW_V_PER_NS, DELAY_NS
+     - settle.sp
+     - mean slope between 20 % and 60 % of each 1 V step, slower polarity,
+       and the start of slewing extrapolated back from the 20 % point
+   * - THRESHOLD_HIGH_V, THRESHOLD_LOW_V
+     - threshold.sp
+     - bisected thresholds of the nominal sub-ADC
+   * - NOISE_UV
+     - noise.sp
+     - sampled and amplify-phase noise at the corner's temperature,
+       referred to the input (estimate from .noise)
+   * - OFFSET_MV
+     - stage levels
+     - residue at 0 V input in the stage's own nominal run, less the
+       model's gain times the input sampled
+
+The agreement run then simulates the transistor stage on a 0 V level and 16
+more: both full-scale ends, 0.22 V and 0.28 V on each side of both
+thresholds, and ten levels drawn with a fixed seed and kept 30 mV clear of
+the thresholds, because there the comparator decides by its kickback and not
+by its static threshold. The model runs in Icarus with its noise off on the
+input voltages that the transistors sampled, and model.residue_error_mv is
+the largest residue difference at the end of phi2. The offset comes from
+the same run without mismatch, since a sample's offset of about 2 mV at the
+input would take the residue 4 mV off the nominal stage (review T5).
+
+A run at typical gave the figures below (``signoff sim signoff/inicasc.toml
+model --corner typical``, extracted core). The model is settled at the end of phi2,
+so the agreement rests on its static terms. Its 1 V step settles in
+15.2 ns against 17.8 ns on the transistors, because the transistor step has
+a slower tail after 10 ns that a single pole does not hold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Figure
+     - Value
+     - Note
+   * - residue_error_mv
+     - 0.189
+     - largest at the full-scale ends, model 0.19 mV high
+   * - gain_error_pct (model)
+     - 0.0090
+     - the transistor stage reads 0.0217
+   * - t_settle_model_ns / t_settle_transistor_ns
+     - 15.2 / 17.8
+     - 1 V step to 0.05 %
+
+With one Cf unit left off the P side (tests/faults/mdac_missing_cf_unit.patch)
+the same bench reads CAP_RATIO 1.154 and a model gain error of 7.67 %,
+while the model still meets the transistors within 0.54 mV, so the model
+follows the array and the project row model_gain_error catches the slip.
+
+The pipeline bench (``python3 -m inicasc.pipeline``) runs the same decks
+and a 0 V stage run for the offset, and builds seven 1.5-bit stages and a
+3-bit flash from the model with the first stage's parameters and the noise
+on. Its first run at typical read an SNDR of 61.15 dB, an SFDR of 82.3 dB
+and an ENOB of 9.87 bits at 0.9985 MHz and -0.5 dBFS.
+

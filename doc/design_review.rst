@@ -87,7 +87,8 @@ that covers it.
      - The model's seeded noise would use most of the 1 mV agreement limit.
      - minor
      - The model agreement runs with the model's noise off.
-     - not built yet, listed in signoff/pending (model).
+     - The model bench (inicasc/model.py) runs the model with NOISE_UV at 0
+       and prints the noise estimate as a parameter.
    * - R10
      - The sampled kT/C figure holds only with 1 pF per side.
      - minor
@@ -212,4 +213,5 @@ plan was fixed. No limit was eased.
      - minor
      - The agreement run takes the offset of its own nominal run, and the
        mismatch sigma goes to the datasheet.
-     - not built yet, listed in signoff/pending (model).
+     - The model bench reads OFFSET_MV from the 0 V level of its stage run
+       without mismatch. The datasheet gives the mismatch sigma (section 6).

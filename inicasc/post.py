@@ -134,8 +134,8 @@ def share():
     emit("cmfb_share_max", max(shares))
 
 
-def settle_bench():
-    table = wrdata.read(run_dir() / "settle.dat")
+def settle_cycles(table):
+    """Settling time in ns and start value in mV of each measured cycle."""
     t = table["time"]
     vdiff = differential(table)
     times, starts = [], []
@@ -143,6 +143,11 @@ def settle_bench():
         begin = cycle * SETTLE_PERIOD
         times.append(settle.settling_time_ns(t, vdiff, begin + PHI2_START, begin + SETTLE_STOP))
         starts.append(value_at(t, vdiff, begin + PHI2_START) * 1e3)
+    return times, starts
+
+
+def settle_bench():
+    times, starts = settle_cycles(wrdata.read(run_dir() / "settle.dat"))
     for cycle, time, start in zip(SETTLE_CYCLES, times, starts):
         print(f"cycle {cycle}: settled in {time:.3f} ns, {start:+.2f} mV at the start of phi2")
     emit("t_settle_ns", settle.worse_ns(*times))
@@ -183,8 +188,8 @@ def loop_cm():
     emit("pm_deg", loop.worse_pm(*margins))
 
 
-def noise_bench():
-    folder = run_dir()
+def noise_parts(folder):
+    """Sampled and amplify-phase noise referred to the input, in uV rms."""
     check_summing_nodes(folder / "noise_op2.dat")
     sampled = wrdata.read(folder / "noise_sampled.dat")
     amplify = wrdata.read(folder / "noise_amplify.dat")
@@ -192,6 +197,11 @@ def noise_bench():
                                      sampled["onoise_spectrum"].real) * 1e6
     amplify_uv = noise.refer_uv(noise.integrate_rms(amplify["frequency"].real,
                                                     amplify["onoise_spectrum"].real), 2.0)
+    return sampled_uv, amplify_uv
+
+
+def noise_bench():
+    sampled_uv, amplify_uv = noise_parts(run_dir())
     emit("sampled_uv", sampled_uv)
     emit("ktc_uv", noise.ktc_uv(C_SAMPLE, corner_temp()))
     emit("amplify_uv", amplify_uv)

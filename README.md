@@ -72,7 +72,8 @@ Three planted faults are caught by `signoff run`: a PBIAS replica of the bias ty
 |---|---|
 | `make` | draws the core and runs the stage at typical, without mismatch |
 | `make check` | everything below marked CI, then `signoff run` on signoff/inicasc.toml and signoff/ota_core.toml |
-| `make test` | the measurement and rule tests (CI) |
+| `make test` | the measurement, model and rule tests (CI) |
+| `make model-check` | the self-checking Icarus testbench of the stage model, model/stage_tb.sv (CI) |
 | `make layout` | draws the core into build/gds/ota_core.gds (CI) |
 | `make lvs` | the kit's KLayout LVS deck on the core against spice/ota_core.spice, failing on a mismatch (CI) |
 | `make rules` | layout/rules.py, the specification's LU.b and wide-metal spacing rules measured on the core, failing on any violation (CI) |
@@ -81,6 +82,8 @@ Three planted faults are caught by `signoff run`: a PBIAS replica of the bias ty
 | `make cm-rank` | the output common-mode spread of each device group (doc/design_notes.rst, section 2) |
 | `make crossings` | each block's shortest bench at the crossings of the ranges, on the extracted core |
 | `make stress` | peak device voltages over start-up and full-scale cycles at fast_cold (review R11) |
+| `make linearity` | DNL and INL of the model pipeline by code density, typical parameters |
+| `make plots` | the datasheet plots in doc/plots/, from one `signoff sim` of their benches at typical |
 
 ## 3 Tools
 
@@ -94,6 +97,8 @@ The project needs the tools below on PATH. `signoff` is the project's sign-off c
 | pytest | the measurement tests |
 | KLayout with its Python module | the layout script, the kit's DRC and LVS decks, layout/rules.py and the layout picture |
 | Magic, Netgen | extraction and LVS inside `signoff run` |
+| Icarus Verilog (iverilog -g2012, vvp) | the stage model, its self-checking testbench and the pipeline of stage models |
+| matplotlib | the datasheet plots (`make plots`, outside CI) |
 | GNU make, patch | the Makefile and the planted-fault patches |
 
 ## 4 Tree
@@ -102,9 +107,10 @@ The project needs the tools below on PATH. `signoff` is the project's sign-off c
 |---|---|
 | spice/ | the stage, one block a file: ota, cmfb, bias, strongarm, decoder, mdac, and the parents ota_core (the drawn core), subadc and stage |
 | layout/ | ota_core.py (the core layout), rules.py (own rule checks) and plot_layout.py (the layout picture) |
-| bench/ | one ngspice deck a row, and the parts the decks share: the next-stage load (nextstage.spice), the bench supplies and references (supplies.spice), the clocks and input levels of the stage (stage_levels.spice) and the static switch states of the AC benches (amplify_state.spice); the schematic-only CMFB share deck (share.sp), the mismatch ranking script (cm_rank.py), the crossing corners with the stress run (crossings.toml, stress.sp), and the cells and benches that both stage configurations include (benches.toml) |
-| inicasc/ | measurement package: residue, gain, common mode, power, settling, loop gain, noise, threshold and device stress figures, and post.py for the benches |
+| bench/ | one ngspice deck a row, and the parts the decks share: the next-stage load (nextstage.spice), the bench supplies and references (supplies.spice), the clocks, load and input levels of the stage (stage_clocks.spice, stage_levels.spice) and the static switch states of the AC benches (amplify_state.spice); the reference-gain deck of the model (dac_gain.sp); the schematic-only CMFB share deck (share.sp), the mismatch ranking script (cm_rank.py), the crossing corners with the stress run (crossings.toml, stress.sp), and the cells and benches that both stage configurations include (benches.toml) |
+| model/ | stage.sv (the real-number model of the stage), stage_tb.sv (its self-checking testbench), stage_run.sv (the model over a file of levels), pipeline.sv and pipeline_tb.sv (the 10-bit pipeline of stage models) |
+| inicasc/ | measurement package: residue, gain, common mode, power, settling, loop gain, noise, threshold and device stress figures, post.py for the benches, model.py (the model bench), pipeline.py and spectrum.py (the pipeline bench and its FFT figures) and linearity.py (code density) |
 | tests/ | tests of the measurement package and of layout/rules.py, their known-answer cases written by tests/cases/make_cases.py and tests/cases/make_layouts.py, listed misses in misses.txt, planted faults in faults/ |
 | signoff/ | the locked limits files, the configurations inicasc.toml (every row, kind models) and ota_core.toml (the drawn core, kind analog), and the pending list |
-| doc/ | the design review table, the design notes and the layout picture |
+| doc/ | the datasheet (datasheet.rst, with characteristics.rst written by tables.py from a run's values), the porting report (porting.rst), the design review table, the design notes, the plots (plots.py writes doc/plots/) and the layout picture |
 | .ci/run | CI entry point |
