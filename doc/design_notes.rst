@@ -529,24 +529,75 @@ systematic error of nominal devices, because no mismatch sample was run at
 the crossings. The noise and share benches were not run at the crossings,
 and the power limit applies at typical only.
 
-The stretch row dc_gain is missed at fast_hot_low, with 78.69 dB against
-80 dB. It gates nothing and stays in signoff/pending (crossing_dc_gain). An
-operating-point
-print of the schematic OTA in the ota_gain circuit at fast_hot_low and
-slow_hot, from a one-off deck that is not kept, gives the same 78.69 dB and
-shows the cause. The ncas1 level is two stacked diode drops and vcmi is
-one, so as Vth falls with ff devices at 85 C, ncas1 falls to 1.29 V (1.57 V
-at slow_hot) while vcmi falls only to 1.04 V (1.15 V). INPUT is then left with a Vds of
-0.171 V against its Vdsat of 0.182 V, and its output conductance rises from
-87 uS to 244 uS. Both levels come from the bias current and not from avdd,
-and an operating point at ff, 3.6 V, 85 C (DC, the OTA closed by 10 Mohm
-dividers as in bench/cm_rank.py) gives INPUT 0.175 V against 0.181 V, the
-same condition. Over typical, the four locked corners and both fast hot
-cases, INPUT's Vds spans 0.17 to 0.46 V while NCAS1 keeps only 20 to 30 mV
-above its saturation voltage and NCAS2 has no more than 0.25 V to spare
-with an output at 1.10 V. ncas1 can therefore not simply be raised. Its
-reference needs a temperature coefficient that follows the tail voltage,
-and that change is not made yet.
+The first crossing run missed the stretch row dc_gain at fast_hot_low, with
+78.69 dB against 80 dB. An operating-point print of the schematic OTA in
+the ota_gain circuit, from a one-off deck that is not kept, gave the same
+78.69 dB and showed the cause. The ncas1 level was two stacked diode drops
+and vcmi one, so as Vth falls with ff devices at 85 C, ncas1 fell to 1.29 V
+(1.57 V at slow_hot) while vcmi fell only to 1.04 V (1.15 V). INPUT was left
+with a Vds of 0.171 V against its Vdsat of 0.182 V, and its output
+conductance rose from 87 uS to 244 uS. NCAS1 kept only 17 to 33 mV above its
+saturation voltage at every corner and NCAS2 as little as 67 mV of spare
+with an output at 1.10 V, so ncas1 could not simply be raised. With ncas1
+and ncas2 shifted by fixed offsets in a one-off deck at fast_hot_low, ncas1
+alone reached at most 79.2 dB (at +30 to +40 mV), while ncas2 raised by
+50 mV alone gave 81.3 dB.
+
+Three attempts on the bias were made, each run with the ota_gain bench at
+fast_hot_low (``signoff sim bench/crossings.toml ota_gain --corner
+fast_hot_low --samples 0``) and at the four locked corners (``signoff sim
+signoff/inicasc.toml ota_gain``), extracted core. The margins are Vds less
+Vdsat of INPUT and NCAS1, and the spare of NCAS2 with an output at 1.10 V,
+from schematic operating points at the same corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - gain_db, and margins INPUT / NCAS1 / NCAS2 (mV)
+     - fast_hot_low
+     - typical
+     - slow_hot
+     - slow_cold
+     - fast_cold
+   * - Two-diode ncas1 and ncas2 stacks (before)
+     - 78.69, -11 / 32 / 183
+     - 88.69, 155 / 24 / 124
+     - 85.53, 112 / 17 / 70
+     - 89.92, 329 / 19 / 67
+     - 91.07, 200 / 33 / 180
+   * - 1: ncas1 a vcmi replica plus 0.31 V on rppd, ncas2 unchanged
+     - 79.17, 10 / 9 / 183
+     - 90.68, 61 / 123 / 124
+     - 86.65, 57 / 75 / 70
+     - 96.05, 111 / 246 / 67
+     - 93.57, 66 / 173 / 180
+   * - 2: as 1 with 0.33 V, and ncas2 a vcmi replica plus an rppd drop
+     - 81.10, 26 / 16 / 161
+     - 88.95, 76 / 65 / 167
+     - 87.41, 75 / 71 / 55
+     - 94.16, 125 / 116 / 182
+     - 90.13, 77 / 61 / 280
+   * - 3: as 2 for ncas1, ncas2 a follower of ncas1 plus a Vgs difference
+       and 0.11 V on rppd (kept)
+     - 82.04, 26 / 28 / 149
+     - 87.85, 75 / 48 / 184
+     - 86.32, 74 / 51 / 75
+     - 91.33, 123 / 59 / 240
+     - 88.97, 76 / 45 / 296
+
+Attempt 1 made every locked corner better, but the unchanged ncas2 then
+squeezed NCAS1 at fast_hot_low. In attempt 2 the two resistor drops moved
+the wrong way with the passive corners, since bcs shrinks them at
+fast_hot_low and wcs grows them at slow_hot, and the NCAS2 spare at slow_hot
+fell to 55 mV. In attempt 3 the step from ncas1 to ncas2 is mostly a Vgs
+difference between a follower at 0.5 uA/um and a diode at 5 uA/um, which
+follows temperature more than process, so every spare stays at or above the
+smallest one before the change. The new branch draws 40 uA from its own
+sink. With attempt 3 the stage at slow_cold read 0.0485 LSB, 0.0164 % and
+11.66 mV, settling at slow_hot 24.84 ns, the loop margins at fast_cold
+89.40 and 51.43 deg, the CMFB margin at fast_hot_low 46.36 deg, and
+start-up at slow_cold 11.58 mV, each within its limit.
 
 The CMFB margin at fast_hot_low is 46.38 deg, 1.4 deg above its limit, in
 the phi1 state. The slow_cold and slow_bcs cases differ only in their
@@ -621,6 +672,55 @@ into the two classes below.
        nodes (setb and resetb into hold and holdb, clk into outm and outp
        through xrom and xrop) or to add capacitance on the kicked nodes,
        and then to run the stress bench again.
+
+Attempts on the class B overshoot were made after that run. Each was first
+tried on a short fast_cold deck of the sub-ADC alone (not kept), then run
+with the stress bench at fast_cold and the threshold bench at typical and
+slow_hot (``signoff sim signoff/inicasc.toml threshold --corner
+typical,slow_hot --samples 0``). The bound aimed at is that of class A,
+3.70 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 20 16
+
+   * - Change
+     - Above 3.3 V
+     - Above 3.70 V
+     - Highest peak
+     - Threshold error typical / slow_hot
+   * - none (run above)
+     - 119 of 215
+     - 51
+     - 3.913 V, xhigh.xkbn
+     - 3.66 / 3.17 mV
+   * - 1: xsbp and xrbp from 4 to 1 um, so setb and resetb rise gently at
+       reset, and 14 fF of cap_cmim on hold and on holdb
+     - 119 of 215
+     - 48
+     - 3.780 V, xhigh.xbpn (outp kicked at reset)
+     - 3.66 / 3.17 mV
+   * - 2: as 1, plus the equalizer xeq between outm and outp at reset, the
+       decoder's inner-node pull-downs from 1 to 2 um, and the dl stack
+       with its qlb device at the output end (kept)
+     - 121 of 217
+     - 31
+     - 3.783 V, xdecode.xdlap and xdlbp (dl dips below avss)
+     - 3.66 / 3.17 mV
+
+Every remaining peak comes from a steep edge that couples into a weakly held
+node, and each cure moved the kick or cost decision time. Weaker setb and
+resetb pull-ups remove most of the reset kick on hold and holdb, but the
+node then takes the Miller kick of set and reset at the decision (3.87 V
+with 1 um on both sides). Capacitance on hold and holdb slows the decision
+(24 fF cost 0.13 ns, 54 fF 0.28 ns) for a 30 to 50 % smaller kick. The kick
+on setb and resetb at the decision (3.74 V) can only be softened on the q
+path. With attempt 2 the comparator decides 1.06 to 1.51 ns after phi1e
+falls at slow_hot with 10 mV overdrive (1.04 to 1.48 ns before), and the
+code pins follow at 1.47 to 2.00 ns (1.95 ns before), from a one-off deck
+that is not kept. The stage at slow_hot and fast_cold read 0.0631 and
+0.0980 LSB, and the threshold row over 20 samples at slow_hot 35.9 mV as
+before.
 
 Every device above 3.3 V is listed below with its L, its three peaks and
 its class. The rows are the over lines of the post script's output

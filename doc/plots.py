@@ -48,14 +48,19 @@ class PlotError(Exception):
 # run folders and labels
 #------------------------------------------------------------------------------
 
+SIMULATED = ("spice", "bench", "inicasc", "model", "layout", "signoff", "Makefile")
+
+
 def commit():
     def git(*args):
         result = subprocess.run(["git", *args], cwd=ROOT, capture_output=True, text=True)
         if result.returncode != 0:
             raise PlotError(f"git {' '.join(args)} failed: {result.stderr.strip()}")
         return result.stdout.strip()
+    # only changes to what the runs simulate mark the commit
     head = git("rev-parse", "--short", "HEAD")
-    return head + "+changes" if git("status", "--porcelain") else head
+    changed = git("status", "--porcelain", "--", *SIMULATED)
+    return head + "+changes" if changed else head
 
 
 class Run:

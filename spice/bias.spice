@@ -23,16 +23,24 @@ xvsrcc   vcmi   pcas1  vsrc   avdd  sg13_hv_pmos w=8u   l=0.5u ng=1   $ PCAS1 de
 xvdiode  vcmi   vcmi   avss   avss  sg13_hv_nmos w=1.6u l=1u   ng=1   $ Vgs of INPUT plus the 0.3 V that the tail needs
 
 * ncas1 stack
+* ncas1 sits a resistor drop above a vcmi replica, so it follows the OTA tail
+* over process and temperature. A stack of two diodes would fall about twice
+* as fast as vcmi with fast devices when hot, and leave INPUT in triode.
 xn1srcb  n1src  pbias  avdd   avdd  sg13_hv_pmos w=16u  l=1u   ng=2   $ 20 uA source
 xn1srcc  ncas1  pcas1  n1src  avdd  sg13_hv_pmos w=8u   l=0.5u ng=1   $ cascode of the source
-xn1top   ncas1  ncas1  n1mid  avss  sg13_hv_nmos w=40u  l=0.5u ng=4   $ NCAS1 Vgs with its body effect, less its overdrive
-xn1bot   n1mid  n1mid  avss   avss  sg13_hv_nmos w=20u  l=0.5u ng=2   $ half the INPUT density, so INPUT keeps about 0.27 V
+xn1shift ncas1  n1mid  avss   rppd  w=0.5u l=32u   b=0               $ about 0.33 V at 20 uA, leaves INPUT 25 to 125 mV above Vdsat
+xn1bot   n1mid  n1mid  avss   avss  sg13_hv_nmos w=1.6u l=1u   ng=1   $ vcmi replica, equal to xvdiode
 
 * ncas2 stack
+* ncas2 is ncas1 shifted up by a Vgs difference and a resistor drop. The Vgs
+* difference grows with NCAS1 Vdsat when hot, and the resistor keeps the step
+* up when cold, so NCAS1 keeps its headroom without taking the output swing.
 xn2srcb  n2src  pbias  avdd   avdd  sg13_hv_pmos w=16u  l=1u   ng=2   $ 20 uA source
 xn2srcc  ncas2  pcas1  n2src  avdd  sg13_hv_pmos w=8u   l=0.5u ng=1   $ cascode of the source
-xn2top   ncas2  ncas2  n2mid  avss  sg13_hv_nmos w=40u  l=0.5u ng=4   $ NCAS2 Vgs with its body effect
-xn2bot   n2mid  n2mid  avss   avss  sg13_hv_nmos w=4u   l=1u   ng=1   $ one diode Vgs plus the 0.25 V of NCAS1
+xn2shift ncas2  n2dio  avss   rppd  w=0.5u l=11u   b=0               $ about 0.11 V at 20 uA
+xn2top   n2dio  n2dio  n2mid  avss  sg13_hv_nmos w=4u   l=0.5u ng=1   $ 5 uA/um, against xn2fol about 0.18 V, rising with temperature
+xn2fol   avdd   ncas1  n2mid  avss  sg13_hv_nmos w=40u  l=0.5u ng=4   $ follower from ncas1, 0.5 uA/um, same source so no body effect difference
+xn2sink  n2mid  ntail  avss   avss  sg13_hv_nmos w=32u  l=1u   ng=4   $ 40 uA, NTAIL density, for both devices above
 
 * pcas1 diode
 xp1snkt  p1snk  ntail  avss   avss  sg13_hv_nmos w=16u  l=1u   ng=2   $ 20 uA sink

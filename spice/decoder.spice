@@ -26,7 +26,7 @@ xupap   upb_int qh      avdd    avdd  sg13_hv_pmos w=2u   l=0.5u ng=1  $ drives 
 xupbp   upb_int phi2    avdd    avdd  sg13_hv_pmos w=2u   l=0.5u ng=1  $ drives the two select predrivers
 xupbn   upb_int phi2    up_s1   avss  sg13_hv_nmos w=2u   l=0.6u ng=1  $ series pair, twice the inverter width
 xupan   up_s1   qh      avss    avss  sg13_hv_nmos w=2u   l=0.6u ng=1  $ series pair, twice the inverter width
-xupk1   up_s1   phi2b   avss    avss  sg13_hv_nmos w=1u   l=0.6u ng=1  $ inner node to avss in phi1
+xupk1   up_s1   phi2b   avss    avss  sg13_hv_nmos w=2u   l=0.6u ng=1  $ inner node to avss in phi1, wide against gate kicks
 
 * mid select gate
 xmidap  midb_int ql     avdd    avdd  sg13_hv_pmos w=2u   l=0.5u ng=1  $ drives the two select predrivers
@@ -35,8 +35,8 @@ xmidcp  midb_int phi2   avdd    avdd  sg13_hv_pmos w=2u   l=0.5u ng=1  $ drives 
 xmidcn  midb_int phi2   mid_s1  avss  sg13_hv_nmos w=3u   l=0.6u ng=1  $ stack of three, three times the inverter width
 xmidan  mid_s1  ql      mid_s2  avss  sg13_hv_nmos w=3u   l=0.6u ng=1  $ stack of three
 xmidbn  mid_s2  qhb     avss    avss  sg13_hv_nmos w=3u   l=0.6u ng=1  $ stack of three
-xmidk1  mid_s1  phi2b   avss    avss  sg13_hv_nmos w=1u   l=0.6u ng=1  $ inner node to avss in phi1
-xmidk2  mid_s2  phi2b   avss    avss  sg13_hv_nmos w=1u   l=0.6u ng=1  $ inner node to avss in phi1
+xmidk1  mid_s1  phi2b   avss    avss  sg13_hv_nmos w=2u   l=0.6u ng=1  $ inner node to avss in phi1, wide against gate kicks
+xmidk2  mid_s2  phi2b   avss    avss  sg13_hv_nmos w=2u   l=0.6u ng=1  $ inner node to avss in phi1, wide against gate kicks
 
 * down select gate
 xdownap downb_int qlb   avdd    avdd  sg13_hv_pmos w=2u   l=0.5u ng=1  $ drives the two select predrivers
@@ -45,8 +45,8 @@ xdowncp downb_int phi2  avdd    avdd  sg13_hv_pmos w=2u   l=0.5u ng=1  $ drives 
 xdowncn downb_int phi2  down_s1 avss  sg13_hv_nmos w=3u   l=0.6u ng=1  $ stack of three
 xdownan down_s1 qlb     down_s2 avss  sg13_hv_nmos w=3u   l=0.6u ng=1  $ stack of three
 xdownbn down_s2 qhb     avss    avss  sg13_hv_nmos w=3u   l=0.6u ng=1  $ stack of three
-xdownk1 down_s1 phi2b   avss    avss  sg13_hv_nmos w=1u   l=0.6u ng=1  $ inner node to avss in phi1
-xdownk2 down_s2 phi2b   avss    avss  sg13_hv_nmos w=1u   l=0.6u ng=1  $ inner node to avss in phi1
+xdownk1 down_s1 phi2b   avss    avss  sg13_hv_nmos w=2u   l=0.6u ng=1  $ inner node to avss in phi1, wide against gate kicks
+xdownk2 down_s2 phi2b   avss    avss  sg13_hv_nmos w=2u   l=0.6u ng=1  $ inner node to avss in phi1, wide against gate kicks
 
 * true-phase predrivers
 xupip   up_int  upb_int avdd    avdd  sg13_hv_pmos w=4u   l=0.5u ng=1  $ a quarter of the final driver
@@ -75,8 +75,10 @@ xdhp    dh      qhb     avdd    avdd  sg13_hv_pmos w=4u   l=0.5u ng=1  $ 50 fF i
 xdhn    dh      qhb     avss    avss  sg13_hv_nmos w=2u   l=0.6u ng=1  $ 50 fF in well under 1 ns
 xdlap   dl      qhb     avdd    avdd  sg13_hv_pmos w=4u   l=0.5u ng=1  $ same strength as the dh driver
 xdlbp   dl      qlb     avdd    avdd  sg13_hv_pmos w=4u   l=0.5u ng=1  $ same strength as the dh driver
-xdlan   dl      qhb     dl_s1   avss  sg13_hv_nmos w=4u   l=0.6u ng=1  $ series pair, twice the inverter width
-xdlbn   dl_s1   qlb     avss    avss  sg13_hv_nmos w=4u   l=0.6u ng=1  $ series pair, twice the inverter width
+* The qlb device sits at the output end. With the qhb device there, its
+* channel coupled each dl edge into qhb and lifted it 0.17 V above avdd.
+xdlbn   dl      qlb     dl_s1   avss  sg13_hv_nmos w=4u   l=0.6u ng=1  $ series pair, twice the inverter width
+xdlan   dl_s1   qhb     avss    avss  sg13_hv_nmos w=4u   l=0.6u ng=1  $ series pair, twice the inverter width
 xdlk    dl_s1   qh      avss    avss  sg13_hv_nmos w=1u   l=0.6u ng=1  $ inner node to avss whenever xdlan is off
 
 * wire load estimates

@@ -23,6 +23,7 @@ xrleft  left  clk   avdd  avdd  sg13_hv_pmos w=1u   l=0.5u ng=1  $ resets the in
 xrright right clk   avdd  avdd  sg13_hv_pmos w=1u   l=0.5u ng=1  $ matched to xrleft
 xrom    outm  clk   avdd  avdd  sg13_hv_pmos w=1u   l=0.5u ng=1  $ resets the outputs within 46 ns
 xrop    outp  clk   avdd  avdd  sg13_hv_pmos w=1u   l=0.5u ng=1  $ matched to xrom
+xeq     outm  clk   outp  avdd  sg13_hv_pmos w=0.5u l=0.5u ng=1  $ equalizes outm and outp at reset, small for the clock kick
 
 * output buffers
 * The latch is driven through inverters, because its own gates on outm and
@@ -31,12 +32,15 @@ xbmp    set    outm  avdd  avdd  sg13_hv_pmos w=4u   l=0.5u ng=1  $ same load on
 xbmn    set    outm  avss  avss  sg13_hv_nmos w=4u   l=0.6u ng=1  $ strong pull-down keeps the trip point low
 xbpp    reset  outp  avdd  avdd  sg13_hv_pmos w=4u   l=0.5u ng=1  $ mirror of xbmp
 xbpn    reset  outp  avss  avss  sg13_hv_nmos w=4u   l=0.6u ng=1  $ mirror of xbmn
-xsbp    setb   set   avdd  avdd  sg13_hv_pmos w=4u   l=0.5u ng=1  $ drives the latch pull-up gate
+xsbp    setb   set   avdd  avdd  sg13_hv_pmos w=1u   l=0.5u ng=1  $ weak, so setb rises gently at reset
 xsbn    setb   set   avss  avss  sg13_hv_nmos w=2u   l=0.6u ng=1  $ drives the latch pull-up gate
-xrbp    resetb reset avdd  avdd  sg13_hv_pmos w=4u   l=0.5u ng=1  $ mirror of xsbp
+xrbp    resetb reset avdd  avdd  sg13_hv_pmos w=1u   l=0.5u ng=1  $ mirror of xsbp
 xrbn    resetb reset avss  avss  sg13_hv_nmos w=2u   l=0.6u ng=1  $ mirror of xsbn
 
 * set-reset latch
+* The rising edges of setb and resetb come only at reset, so their pull-ups
+* are weak. A fast edge turned xhu or xhbu off abruptly and its channel
+* charge lifted hold or holdb 0.3 V above avdd.
 xhu     hold   setb   avdd  avdd  sg13_hv_pmos w=4u   l=0.5u ng=1  $ drives hold up as holdb falls, so both edges are fast
 xhd     hold   reset  avss  avss  sg13_hv_nmos w=2u   l=0.6u ng=1  $ overpowers the keeper
 xhbu    holdb  resetb avdd  avdd  sg13_hv_pmos w=4u   l=0.5u ng=1  $ mirror of xhu
@@ -61,5 +65,9 @@ coutm   outm  avss  2f
 coutp   outp  avss  2f
 chold   hold  avss  1f
 choldb  holdb avss  1f
+
+* latch node capacitors
+xchold  hold  avss  cap_cmim w=3u l=3u  $ about 14 fF against the kicks of the latch drivers
+xcholdb holdb avss  cap_cmim w=3u l=3u  $ matched to xchold
 
 .ends strongarm
