@@ -11,7 +11,7 @@ xclkn   clk     phi1e   avss    avss  sg13_hv_nmos w=4u   l=0.6u ng=2  $ fall cl
 xqhbp   qhb     qh      avdd    avdd  sg13_hv_pmos w=6u   l=0.5u ng=1  $ drives about 25 um of gates for dh and dl
 xqhbn   qhb     qh      avss    avss  sg13_hv_nmos w=3u   l=0.6u ng=1  $ drives about 25 um of gates for dh and dl
 xqlbp   qlb     ql      avdd    avdd  sg13_hv_pmos w=6u   l=0.5u ng=1  $ matched to xqhbp
-xqlbn   qlb     ql      avss    avss  sg13_hv_nmos w=3u   l=0.6u ng=1  $ matched to xqhbn
+xqlbn   qlb     ql      avss    avss  sg13_hv_nmos w=1u   l=0.6u ng=1  $ slow fall, so dl dips less below avss
 
 * phi2 complement for the stack pull-downs
 xp2bp   phi2b   phi2    avdd    avdd  sg13_hv_pmos w=2u   l=0.5u ng=1  $ six small gates
@@ -71,15 +71,15 @@ xdownbp2 downb  down_int avdd   avdd  sg13_hv_pmos w=16u  l=0.5u ng=4  $ same lo
 xdownbn2 downb  down_int avss   avss  sg13_hv_nmos w=8u   l=0.6u ng=2  $ same load as up
 
 * code outputs
-xdhp    dh      qhb     avdd    avdd  sg13_hv_pmos w=4u   l=0.5u ng=1  $ 50 fF in well under 1 ns
-xdhn    dh      qhb     avss    avss  sg13_hv_nmos w=2u   l=0.6u ng=1  $ 50 fF in well under 1 ns
-xdlap   dl      qhb     avdd    avdd  sg13_hv_pmos w=4u   l=0.5u ng=1  $ same strength as the dh driver
-xdlbp   dl      qlb     avdd    avdd  sg13_hv_pmos w=4u   l=0.5u ng=1  $ same strength as the dh driver
+xdhp    dh      qhb     avdd    avdd  sg13_hv_pmos w=5u   l=0.5u ng=1  $ 50 fF fast, keeps dh within 2 ns
+xdhn    dh      qhb     avss    avss  sg13_hv_nmos w=3u   l=0.6u ng=1  $ 50 fF fast, keeps dh within 2 ns
+xdlap   dl      qhb     avdd    avdd  sg13_hv_pmos w=4u   l=0.5u ng=1  $ 50 fF in well under 1 ns
+xdlbp   dl      qlb     avdd    avdd  sg13_hv_pmos w=4u   l=0.5u ng=1  $ 50 fF in well under 1 ns
 * The qlb device sits at the output end. With the qhb device there, its
 * channel coupled each dl edge into qhb and lifted it 0.17 V above avdd.
 xdlbn   dl      qlb     dl_s1   avss  sg13_hv_nmos w=4u   l=0.6u ng=1  $ series pair, twice the inverter width
 xdlan   dl_s1   qhb     avss    avss  sg13_hv_nmos w=4u   l=0.6u ng=1  $ series pair, twice the inverter width
-xdlk    dl_s1   qh      avss    avss  sg13_hv_nmos w=1u   l=0.6u ng=1  $ inner node to avss whenever xdlan is off
+xdlk    dl_s1   qh      avss    avss  sg13_hv_nmos w=4u   l=0.6u ng=1  $ wide, drains the stack charge as it turns off, so dl stays at avss
 
 * wire load estimates
 cqhb    qhb       avss  3f

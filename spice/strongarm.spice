@@ -47,9 +47,11 @@ xhbu    holdb  resetb avdd  avdd  sg13_hv_pmos w=4u   l=0.5u ng=1  $ mirror of x
 xhbd    holdb  set    avss  avss  sg13_hv_nmos w=2u   l=0.6u ng=1  $ mirror of xhd
 
 * keeper
+* The stronger keeper of each pair is short rather than wide. Less gate area
+* on hold and holdb lowers their kick below avss at the decision.
 xkp     hold   holdb  avdd  avdd  sg13_hv_pmos w=1u   l=1u   ng=1  $ long and weak, holds the state between decisions
-xkn     hold   holdb  avss  avss  sg13_hv_nmos w=2u   l=1u   ng=1  $ twice xkbn, so the latch powers up with q low
-xkbp    holdb  hold   avdd  avdd  sg13_hv_pmos w=2u   l=1u   ng=1  $ twice xkp, so the latch powers up with q low
+xkn     hold   holdb  avss  avss  sg13_hv_nmos w=1u   l=0.6u ng=1  $ shorter than xkbn, so the operating point has q low
+xkbp    holdb  hold   avdd  avdd  sg13_hv_pmos w=1u   l=0.5u ng=1  $ shorter than xkp, so the operating point has q low
 xkbn    holdb  hold   avss  avss  sg13_hv_nmos w=1u   l=1u   ng=1  $ long and weak, holds the state between decisions
 
 * latch outputs
@@ -67,7 +69,13 @@ chold   hold  avss  1f
 choldb  holdb avss  1f
 
 * latch node capacitors
-xchold  hold  avss  cap_cmim w=3u l=3u  $ about 14 fF against the kicks of the latch drivers
-xcholdb holdb avss  cap_cmim w=3u l=3u  $ matched to xchold
+* setb and resetb carry capacitors too. They slow the reset edges that kick
+* hold and holdb, and they absorb the kick of set and reset at the decision.
+* resetb lies on the path to q, so its capacitor is the smaller one.
+xchold   hold   avss  cap_cmim w=3u l=3u  $ about 14 fF against the kicks of the latch drivers
+xcholdb  holdb  avss  cap_cmim w=3u l=3u  $ matched to xchold
+xcsetb   setb   avss  cap_cmim w=3u l=3u  $ about 14 fF, hold side, off the q path
+xcresetb resetb avss  cap_cmim w=2u l=2u  $ about 6 fF, costs 0.03 ns of q fall
+xcqb     qb     avss  cap_cmim w=3u l=3u  $ like the decoder load on q, unloaded qb rose 0.14 V above avdd
 
 .ends strongarm
