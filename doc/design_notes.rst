@@ -702,10 +702,24 @@ typical,slow_hot --samples 0``). The bound aimed at is that of class A,
      - 3.66 / 3.17 mV
    * - 2: as 1, plus the equalizer xeq between outm and outp at reset, the
        decoder's inner-node pull-downs from 1 to 2 um, and the dl stack
-       with its qlb device at the output end (kept)
+       with its qlb device at the output end
      - 121 of 217
      - 31
      - 3.783 V, xdecode.xdlap and xdlbp (dl dips below avss)
+     - 3.66 / 3.17 mV
+   * - 3: as 2, plus 14 fF on setb and 6 fF on resetb, xqlbn from 3 to
+       1 um so that qlb falls slowly, and the dh driver widened to win the
+       time back
+     - 121 of 217
+     - 20
+     - 3.732 V, xdecode.xdlbp and xdlap (dl below avss)
+     - 3.66 / 3.17 mV
+   * - 4: as 3, with the stronger keeper of each pair short (1 um by
+       0.6 or 0.5 um) instead of wide, 14 fF on qb, and xdlk from 1 to 4 um
+       so that the dl stack drains to avss as it turns off (kept)
+     - 121 of 217
+     - 19
+     - 3.723 V, xdecode.xdlbn (dl overshoots avdd as it rises)
      - 3.66 / 3.17 mV
 
 Every remaining peak comes from a steep edge that couples into a weakly held
@@ -715,140 +729,165 @@ node then takes the Miller kick of set and reset at the decision (3.87 V
 with 1 um on both sides). Capacitance on hold and holdb slows the decision
 (24 fF cost 0.13 ns, 54 fF 0.28 ns) for a 30 to 50 % smaller kick. The kick
 on setb and resetb at the decision (3.74 V) can only be softened on the q
-path. With attempt 2 the comparator decides 1.06 to 1.51 ns after phi1e
-falls at slow_hot with 10 mV overdrive (1.04 to 1.48 ns before), and the
-code pins follow at 1.47 to 2.00 ns (1.95 ns before), from a one-off deck
-that is not kept. The stage at slow_hot and fast_cold read 0.0631 and
-0.0980 LSB, and the threshold row over 20 samples at slow_hot 35.9 mV as
-before.
+path. Each attempt's variants were tried on the short deck first, and a
+variant was dropped where the code pins passed 2.0 ns after phi1e falls at
+slow_hot with 10 mV overdrive (for example xhu and xhbu at 3 um, which gave
+3.719 V and 2.03 ns). With attempt 4 the comparator decides 1.01 to 1.53 ns
+after phi1e falls (1.04 to 1.48 ns before the attempts) and the code pins
+follow at 1.58 to 1.99 ns (1.47 to 1.95 ns before), from a one-off deck
+that is not kept. The stage at slow_hot read 0.0631 LSB after each attempt,
+and the threshold row over 20 samples at slow_hot 35.9 mV after attempt 2.
 
-Every device above 3.3 V is listed below with its L, its three peaks and
-its class. The rows are the over lines of the post script's output
-(post.log of the run), worst first, with the xdut prefix dropped.
+The 19 devices left above 3.70 V reach 3.702 to 3.723 V. The dl output
+overshoots avdd by about 0.17 V as it rises, which shows across xdlbn now
+that dl_s1 is held at avss. hold and holdb dip about 0.12 V below avss at
+the decision, because xhu and xhbu draw channel charge from them as set and
+reset move, and only the weak keeper holds them back. Larger xhu and xhbu
+cure the dip but cost the code pins their 2.0 ns, so about 0.05 ns would
+first have to be won in the decoder's dh path. Against the attempts'
+aim of 3.70 V the overshoot stays open in signoff/pending (stress_overshoot)
+with its best figure, 3.723 V. Every device keeps its rated length, and no
+peak lasts longer than 1 ns.
+
+The keeper asymmetry sets q low at the operating point. After a supply ramp
+from zero a comparator can come up with q high, as it could before the
+attempts. The first clocked decision sets it, and the start-up bench, which
+ramps every level from zero with the clocks running, meets its row at every
+corner.
+
+The run after attempt 4 (``signoff sim bench/crossings.toml stress
+--corner fast_cold --schematic --out build/stress_final``) finds 121 of 217
+devices above 3.3 V, 19 of them above 3.70 V, and its highest peak is
+3.723 V. Every device above 3.3 V in that run is listed below with its L,
+its three peaks and its class (B above 3.70 V, A up to it). The rows are the
+over lines of the post script's output (post.log of the run), worst first,
+with the xdut prefix dropped.
 
 .. csv-table::
    :header: "Device", "L (um)", "Vgs peak (V)", "Vgd peak (V)", "Vds peak (V)", "Class"
    :widths: 40, 10, 12, 12, 12, 8
 
-   xsubadc.xhigh.xkbn, 1.00, 3.896, 3.913, 3.848, B
-   xsubadc.xhigh.xkbp, 1.00, 3.768, 3.913, 3.801, B
-   xsubadc.xhigh.xkn, 1.00, 3.848, 3.913, 3.896, B
-   xsubadc.xhigh.xkp, 1.00, 3.801, 3.913, 3.768, B
-   xsubadc.xlow.xkbn, 1.00, 3.896, 3.913, 3.848, B
-   xsubadc.xlow.xkbp, 1.00, 3.771, 3.913, 3.796, B
-   xsubadc.xlow.xkn, 1.00, 3.848, 3.913, 3.896, B
-   xsubadc.xlow.xkp, 1.00, 3.796, 3.913, 3.771, B
-   xsubadc.xlow.xhd, 0.60, 3.658, 3.896, 3.896, B
-   xsubadc.xhigh.xhd, 0.60, 3.655, 3.896, 3.896, B
-   xsubadc.xlow.xqbn, 0.60, 3.896, 3.895, 3.743, B
-   xsubadc.xhigh.xqbn, 0.60, 3.896, 3.895, 3.743, B
-   xsubadc.xlow.xqbp, 0.50, 3.771, 3.895, 3.679, B
-   xsubadc.xhigh.xqbp, 0.50, 3.768, 3.895, 3.681, B
-   xsubadc.xhigh.xhbd, 0.60, 3.658, 3.848, 3.848, B
-   xsubadc.xhigh.xqn, 0.60, 3.848, 3.842, 3.704, B
-   xsubadc.xlow.xhbd, 0.60, 3.654, 3.848, 3.848, B
-   xsubadc.xlow.xqn, 0.60, 3.848, 3.841, 3.736, B
-   xsubadc.xhigh.xqp, 0.50, 3.801, 3.842, 3.650, B
-   xsubadc.xlow.xqp, 0.50, 3.796, 3.841, 3.651, B
-   xsubadc.xhigh.xhbu, 0.50, 3.673, 3.733, 3.801, B
-   xsubadc.xlow.xhbu, 0.50, 3.671, 3.724, 3.796, B
-   xsubadc.xlow.xbmn, 0.60, 3.783, 3.783, 3.654, B
-   xsubadc.xhigh.xbpn, 0.60, 3.783, 3.783, 3.655, B
-   xsubadc.xlow.xbmp, 0.50, 3.631, 3.783, 3.671, B
-   xsubadc.xhigh.xbpp, 0.50, 3.632, 3.783, 3.672, B
-   xsubadc.xhigh.xbmn, 0.60, 3.782, 3.781, 3.658, B
-   xsubadc.xhigh.xbmp, 0.50, 3.629, 3.781, 3.667, B
-   xsubadc.xlow.xbpn, 0.60, 3.781, 3.781, 3.658, B
-   xsubadc.xlow.xbpp, 0.50, 3.632, 3.781, 3.667, B
-   xsubadc.xlow.xhu, 0.50, 3.673, 3.734, 3.771, B
-   xsubadc.xhigh.xrom, 0.50, 3.638, 3.771, 3.629, B
-   xsubadc.xlow.xrom, 0.50, 3.638, 3.769, 3.631, B
-   xsubadc.xhigh.xrop, 0.50, 3.638, 3.769, 3.632, B
-   xsubadc.xhigh.xhu, 0.50, 3.671, 3.725, 3.768, B
-   xsubadc.xlow.xrop, 0.50, 3.638, 3.768, 3.632, B
-   xsubadc.xdecode.xmidk1, 0.60, 3.663, 3.759, 2.688, B
-   xsubadc.xdecode.xmidk2, 0.60, 3.663, 3.756, 2.663, B
-   xsubadc.xdecode.xdownk1, 0.60, 3.663, 3.741, 2.688, B
-   xsubadc.xdecode.xmidcn, 0.60, 3.600, 3.643, 3.738, B
-   xsubadc.xhigh.xrbn, 0.60, 3.655, 3.668, 3.738, B
-   xsubadc.xlow.xsbn, 0.60, 3.654, 3.668, 3.738, B
-   xsubadc.xdecode.xdlap, 0.50, 3.666, 3.668, 3.737, B
-   xsubadc.xdecode.xdlbp, 0.50, 3.673, 3.683, 3.737, B
-   xsubadc.xdecode.xqlbn, 0.60, 3.736, 3.728, 3.697, B
-   xsubadc.xhigh.xsbn, 0.60, 3.658, 3.664, 3.729, B
-   xsubadc.xlow.xrbn, 0.60, 3.658, 3.664, 3.728, B
-   xsubadc.xdecode.xqlbp, 0.50, 3.651, 3.728, 3.673, B
-   xsubadc.xdecode.xdlk, 0.60, 3.704, 3.701, 2.838, B
-   xsubadc.xdecode.xqhbn, 0.60, 3.704, 3.699, 3.685, B
-   xsubadc.xdecode.xupan, 0.60, 3.704, 3.703, 2.697, B
-   xsubadc.xdecode.xqhbp, 0.50, 3.650, 3.699, 3.666, A
-   xsubadc.xdecode.xdownk2, 0.60, 3.663, 3.699, 0.436, A
-   xsubadc.xdecode.xdlbn, 0.60, 3.697, 3.686, 2.838, A
-   xsubadc.xdecode.xmidan, 0.60, 3.695, 3.694, 2.688, A
-   xsubadc.xdecode.xdhn, 0.60, 3.685, 3.682, 3.693, A
-   xsubadc.xdecode.xdownan, 0.60, 3.692, 3.692, 2.944, A
-   xsubadc.xdecode.xdowncn, 0.60, 3.600, 3.681, 3.691, A
-   xsubadc.xdecode.xdlan, 0.60, 3.672, 3.668, 3.690, A
-   xsubadc.xdecode.xdownbn, 0.60, 3.685, 3.687, 0.436, A
-   xsubadc.xdecode.xmidbn, 0.60, 3.685, 3.684, 2.663, A
-   xsubadc.xdecode.xdhp, 0.50, 3.666, 3.682, 3.663, A
-   xsubadc.xdecode.xmidn, 0.60, 3.643, 3.681, 3.638, A
-   xsubadc.xdecode.xmidp, 0.50, 3.681, 3.681, 3.633, A
-   xsubadc.xdecode.xmidap, 0.50, 3.651, 3.679, 3.681, A
-   xsubadc.xdecode.xmidbp, 0.50, 3.666, 3.681, 3.681, A
-   xsubadc.xdecode.xmidcp, 0.50, 3.600, 3.643, 3.681, A
-   xsubadc.xdecode.xmidip, 0.50, 3.681, 3.680, 3.628, A
-   xsubadc.xdecode.xdownin, 0.60, 3.681, 3.680, 3.634, A
-   xsubadc.xdecode.xdownn, 0.60, 3.681, 3.681, 3.642, A
-   xsubadc.xdecode.xdowncp, 0.50, 3.600, 3.681, 3.679, A
-   xsubadc.xdecode.xdownp, 0.50, 3.679, 3.681, 3.631, A
-   xsubadc.xdecode.xmidin, 0.60, 3.643, 3.680, 3.634, A
-   xsubadc.xdecode.xdownip, 0.50, 3.679, 3.680, 3.628, A
-   xsubadc.xdecode.xdownap, 0.50, 3.673, 3.678, 3.679, A
-   xsubadc.xdecode.xdownbp, 0.50, 3.666, 3.679, 3.679, A
-   xsubadc.xhigh.xrbp, 0.50, 3.672, 3.668, 3.673, A
-   xsubadc.xlow.xsbp, 0.50, 3.671, 3.668, 3.673, A
-   xmdac.xphi1en, 0.60, 3.600, 3.616, 3.672, A
-   xsubadc.xhigh.xsbp, 0.50, 3.667, 3.664, 3.671, A
-   xsubadc.xlow.xrbp, 0.50, 3.667, 3.664, 3.671, A
-   xmdac.xphi1n, 0.60, 3.601, 3.602, 3.668, A
-   xsubadc.xdecode.xupk1, 0.60, 3.663, 3.663, 2.697, A
-   xsubadc.xdecode.xp2bn, 0.60, 3.601, 3.628, 3.663, A
-   xmdac.xphi2n, 0.60, 3.601, 3.604, 3.662, A
+   xsubadc.xdecode.xdlbn, 0.60, 3.678, 3.679, 3.723, B
+   xsubadc.xhigh.xhbu, 0.50, 3.694, 3.701, 3.718, B
+   xsubadc.xhigh.xkbp, 0.50, 3.690, 3.704, 3.718, B
+   xsubadc.xhigh.xkp, 1.00, 3.718, 3.704, 3.690, B
+   xsubadc.xhigh.xqp, 0.50, 3.718, 3.709, 3.656, B
+   xsubadc.xhigh.xqbn, 0.60, 3.699, 3.699, 3.717, B
+   xsubadc.xlow.xhbu, 0.50, 3.695, 3.700, 3.716, B
+   xsubadc.xlow.xkbp, 0.50, 3.691, 3.703, 3.716, B
+   xsubadc.xlow.xkp, 1.00, 3.716, 3.703, 3.691, B
+   xsubadc.xlow.xqp, 0.50, 3.716, 3.711, 3.661, B
+   xsubadc.xlow.xqbn, 0.60, 3.700, 3.700, 3.715, B
+   xsubadc.xdecode.xqlbn, 0.60, 3.713, 3.697, 3.697, B
+   xsubadc.xlow.xqn, 0.60, 3.697, 3.711, 3.713, B
+   xsubadc.xhigh.xqn, 0.60, 3.698, 3.709, 3.680, B
+   xsubadc.xhigh.xkbn, 1.00, 3.699, 3.704, 3.698, B
+   xsubadc.xhigh.xkn, 0.60, 3.698, 3.704, 3.699, B
+   xsubadc.xlow.xkbn, 1.00, 3.700, 3.703, 3.697, B
+   xsubadc.xlow.xkn, 0.60, 3.697, 3.703, 3.700, B
+   xsubadc.xhigh.xrbn, 0.60, 3.664, 3.668, 3.703, B
+   xsubadc.xlow.xhd, 0.60, 3.667, 3.699, 3.700, A
+   xsubadc.xlow.xqbp, 0.50, 3.691, 3.700, 3.673, A
+   xsubadc.xhigh.xhd, 0.60, 3.664, 3.698, 3.699, A
+   xsubadc.xhigh.xqbp, 0.50, 3.690, 3.699, 3.674, A
+   xsubadc.xhigh.xhbd, 0.60, 3.667, 3.697, 3.698, A
+   xsubadc.xlow.xrbn, 0.60, 3.667, 3.666, 3.698, A
+   xsubadc.xdecode.xmidan, 0.60, 3.698, 3.698, 2.686, A
+   xsubadc.xlow.xhbd, 0.60, 3.663, 3.697, 3.697, A
+   xsubadc.xdecode.xqlbp, 0.50, 3.661, 3.697, 3.686, A
+   xsubadc.xdecode.xdownan, 0.60, 3.695, 3.695, 2.957, A
+   xsubadc.xlow.xrbp, 0.50, 3.668, 3.666, 3.695, A
+   xsubadc.xhigh.xrbp, 0.50, 3.674, 3.668, 3.694, A
+   xsubadc.xdecode.xdhn, 0.60, 3.667, 3.666, 3.692, A
+   xsubadc.xlow.xhu, 0.50, 3.688, 3.689, 3.691, A
+   xsubadc.xhigh.xhu, 0.50, 3.689, 3.688, 3.690, A
+   xsubadc.xdecode.xdlap, 0.50, 3.657, 3.650, 3.690, A
+   xsubadc.xdecode.xdlbp, 0.50, 3.686, 3.679, 3.690, A
+   xsubadc.xhigh.xsbp, 0.50, 3.668, 3.665, 3.689, A
+   xsubadc.xlow.xsbp, 0.50, 3.674, 3.669, 3.688, A
+   xsubadc.xdecode.xdownap, 0.50, 3.686, 3.683, 3.679, A
+   xsubadc.xdecode.xmidk1, 0.60, 3.649, 3.685, 2.686, A
+   xsubadc.xlow.xbmn, 0.60, 3.685, 3.683, 3.663, A
+   xsubadc.xhigh.xbpn, 0.60, 3.685, 3.683, 3.664, A
+   xsubadc.xdecode.xmidk2, 0.60, 3.649, 3.684, 2.656, A
+   xsubadc.xhigh.xbpp, 0.50, 3.634, 3.683, 3.674, A
+   xsubadc.xlow.xbmp, 0.50, 3.633, 3.683, 3.674, A
+   xsubadc.xdecode.xmidn, 0.60, 3.648, 3.681, 3.638, A
+   xsubadc.xdecode.xmidp, 0.50, 3.681, 3.681, 3.635, A
+   xsubadc.xdecode.xmidap, 0.50, 3.661, 3.678, 3.681, A
+   xsubadc.xdecode.xmidbp, 0.50, 3.657, 3.680, 3.681, A
+   xsubadc.xdecode.xmidcp, 0.50, 3.600, 3.648, 3.681, A
+   xsubadc.xdecode.xmidip, 0.50, 3.681, 3.680, 3.630, A
+   xsubadc.xdecode.xmidin, 0.60, 3.648, 3.680, 3.634, A
+   xsubadc.xdecode.xdlk, 0.60, 3.680, 3.678, 1.453, A
+   xsubadc.xdecode.xqhbn, 0.60, 3.680, 3.676, 3.667, A
+   xsubadc.xdecode.xupan, 0.60, 3.680, 3.679, 2.693, A
+   xsubadc.xdecode.xdownbp, 0.50, 3.657, 3.678, 3.679, A
+   xsubadc.xdecode.xdowncp, 0.50, 3.600, 3.674, 3.679, A
+   xsubadc.xdecode.xdownip, 0.50, 3.679, 3.677, 3.630, A
+   xsubadc.xdecode.xdownp, 0.50, 3.679, 3.677, 3.634, A
+   xsubadc.xdecode.xdownn, 0.60, 3.674, 3.677, 3.642, A
+   xsubadc.xdecode.xdownin, 0.60, 3.674, 3.677, 3.634, A
+   xsubadc.xdecode.xqhbp, 0.50, 3.656, 3.676, 3.657, A
+   xsubadc.xlow.xsbn, 0.60, 3.663, 3.669, 3.675, A
+   xsubadc.xdecode.xdowncn, 0.60, 3.600, 3.674, 3.652, A
+   xsubadc.xhigh.xbmn, 0.60, 3.673, 3.673, 3.667, A
+   xsubadc.xlow.xbpn, 0.60, 3.673, 3.673, 3.667, A
+   xsubadc.xhigh.xbmp, 0.50, 3.631, 3.673, 3.668, A
+   xsubadc.xlow.xbpp, 0.50, 3.634, 3.673, 3.668, A
+   xsubadc.xhigh.xsbn, 0.60, 3.667, 3.665, 3.672, A
+   xmdac.xphi1en, 0.60, 3.600, 3.615, 3.671, A
+   xsubadc.xdecode.xdownbn, 0.60, 3.667, 3.669, 0.296, A
+   xmdac.xphi1n, 0.60, 3.601, 3.602, 3.667, A
+   xsubadc.xdecode.xdlan, 0.60, 3.667, 3.642, 1.453, A
+   xsubadc.xdecode.xmidbn, 0.60, 3.667, 3.666, 2.656, A
+   xsubadc.xdecode.xdhp, 0.50, 3.657, 3.666, 3.653, A
+   xsubadc.xdecode.xmidcn, 0.60, 3.600, 3.648, 3.665, A
+   xmdac.xphi2n, 0.60, 3.602, 3.604, 3.662, A
    xmdac.xphi2p, 0.50, 3.600, 3.604, 3.658, A
+   xsubadc.xdecode.xdownk2, 0.60, 3.649, 3.658, 0.296, A
+   xsubadc.xdecode.xupap, 0.50, 3.656, 3.655, 3.651, A
    xsubadc.xdecode.xclkn, 0.60, 3.600, 3.600, 3.655, A
-   xsubadc.xhigh.xtail, 0.60, 3.655, 3.654, 1.551, A
-   xsubadc.xlow.xtail, 0.60, 3.655, 3.654, 1.551, A
-   xsubadc.xhigh.xrright, 0.50, 3.638, 3.654, 3.640, A
-   xsubadc.xlow.xrleft, 0.50, 3.638, 3.654, 3.640, A
-   xsubadc.xlow.xrright, 0.50, 3.638, 3.654, 3.640, A
-   xsubadc.xhigh.xrleft, 0.50, 3.638, 3.654, 3.640, A
-   xsubadc.xdecode.xupap, 0.50, 3.650, 3.650, 3.651, A
-   xsubadc.xdecode.xupbp, 0.50, 3.600, 3.646, 3.651, A
-   xsubadc.xdecode.xupip, 0.50, 3.651, 3.650, 3.626, A
-   xsubadc.xdecode.xupp, 0.50, 3.651, 3.649, 3.627, A
-   xsubadc.xdecode.xupin, 0.60, 3.646, 3.650, 3.633, A
-   xsubadc.xdecode.xupn, 0.60, 3.646, 3.649, 3.642, A
-   xsubadc.xdecode.xmidbn2, 0.60, 3.634, 3.634, 3.649, A
-   xsubadc.xdecode.xdownbn2, 0.60, 3.634, 3.634, 3.649, A
-   xsubadc.xdecode.xupbn2, 0.60, 3.633, 3.633, 3.648, A
-   xsubadc.xdecode.xp2bp, 0.50, 3.600, 3.628, 3.647, A
-   xsubadc.xdecode.xupbn, 0.60, 3.600, 3.646, 3.628, A
-   xmdac.xphi1p, 0.50, 3.601, 3.602, 3.643, A
-   xmdac.xphi1ep, 0.50, 3.600, 3.616, 3.643, A
+   xsubadc.xhigh.xtail, 0.60, 3.655, 3.654, 1.550, A
+   xsubadc.xlow.xtail, 0.60, 3.655, 3.654, 1.550, A
+   xsubadc.xdecode.xmidbn2, 0.60, 3.634, 3.634, 3.654, A
+   xsubadc.xhigh.xrleft, 0.50, 3.638, 3.653, 3.640, A
+   xsubadc.xlow.xrright, 0.50, 3.638, 3.653, 3.640, A
+   xsubadc.xlow.xrleft, 0.50, 3.638, 3.653, 3.640, A
+   xsubadc.xhigh.xrright, 0.50, 3.638, 3.653, 3.640, A
+   xsubadc.xdecode.xdownbn2, 0.60, 3.634, 3.634, 3.653, A
+   xsubadc.xlow.xeq, 0.50, 3.653, 3.653, 3.612, A
+   xsubadc.xlow.xrom, 0.50, 3.638, 3.653, 3.633, A
+   xsubadc.xhigh.xeq, 0.50, 3.653, 3.653, 3.612, A
+   xsubadc.xhigh.xrop, 0.50, 3.638, 3.653, 3.634, A
+   xsubadc.xlow.xrop, 0.50, 3.638, 3.653, 3.634, A
+   xsubadc.xhigh.xrom, 0.50, 3.638, 3.653, 3.631, A
+   xsubadc.xdecode.xupbp, 0.50, 3.600, 3.641, 3.651, A
+   xsubadc.xdecode.xupip, 0.50, 3.651, 3.650, 3.627, A
+   xsubadc.xdecode.xupp, 0.50, 3.651, 3.649, 3.628, A
+   xsubadc.xdecode.xupin, 0.60, 3.641, 3.650, 3.633, A
+   xsubadc.xdecode.xdownk1, 0.60, 3.649, 3.641, 2.686, A
+   xsubadc.xdecode.xp2bn, 0.60, 3.602, 3.623, 3.649, A
+   xsubadc.xdecode.xupk1, 0.60, 3.649, 3.647, 2.693, A
+   xsubadc.xdecode.xupn, 0.60, 3.641, 3.649, 3.642, A
+   xsubadc.xdecode.xupbn2, 0.60, 3.633, 3.633, 3.649, A
+   xsubadc.xdecode.xp2bp, 0.50, 3.600, 3.623, 3.645, A
+   xmdac.xphi1p, 0.50, 3.600, 3.602, 3.643, A
+   xmdac.xphi1ep, 0.50, 3.600, 3.615, 3.643, A
+   xsubadc.xdecode.xupbn, 0.60, 3.600, 3.641, 3.629, A
    xsubadc.xdecode.xclkp, 0.50, 3.600, 3.600, 3.638, A
-   xsubadc.xdecode.xdownbp2, 0.50, 3.628, 3.634, 3.622, A
-   xsubadc.xdecode.xmidbp2, 0.50, 3.628, 3.634, 3.633, A
-   xsubadc.xdecode.xupbp2, 0.50, 3.626, 3.633, 3.623, A
-   xsubadc.xhigh.xpleft, 0.50, 3.632, 3.615, 3.629, A
-   xsubadc.xhigh.xpright, 0.50, 3.629, 3.615, 3.632, A
-   xsubadc.xlow.xpleft, 0.50, 3.632, 3.615, 3.631, A
-   xsubadc.xlow.xpright, 0.50, 3.631, 3.615, 3.632, A
-   xsubadc.xlow.xnleft, 0.60, 3.617, 3.615, 3.623, A
-   xsubadc.xhigh.xnright, 0.60, 3.618, 3.615, 3.623, A
-   xsubadc.xhigh.xnleft, 0.60, 3.615, 3.615, 3.623, A
-   xsubadc.xlow.xnright, 0.60, 3.618, 3.615, 3.623, A
-   xbias.xsupull, 20.00, 3.600, 1.270, 3.528, A
+   xsubadc.xdecode.xdownbp2, 0.50, 3.630, 3.634, 3.622, A
+   xsubadc.xhigh.xpleft, 0.50, 3.634, 3.612, 3.631, A
+   xsubadc.xhigh.xpright, 0.50, 3.631, 3.612, 3.634, A
+   xsubadc.xlow.xpleft, 0.50, 3.634, 3.612, 3.633, A
+   xsubadc.xlow.xpright, 0.50, 3.633, 3.612, 3.634, A
+   xsubadc.xdecode.xmidbp2, 0.50, 3.630, 3.634, 3.633, A
+   xsubadc.xdecode.xupbp2, 0.50, 3.627, 3.633, 3.623, A
+   xsubadc.xhigh.xnright, 0.60, 3.614, 3.612, 3.618, A
+   xsubadc.xlow.xnleft, 0.60, 3.613, 3.612, 3.618, A
+   xsubadc.xlow.xnright, 0.60, 3.614, 3.612, 3.618, A
+   xsubadc.xhigh.xnleft, 0.60, 3.611, 3.612, 3.618, A
+   xbias.xsupull, 20.00, 3.600, 1.270, 3.527, A
 
 5 Stage model
 -------------

@@ -48,7 +48,9 @@ class PlotError(Exception):
 # run folders and labels
 #------------------------------------------------------------------------------
 
-SIMULATED = ("spice", "bench", "inicasc", "model", "layout", "signoff", "Makefile")
+# the pending list changes no run
+SIMULATED = ("spice", "bench", "inicasc", "model", "layout", "signoff", "Makefile",
+             ":(exclude)signoff/pending")
 
 
 def commit():
