@@ -375,20 +375,19 @@ The four cases are given below with the reason for each choice.
        error of the locked corners is largest at fast_cold. The case is
        fast_cold with the passives swapped.
 
-The GDS was built with
-``KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/ota_core.py``
-and the benches were run with the command below, three ngspice runs at a
-time, in 23 minutes. Each run's deck, log and post output are in
-build/cross/crossings/spec/BENCH/CASE.
+The crossings were first run before the decoder's inner-node fix (section
+4) and the bias change below, and were run again on the design of commit
+1474c6d with the two commands below, three ngspice runs at a time. The
+ota_gain, loop_cm and loop_dm runs were made before the last comparator
+change, which none of them simulates. Each run's deck, log and post output
+are in build/cross_a/spec/BENCH/CASE and build/cross_b/spec/BENCH/CASE.
 
 .. code-block:: sh
 
-   signoff sim bench/crossings.toml ota_gain loop_cm loop_dm startup threshold \
-       stage settle --samples 0 -j 3 --out build/cross/crossings
-
-The crossings were run before the decoder's inner-node fix (section 4). The
-fix touches no analog path, and the stage at typical and fast_cold gave the
-same figures to within 0.0002 LSB and 0.02 mV after it.
+   signoff sim bench/crossings.toml ota_gain loop_cm loop_dm --samples 0 -j 3 \
+       --out build/cross_a
+   signoff sim bench/crossings.toml stage settle startup threshold --samples 0 \
+       -j 3 --out build/cross_b
 
 The figures that carry a limit are given below against it.
 
@@ -409,37 +408,37 @@ The figures that carry a limit are given below against it.
      - ota_gain
      - gain_db
      - at least 80 dB (stretch)
-     - 89.92
-     - 78.69
-     - 89.92
-     - 91.07
-     - missed
+     - 91.33
+     - 82.04
+     - 87.96
+     - 92.09
+     - met
    * - CMFB loop
      - loop_cm
      - pm_deg
      - at least 45 deg
-     - 60.48
-     - 46.38
-     - 51.50
-     - 60.63
+     - 60.45
+     - 46.36
+     - 51.44
+     - 60.51
      - met
    * - Amplify loop
      - loop_dm
      - pm_deg
      - at least 60 deg
-     - 93.05
-     - 92.21
-     - 91.51
-     - 90.63
+     - 93.16
+     - 92.16
+     - 91.64
+     - 90.67
      - met
    * - Bias start-up
      - startup
      - cm_error_mv
      - at most 50 mV
-     - 10.31
-     - 2.829
-     - 10.14
-     - 9.234
+     - 11.58
+     - 3.230
+     - 11.67
+     - 8.831
      - met
    * - Comparators
      - threshold
@@ -454,37 +453,37 @@ The figures that carry a limit are given below against it.
      - stage
      - residue_error_lsb
      - at most 1 LSB
-     - 0.0605
-     - 0.1156
-     - 0.0664
-     - 0.0843
+     - 0.0483
+     - 0.0903
+     - 0.0630
+     - 0.0785
      - met
    * - MDAC and stage
      - stage
      - gain_error_pct
      - at most 0.15 %
-     - 0.0196
-     - 0.0415
-     - 0.0215
-     - 0.0236
+     - 0.0164
+     - 0.0317
+     - 0.0218
+     - 0.0214
      - met
    * - MDAC and stage
      - stage
      - cm_error_mv
      - at most 50 mV
-     - 10.41
-     - 7.066
-     - 10.27
-     - 16.91
+     - 11.67
+     - 7.493
+     - 11.78
+     - 16.49
      - met
    * - Settling
      - settle
      - t_settle_ns
      - at most 40 ns
-     - 18.55
-     - 21.14
-     - 16.08
-     - 15.74
+     - 18.92
+     - 20.15
+     - 16.80
+     - 15.91
      - met
 
 The same runs print the figures below, which have no limit at these cases.
@@ -499,32 +498,33 @@ The same runs print the figures below, which have no limit at these cases.
      - slow_bcs
      - fast_wcs
    * - CMFB margin in phi1 / phi2 (loop_cm)
-     - 60.5 / 84.4 deg
+     - 60.5 / 84.8 deg
      - 46.4 / 75.5 deg
-     - 51.5 / 79.6 deg
-     - 60.6 / 82.0 deg
+     - 51.4 / 79.9 deg
+     - 60.5 / 82.2 deg
    * - CMFB unity-gain frequency in phi1 / phi2 (loop_cm)
-     - 58 / 26 MHz
+     - 57 / 26 MHz
      - 70 / 34 MHz
-     - 76 / 35 MHz
+     - 75 / 35 MHz
      - 60 / 27 MHz
    * - Amplify-phase loop unity-gain frequency (loop_dm)
-     - 102 MHz
-     - 75 MHz
-     - 112 MHz
-     - 97 MHz
+     - 98 MHz
+     - 81 MHz
+     - 105 MHz
+     - 96 MHz
    * - Differential output at the start of phi2, worse polarity (settle)
-     - 63.1 mV
-     - 36.2 mV
-     - 61.6 mV
-     - 23.0 mV
+     - 60.1 mV
+     - 40.9 mV
+     - 55.3 mV
+     - 22.5 mV
    * - Supply power at the avdd pin (stage)
-     - 2.37 mW
-     - 2.37 mW
-     - 2.37 mW
-     - 2.93 mW
+     - 2.45 mW
+     - 2.44 mW
+     - 2.45 mW
+     - 3.02 mW
 
-Every binding row is met at every case. The threshold figures are the
+Every binding row is met at every case, and so is the stretch row dc_gain,
+lowest at fast_hot_low with 82.04 dB. The threshold figures are the
 systematic error of nominal devices, because no mismatch sample was run at
 the crossings. The noise and share benches were not run at the crossings,
 and the power limit applies at typical only.
@@ -599,10 +599,10 @@ sink. With attempt 3 the stage at slow_cold read 0.0485 LSB, 0.0164 % and
 89.40 and 51.43 deg, the CMFB margin at fast_hot_low 46.36 deg, and
 start-up at slow_cold 11.58 mV, each within its limit.
 
-The CMFB margin at fast_hot_low is 46.38 deg, 1.4 deg above its limit, in
+The CMFB margin at fast_hot_low is 46.36 deg, 1.4 deg above its limit, in
 the phi1 state. The slow_cold and slow_bcs cases differ only in their
-passives, and the bcs passives take 9.0 deg off the phi1 margin there (60.48
-to 51.50 deg). The fast_hot_low case has the same bcs passives with ff
+passives, and the bcs passives take 9.0 deg off the phi1 margin there (60.45
+to 51.44 deg). The fast_hot_low case has the same bcs passives with ff
 devices at 85 C.
 
 4 Device stress
@@ -944,10 +944,10 @@ the largest residue difference at the end of phi2. The offset comes from
 the same run without mismatch, since a sample's offset of about 2 mV at the
 input would take the residue 4 mV off the nominal stage (review T5).
 
-A run at typical gave the figures below (``signoff sim signoff/inicasc.toml
-model --corner typical``, extracted core). The model is settled at the end of phi2,
-so the agreement rests on its static terms. Its 1 V step settles in
-15.2 ns against 17.8 ns on the transistors, because the transistor step has
+The run of ``make check`` on a clean clone of commit 900e33c gave the
+figures below at typical (extracted core). The model is settled at the end
+of phi2, so the agreement rests on its static terms. Its 1 V step settles in
+15.6 ns against 18.2 ns on the transistors, because the transistor step has
 a slower tail after 10 ns that a single pole does not hold.
 
 .. list-table::
@@ -958,23 +958,24 @@ a slower tail after 10 ns that a single pole does not hold.
      - Value
      - Note
    * - residue_error_mv
-     - 0.189
-     - largest at the full-scale ends, model 0.19 mV high
+     - 0.171
+     - largest at the full-scale ends
    * - gain_error_pct (model)
-     - 0.0090
-     - the transistor stage reads 0.0217
+     - 0.0100
+     - the transistor stage reads 0.0210
    * - t_settle_model_ns / t_settle_transistor_ns
-     - 15.2 / 17.8
+     - 15.6 / 18.2
      - 1 V step to 0.05 %
 
 With one Cf unit left off the P side (tests/faults/mdac_missing_cf_unit.patch)
-the same bench reads CAP_RATIO 1.154 and a model gain error of 7.67 %,
-while the model still meets the transistors within 0.54 mV, so the model
-follows the array and the project row model_gain_error catches the slip.
+the same bench, in the fault run of that check, reads CAP_RATIO 1.154 and a
+model gain error of 7.67 %, while the model still meets the transistors
+within 0.52 mV, so the model follows the array and the project row
+model_gain_error catches the slip.
 
 The pipeline bench (``python3 -m inicasc.pipeline``) runs the same decks
 and a 0 V stage run for the offset, and builds seven 1.5-bit stages and a
 3-bit flash from the model with the first stage's parameters and the noise
-on. Its first run at typical read an SNDR of 61.15 dB, an SFDR of 82.3 dB
-and an ENOB of 9.87 bits at 0.9985 MHz and -0.5 dBFS.
+on. In the same check it read an SNDR of 61.16 dB, an SFDR of 82.5 dB and
+an ENOB of 9.87 bits at 0.9985 MHz and -0.5 dBFS.
 

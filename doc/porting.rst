@@ -84,7 +84,7 @@ inicasc device is one instance per half, given as W / L in um and finger count.
      - 100 / 0.5 / 10
      - 200 uA at a gm/Id of about 12 gives about 2.5 mS, sized for an
        amplify loop crossing above 100 MHz. With the output compensation the
-       extracted core reads 81.1 to 107.5 MHz over the corners (README.md,
+       extracted core reads 79.4 to 103.2 MHz over the corners (README.md,
        section 1).
    * - NCAS1
      - no figure
@@ -108,7 +108,7 @@ inicasc device is one instance per half, given as W / L in um and finger count.
      - per half NTAIL 140 uA and two CMFB devices of 30 uA under the 200 uA
        of PBIAS
      - NTAIL alone stays below PBIAS, so the CMFB devices always set the
-       rest. The CMFB share of the tail current is 0.307 to 0.321 over the
+       rest. The CMFB share of the tail current is 0.307 to 0.322 over the
        corners (schematic, ``make share``, README.md, section 1).
    * - Output compensation
      - none

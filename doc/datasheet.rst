@@ -1,0 +1,815 @@
+inicasc datasheet
+=================
+
+1 Description
+-------------
+
+inicasc is the first-stage residue amplifier of a 10-bit, 10 MS/s pipeline
+ADC on IHP SG13G2. It is built from sg13_hv devices on one 3.3 V supply. The
+stage is a 1.5-bit flip-around MDAC. In phi1 each side samples the input on
+Cs + Cf = 1 pF, and the sample is taken when phi1e opens the summing-node
+switch 1 ns before phi1 ends. In phi2 Cf is flipped onto the output and Cs is
+switched to refp, vcm or refn by the sub-ADC decision D, so the differential
+residue settles to 2 Vin - D x 1 V with D in {-1, 0, +1}. The outputs are
+shorted whenever phi2 is low, so every amplify phase starts from zero
+differential.
+
+The amplifier is a fully differential triple-cascode telescopic OTA with
+tail-shared common-mode feedback, ported from "A Simplified Methodology for
+Complex Analog Module Layout Generation" (section 2). doc/porting.rst gives
+each change from that design and its reason. Each half of the OTA stacks
+NTAIL, INPUT, NCAS1, NCAS2, PCAS2, PCAS1 and PBIAS from avss to avdd and is
+sized for 200 uA, of which NTAIL carries 140 uA and the two CMFB devices
+beside it the rest (spice/ota.spice). A continuous-time CMFB block of two
+rppd-degenerated difference pairs with split tails compares each output with
+vcm and sets the CMFB devices. A cascode bias generator fed by 20 uA on ibias
+sets the bias lines and the summing-node level vcmi. The sub-ADC holds two
+StrongARM comparators, whose thresholds lie at +/-0.25 V differential (thp -
+thn), and a transistor decoder that drives the reference switches and the
+code pins.
+
+The OTA and its CMFB block form the drawn core ota_core (section 11). The
+bias, MDAC, comparators and decoder are delivered as SPICE netlists in
+spice/, one block a file, and are not drawn. The block diagram is given
+below.
+
+::
+
+    inp, inn ---+--------------------------> subadc ----------> dh, dl
+                |          thp, thn ------->  2 x strongarm
+                |          phi1e ---------->  decoder
+                |                               | up, mid, down (+ complements)
+                v                               v
+              mdac  <--- refp, vcm, refn   Cs, Cf (cap_cmim), CMOS switches
+      sump, sumn |  ^ outp, outn                phi1, phi1e, phi2
+                 v  |
+                ota -----------------------------------------> outp, outn
+                 ^ cmfb           ^ ntail ncas1 ncas2 pcas2 pcas1 pbias
+                cmfb <--- vcm    bias <--- ibias (20 uA)   bias --> vcmi --> mdac
+
+2 Pins
+------
+
+The ports of the subcircuit stage (spice/stage.spice) are listed below with
+the levels and source impedances that the stage bench (bench/stage.sp)
+applies. Every pin is in the avdd
+domain.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 11 45 20
+
+   * - Pin
+     - Direction
+     - Domain
+     - Level
+     - Bench source or load
+   * - inp, inn
+     - input
+     - analog
+     - 1.60 V +/- Vin/2, full scale +/-1 V differential
+     - 50 ohm
+   * - outp, outn
+     - output
+     - analog
+     - residue 2 Vin - D x 1 V differential about vcm, 1.10 V to 2.10 V per
+       side, read at the end of phi2
+     - next stage, 0.5 pF per side (section 3)
+   * - refp
+     - input
+     - reference
+     - 2.10 V
+     - 10 ohm
+   * - vcm
+     - input
+     - reference
+     - 1.60 V, the output common-mode target and the mid reference
+     - 10 ohm
+   * - refn
+     - input
+     - reference
+     - 1.10 V
+     - 10 ohm
+   * - thp, thn
+     - input
+     - reference
+     - 1.725 V and 1.475 V, so the thresholds lie at +/-0.25 V differential
+     - 1 kohm each, a ladder tap
+   * - ibias
+     - input
+     - bias
+     - 20 uA into the pin
+     - current source, 10 Mohm in parallel
+   * - phi1, phi1e, phi2
+     - input
+     - clock
+     - avss to avdd, 10 MHz (section 4)
+     - 50 ohm
+   * - dh, dl
+     - output
+     - logic
+     - avss to avdd, code 11, 01 and 00 for D = +1, 0 and -1
+     - 20 fF each
+   * - avdd
+     - supply
+     - supply
+     - 3.0 V to 3.6 V
+     - 0.5 ohm
+   * - avss
+     - ground
+     - supply
+     - 0 V
+     -
+
+3 Operating conditions
+----------------------
+
+The stage is specified over the conditions below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 24
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Supply avdd
+     - 3.0
+     - 3.3
+     - 3.6
+     - V
+   * - Temperature
+     - -40
+     - 27
+     - 85
+     - C
+   * - Bias current into ibias
+     -
+     - 20
+     -
+     - uA
+   * - Clock frequency
+     -
+     - 10
+     -
+     - MHz
+   * - Differential input
+     - -1
+     -
+     - +1
+     - V
+   * - Input common mode
+     -
+     - 1.60
+     -
+     - V
+   * - Load per output, next-stage Cs + Cf
+     -
+     - 0.5
+     -
+     - pF
+
+The load is the next stage's sampling network (bench/nextstage.spice), two
+125 fF cap_cmim units each for Cs and Cf on every side, behind CMOS switches
+that close in phi2. In phi1 the stage bench holds its plates at vcm, and the
+settling bench drives them to the opposite full-scale residue.
+
+The sign-off rows run at the four corners below, or at those that a row
+names. Passives (resistors and capacitors) follow the kit's wcs corner in the slow corners and its bcs
+corner in the fast one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 15 15 15 35
+
+   * - Corner
+     - Process
+     - avdd
+     - Temperature
+     - Passives
+   * - typical
+     - tt
+     - 3.3 V
+     - 27 C
+     - nominal
+   * - slow_hot
+     - ss
+     - 3.0 V
+     - 85 C
+     - wcs
+   * - slow_cold
+     - ss
+     - 3.0 V
+     - -40 C
+     - wcs
+   * - fast_cold
+     - ff
+     - 3.6 V
+     - -40 C
+     - bcs
+
+The noise row runs at 85 C in each corner (section 9). The crossings of the
+ranges were run once outside these corners (section 7).
+
+4 Clock timing
+--------------
+
+The three clocks share a 100 ns period and have 0.3 ns linear edges (the
+clock sources of the stage bench, bench/stage.sp). Their edges within one period are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 22 22 44
+
+   * - Clock
+     - Falling edge
+     - Rising edge
+     - Function while high
+   * - phi1
+     - 47.2 to 47.5 ns
+     - 99.7 to 100.0 ns
+     - input switches closed, Cs and Cf track the input
+   * - phi1e
+     - 46.2 to 46.5 ns
+     - 99.7 to 100.0 ns
+     - summing nodes held at vcmi, comparators reset
+   * - phi2
+     - 97.5 to 97.8 ns
+     - 50.0 to 50.3 ns
+     - Cf on the output, Cs on the selected reference, output short open
+
+These edges leave 2.5 ns from the fall of phi1 to the rise of phi2 and 1.9 ns
+from the fall of phi2 to the rise of phi1. The sample is taken as phi1e falls,
+and the comparators then evaluate. The codes on dh and dl are valid within
+2 ns after phi1e falls and are held until the next decision. They are not
+gated by phi2. The benches read the input 1.5 ns before phi1e falls and the
+residue at 97.0 ns, 0.5 ns before phi2 begins to fall (inicasc/post.py).
+
+Note that a simulation of the stage must start with phi1 and phi1e high.
+With phi1 low the summing nodes and capacitor plates have no DC path, and the
+operating point fails.
+
+5 Electrical characteristics
+----------------------------
+
+The sign-off rows of the stage are given below with their limits and
+figures.
+
+.. include:: characteristics.rst
+
+The figures were made by ``make check`` on a clean clone of commit 900e33c,
+which runs ``signoff run`` on signoff/inicasc.toml and signoff/ota_core.toml.
+Both configurations end SIGNOFF PASS. The one open item of the pending list
+(section 12) is a device-stress figure outside CI.
+
+The settling of the residue, the amplify-phase loop gain and the CMFB loop
+gain are plotted below. Each plot prints the command, corner, netlist and
+commit of the run that made it.
+
+.. figure:: plots/settle.png
+
+   Differential residue after 1 V steps of both polarities, with the 0.05 %
+   band, settle bench (extracted core).
+
+.. figure:: plots/loop_dm.png
+
+   Amplify-phase differential loop gain by a Tian probe, loop_dm bench
+   (extracted core).
+
+.. figure:: plots/loop_cm.png
+
+   CMFB loop gain by a Tian probe in the phi1 and phi2 states, loop_cm bench
+   (extracted core).
+
+The same run prints the figures below, which no row holds. They are taken on
+the extracted core, apart from the CMFB share, which is read from device
+currents and therefore comes from the schematic (``make share``). The noise
+parts are given in section 9.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 14 12 12 12 14
+
+   * - Figure (bench, netlist)
+     - typical
+     - slow_hot
+     - slow_cold
+     - fast_cold
+     - Unit
+   * - CMFB share of the tail current (share, schematic, ``make share`` on
+       commit 1474c6d)
+     - 0.313
+     - 0.307
+     - 0.317
+     - 0.322
+     -
+   * - Differential output at the start of phi2, worse polarity (settle,
+       extracted)
+     - 36.3
+     - 61.8
+     - 60.1
+     - 21.0
+     - mV
+   * - Amplify-phase loop unity-gain frequency (loop_dm, extracted)
+     - 88.3
+     - 79.4
+     - 98.5
+     - 103.2
+     - MHz
+   * - CMFB phase margin in phi1 / phi2 (loop_cm, extracted)
+     - 54.1 / 79.5
+     - 56.4 / 82.2
+     - 60.5 / 84.8
+     - 51.4 / 77.4
+     - deg
+   * - CMFB unity-gain frequency in phi1 / phi2 (loop_cm, extracted)
+     - 64.3 / 29.8
+     - 52.5 / 24.7
+     - 57.5 / 26.3
+     - 79.0 / 36.4
+     - MHz
+   * - Signed output common-mode offset, mean over the input levels
+       (stage, extracted)
+     - -4.2
+     - +7.6
+     - +11.4
+     - -14.8
+     - mV
+   * - Supply power at the avdd pin (stage, extracted)
+     - 2.71
+     - 2.43
+     - 2.45
+     - 3.02
+     - mW
+
+The pipeline_sndr row takes its figure from the model of section 10, and its
+spectrum is plotted below.
+
+.. figure:: plots/pipeline_spectrum.png
+
+   Output spectrum of the 10-bit pipeline of stage models, pipeline bench
+   (model).
+
+The following were not run in that run: the noise bench at slow_cold (the
+row takes noise at 85 C, where slow_cold is slow_hot), mismatch samples of
+the stage at corners other than typical, the model and pipeline benches at
+corners other than typical, and every bench at the crossings of the ranges
+(run once outside CI, section 7).
+
+6 Mismatch
+----------
+
+The mismatch figures below come from 20 fixed-seed samples in the run of
+section 5. The stage figures are those of the output_cm_mismatch row at
+typical, on the extracted core. The threshold figures are those of the
+threshold row at each of the four corners, on the sub-ADC alone
+(schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 14 14 32
+
+   * - Figure
+     - Mean
+     - Sigma
+     - Worst sample
+   * - Signed output common-mode offset (typical, extracted)
+     - -4.8 mV
+     - 11.0 mV
+     - 28.36 mV of error at sample 6 (limit 50 mV)
+   * - Residue offset, referred to the input (typical, extracted)
+     - 0.30 mV
+     - 1.97 mV
+     - 4.64 mV at the largest
+   * - Upper comparator threshold (typical, schematic)
+     - +246.2 mV
+     - 12.0 mV
+     -
+   * - Lower comparator threshold (typical, schematic)
+     - -245.7 mV
+     - 9.4 mV
+     -
+   * - Comparator threshold error, worse comparator (schematic)
+     -
+     -
+     - 35.40 mV at typical, 35.89 mV at slow_hot sample 19, 34.42 mV at
+       slow_cold and fast_cold (limit 100 mV)
+
+The means and sigmas are taken over the samples' printed figures (post.log
+of each sample in the run folder). The threshold sigmas at the other corners
+lie within 0.5 mV of those at typical. The design budget of 9 mV for the
+sigma of the output common mode is not met. The row is met with 21 mV to
+spare, and a lower sigma would need larger CMFB mirror, drive and sink
+devices, which cost the CMFB loop phase margin at fast_cold.
+doc/design_notes.rst (section 2) ranks the contributors and lists the
+attempts.
+
+7 Crossings
+-----------
+
+Each block's shortest bench was run once outside CI at the crossings of the
+supply, temperature and passive ranges, on the design of commit 1474c6d,
+with the commands below (``make crossings`` runs all of them into
+build/crossings). The threshold bench holds the sub-ADC alone and is
+schematic. Every other bench simulates the extracted core with the other
+blocks as schematics. No mismatch sample was run.
+
+.. code-block:: sh
+
+   signoff sim bench/crossings.toml ota_gain loop_cm loop_dm --samples 0 -j 3 \
+       --out build/cross_a
+   signoff sim bench/crossings.toml stage settle startup threshold --samples 0 \
+       -j 3 --out build/cross_b
+
+The four cases are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 15 15 15 35
+
+   * - Case
+     - Process
+     - avdd
+     - Temperature
+     - Passives
+   * - slow_cold
+     - ss
+     - 3.0 V
+     - -40 C
+     - wcs
+   * - fast_hot_low
+     - ff
+     - 3.0 V
+     - 85 C
+     - bcs
+   * - slow_bcs
+     - ss
+     - 3.0 V
+     - -40 C
+     - bcs
+   * - fast_wcs
+     - ff
+     - 3.6 V
+     - -40 C
+     - wcs
+
+The figures that carry a limit are given below (extracted, threshold
+schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 20 13 13 13 13
+
+   * - Figure (bench)
+     - Limit
+     - slow_cold
+     - fast_hot_low
+     - slow_bcs
+     - fast_wcs
+   * - open-loop DC gain (ota_gain)
+     - at least 80 dB (stretch)
+     - 91.33
+     - 82.04
+     - 87.96
+     - 92.09
+   * - CMFB phase margin (loop_cm)
+     - at least 45 deg
+     - 60.45
+     - 46.36
+     - 51.44
+     - 60.51
+   * - amplify-phase phase margin (loop_dm)
+     - at least 60 deg
+     - 93.16
+     - 92.16
+     - 91.64
+     - 90.67
+   * - start-up common-mode error (startup)
+     - at most 50 mV
+     - 11.58
+     - 3.230
+     - 11.67
+     - 8.831
+   * - threshold error (threshold, schematic)
+     - at most 100 mV
+     - 2.686
+     - 4.150
+     - 3.662
+     - 2.686
+   * - residue error (stage)
+     - at most 1 LSB
+     - 0.0483
+     - 0.0903
+     - 0.0630
+     - 0.0785
+   * - gain error (stage)
+     - at most 0.15 %
+     - 0.0164
+     - 0.0317
+     - 0.0218
+     - 0.0214
+   * - output common-mode error (stage)
+     - at most 50 mV
+     - 11.67
+     - 7.493
+     - 11.78
+     - 16.49
+   * - settling time (settle)
+     - at most 40 ns
+     - 18.92
+     - 20.15
+     - 16.80
+     - 15.91
+
+Every figure holds at the four cases, the stretch DC gain included. The
+CMFB margin is lowest at fast_hot_low, 1.4 deg above its limit. Supply
+power at the avdd pin reads 2.44 to 2.45 mW at the three 3.0 V cases and
+3.02 mW at fast_wcs. The noise and CMFB share benches were not run at the
+crossings. doc/design_notes.rst (section 3) holds the full record, with the
+bias change that lifted the DC gain at fast_hot_low from 78.7 dB.
+
+8 Device stress
+---------------
+
+The sg13_hv devices are rated for 3.3 V, and their Vgs rating holds only at
+L of at least 0.6 um (NMOS) and 0.5 um (PMOS). The stress bench runs the
+whole stage on its schematics at fast_cold (ff, 3.6 V, -40 C, bcs passives),
+ramps every level with avdd from zero over 1 us, and then applies +1 V and
+-1 V full-scale inputs in turn for eight periods. It prints the peak Vgs, Vgd
+and Vds of every MOS device in the stage. The next-stage load is not
+counted. The figures come from the run below, which was made once outside
+CI on commit 1474c6d.
+
+.. code-block:: sh
+
+   signoff sim bench/crossings.toml stress --corner fast_cold --schematic \
+       --out build/stress_final
+
+Of the 217 devices, 121 exceed 3.3 V, and every one of them is at its rated
+length or longer. The OTA core, CMFB and bias stay at or below 2.70 V, apart
+from the start-up pull-up xbias.xsupull (L = 20 um), and the MDAC switches
+stay at or below 3.12 V. The devices above 3.3 V fall into the two classes
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 10 16 66
+
+   * - Class
+     - Devices
+     - Peak
+     - Devices and state
+   * - A
+     - 102
+     - 3.60 to 3.70 V
+     - MDAC clock inverters, decoder gates and select drivers, comparator
+       devices and xbias.xsupull. Each carries the 3.6 V rail plus at most
+       0.1 V of switching overshoot. Accepted (doc/design_review.rst, R11).
+   * - B
+     - 19
+     - 3.70 to 3.723 V
+     - comparator latch, keeper and output devices whose nodes dip about
+       0.12 V below avss at the decision, the decoder's dl driver, whose
+       output overshoots avdd as it rises, and xhigh.xrbn. Each peak lasts
+       under 1 ns. Open (section 12).
+
+Four recorded attempts on the comparator and decoder edges took the highest
+peak from 3.913 V to 3.723 V and the class B count from 51 to 19, with the
+comparator still deciding within 1.53 ns and the code pins within 1.99 ns
+of phi1e falling at slow_hot with 10 mV overdrive. doc/design_notes.rst
+(section 4) gives the attempts and lists every device above 3.3 V with its
+peaks. No stress run was made at other corners or on the extracted core.
+
+9 Noise
+-------
+
+Noise is an estimate from .noise, because ngspice devices are silent in a
+transient. The noise bench (bench/noise.sp) runs the extracted core with the
+bias and MDAC at 85 C. The sampled part is the noise across the sampling
+capacitors in the phi1 state, integrated from 10 kHz to 100 GHz. The
+amplify-phase part is the output noise in the phi2 state from 10 kHz to
+10 GHz, referred to the input by the closed-loop gain of two. The figure of
+the noise row is the root sum of squares of the two. The parts are given
+below for the run of section 5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Part at 85 C, input-referred
+     - typical
+     - slow_hot
+     - fast_cold
+   * - sampled
+     - 97.9 uV
+     - 93.7 uV
+     - 102.8 uV
+   * - amplify phase
+     - 90.0 uV
+     - 91.1 uV
+     - 91.4 uV
+   * - total (noise row)
+     - 133.0 uV
+     - 130.7 uV
+     - 137.6 uV
+
+The worst total, 137.6 uV at fast_cold, is well inside the specification's
+250 uV. slow_cold was not run, since at 85 C it is the slow_hot corner. At
+27 C the model bench reads 120.9 uV at typical (section 10).
+
+.. figure:: plots/noise.png
+
+   Input-referred noise density of the sampling network and of the amplify
+   phase, noise bench (estimate from .noise, extracted core).
+
+10 Model
+--------
+
+model/stage.sv is a real-number SystemVerilog model of the stage for system
+simulation. At each rising clock it decides the code D from the input and
+its two thresholds, and returns the residue at the end of phi2. The target
+residue is
+
+.. code-block:: text
+
+   T      = A0 x beta
+   Vres   = (1 + Cs/Cf) x T / (1 + T) x (Vin + n) - Cs/Cf x T / (1 + T) x D x Vref + Vos
+
+where n is a Gaussian sample of the input-referred noise. From the start of
+phi2 the output waits DELAY_NS, slews at SLEW_V_PER_NS while the linear
+response would ask for more, and then settles with the time constant
+1 / (2 pi LOOP_UGF_MHZ). The outputs are shorted whenever phi2 is low, so
+every step starts from zero. The noise figure is an estimate from .noise.
+
+Every parameter is taken from a block deck at the corner of the run, with
+the extracted core, by the model bench (``python3 -m inicasc.model``).
+doc/design_notes.rst (section 5) gives the reading of each. The values at
+typical, from the model bench in the run of section 5, are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 14 12 48
+
+   * - Parameter
+     - Typical
+     - Unit
+     - Source deck
+   * - OPEN_LOOP_GAIN_DB
+     - 87.85
+     - dB
+     - ota_gain.sp
+   * - FEEDBACK_FACTOR
+     - 0.4051
+     -
+     - loop_dm.sp, current-probe run at 1 MHz
+   * - CAP_RATIO
+     - 1.00000
+     -
+     - dac_gain.sp, with the loop gain of loop_dm.sp
+   * - LOOP_UGF_MHZ
+     - 88.3
+     - MHz
+     - loop_dm.sp
+   * - SLEW_V_PER_NS
+     - 0.185
+     - V/ns
+     - settle.sp, slower polarity
+   * - DELAY_NS
+     - 0.30
+     - ns
+     - settle.sp
+   * - THRESHOLD_HIGH_V, THRESHOLD_LOW_V
+     - +246.3, -246.3
+     - mV
+     - threshold.sp, nominal devices
+   * - NOISE_UV
+     - 120.9
+     - uV
+     - noise.sp at 27 C (estimate)
+   * - OFFSET_MV
+     - 0.0000
+     - mV
+     - the stage at 0 V input, nominal devices
+
+The model is compared with the transistor stage at typical on 16 input
+levels, with its noise off. The figures are given below (model bench, run of
+section 5).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 16 14 20
+
+   * - Figure
+     - Value
+     - Unit
+     - Limit
+   * - Largest residue difference, model against transistors
+       (model_agreement)
+     - 0.171
+     - mV
+     - at most 1
+   * - Residue gain-of-two error of the model (model_gain_error, a row of
+       this project)
+     - 0.0100
+     - %
+     - at most 0.15
+   * - Settling of a 1 V step to 0.05 %, model / transistors
+     - 15.6 / 18.2
+     - ns
+     -
+
+The model is settled at the end of phi2, so the agreement rests on its
+static terms. Its 1 V step settles faster than the transistors', because the
+transistor step has a slower tail after 10 ns that a single pole does not
+hold.
+
+A 10-bit pipeline of seven 1.5-bit stage models and a 3-bit flash, with
+digital correction, is driven by a coherent sine of 409 cycles in 4096
+samples at 10 MS/s (0.9985 MHz, -0.5 dBFS), with the noise of every stage
+on (pipeline bench, ``python3 -m inicasc.pipeline``). The first stage takes
+its parameters from the same block decks, and the later stages reuse them.
+Its figures are given below (model, run of section 5), and its spectrum is
+plotted in section 5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 16 14 20
+
+   * - Figure
+     - Value
+     - Unit
+     - Limit
+   * - SNDR (pipeline_sndr)
+     - 61.16
+     - dB
+     - at least 57 (stretch)
+   * - SFDR
+     - 82.5
+     - dB
+     -
+   * - ENOB
+     - 9.87
+     - bits
+     -
+
+The static linearity of the model pipeline was taken once outside CI, on
+commit 1474c6d, by a code-density run of 2^20 samples of a sine at 1.02 V
+amplitude with the noise on (``make linearity``). The target first runs the
+pipeline bench at typical, and ``python3 -m inicasc.linearity`` then takes
+the parameters that the bench printed. The DNL lies between -0.033 and
++0.033 LSB and the endpoint INL between -0.047 and +0.047 LSB, with no
+missing code (model).
+
+11 Layout and area
+------------------
+
+The OTA and CMFB core (ota_core) is drawn by layout/ota_core.py from one
+half-cell placed at R0 and MX, with the kit's PCells. ``make layout`` writes
+build/gds/ota_core.gds, which is not kept in the repository. Its state is
+given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - Item
+     - State
+   * - Size
+     - 57.9 x 208.0 um, 12035 um2 (reported, not binding)
+   * - DRC
+     - zero errors with the kit's KLayout DRC deck
+   * - LVS
+     - match with Magic and Netgen in ``signoff run``, and with the kit's
+       KLayout LVS deck (``make lvs``)
+   * - Latch-up and wide-metal rules
+     - no LU.b or wide-metal spacing violation (``make rules``,
+       layout/rules.py)
+   * - Extraction
+     - Magic, capacitance only
+   * - Other blocks
+     - bias, MDAC, comparators and decoder are not drawn
+
+The drawn core is shown below.
+
+.. image:: ota_core_layout.png
+
+12 Pending rows
+---------------
+
+signoff/pending lists what is open. Every row of the specification is met
+in the run of section 5, and the one open item is given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 76
+
+   * - Key
+     - State
+   * - stress_overshoot
+     - At fast_cold 19 comparator and decoder devices peak at 3.702 to
+       3.723 V for under 1 ns at the reset and decision edges, against
+       3.70 V (the 3.6 V rail plus 0.1 V of switching overshoot). It stays
+       open after four recorded attempts with its best figure, 3.723 V
+       (section 8). Every device is at its rated length.

@@ -18,51 +18,56 @@ inicasc is the first-stage residue amplifier of a 10-bit, 10 MS/s pipeline ADC o
 
 ## 1 Results
 
+The datasheet, doc/datasheet.rst, gives the stage's pins, conditions, timing and characteristics at every corner, with plots, and doc/porting.rst gives each change from the reference design and its reason.
+
 The OTA and CMFB core (ota_core) is drawn by layout/ota_core.py and passes the kit's KLayout DRC deck with zero errors, the LVS of `signoff run` (Magic and Netgen) and the kit's KLayout LVS deck (`make lvs`). The project's own rule script (`make rules`) finds no LU.b or wide-metal spacing violation. The core measures 57.9 x 208.0 um (ota_core.area_um2 = 12035, reported and not binding).
 
-Every row of signoff/inicasc.toml simulates the extracted core (Magic, capacitance only) with the bias, MDAC, comparators and decoder as schematics. The column Netlist says so: "extracted core" means ota_core from its layout and the other blocks from their SPICE netlists. The figures below were made by `.ci/run` on a clean clone of commit 66cfad0 (`make check`, with `signoff run signoff/inicasc.toml` and `signoff run signoff/ota_core.toml`), which took 27 min 54 s on 8 cores. The commits after it change only documents, comments and the arrangement of the configuration files, and clean-clone runs of commits f317f28 (28 min 0 s) and 1435892 (27 min 43 s) gave the same value for every row. Figures are in the unit of their limit, and the worst corner is given where the row covers several. The threshold row holds 20 fixed-seed mismatch samples at each corner, and output_cm_mismatch 20 at typical. signoff/inicasc.toml ends SIGNOFF OPEN, because the model agreement row and the parts not built yet stand in signoff/pending. signoff/ota_core.toml ends SIGNOFF PASS.
+Every transistor row of signoff/inicasc.toml simulates the extracted core (Magic, capacitance only) with the bias, MDAC, comparators and decoder as schematics. The column Netlist says so: "extracted core" means ota_core from its layout and the other blocks from their SPICE netlists, and "model" means model/stage.sv in Icarus with its parameters taken from block benches at the same corner. The figures below were made by `.ci/run` on a clean clone of commit 900e33c (`make check`, with `signoff run signoff/inicasc.toml` and `signoff run signoff/ota_core.toml`). Both configurations end SIGNOFF PASS. Figures are in the unit of their limit, and the worst corner is given where the row covers several. The threshold row holds 20 fixed-seed mismatch samples at each corner, and output_cm_mismatch 20 at typical.
 
 | Row | Figure | Limit | Typical | Worst corner | Netlist | State |
 |---|---|---|---|---|---|---|
-| settling (ota_core.toml) | settle.t_settle_ns | at most 40 ns | 17.82 | 24.53 at slow_hot | extracted core | met |
-| function_typical | stage.residue_error_lsb | at most 1 LSB | 0.0691 | 0.0691 at typical | extracted core | met |
-| function | stage.residue_error_lsb | at most 1 LSB | 0.0691 | 0.0969 at fast_cold | extracted core | met |
-| settling | settle.t_settle_ns | at most 40 ns | 17.82 | 24.53 at slow_hot | extracted core | met |
-| phase_margin | loop_dm.pm_deg | at least 60 deg | 92.03 | 89.37 at fast_cold | extracted core | met |
-| cmfb_phase_margin | loop_cm.pm_deg | at least 45 deg | 54.21 | 51.60 at fast_cold | extracted core | met |
-| gain_error | stage.gain_error_pct | at most 0.15 % | 0.0217 | 0.0270 at fast_cold | extracted core | met |
-| output_cm | stage.cm_error_mv | at most 50 mV | 6.78 | 17.62 at fast_cold | extracted core | met |
-| output_cm_mismatch | stage.cm_error_mv | at most 50 mV | 28.92 (20 samples) | 28.92 at sample 6 | extracted core | met |
-| threshold | threshold.error_mv | at most 100 mV | 34.91 (20 samples) | 35.89 at slow_hot sample 19 | schematic (sub-ADC alone) | met |
-| noise | noise.vn_in_uv | at most 250 uV | 133.0 | 138.4 at fast_cold, 85 C | extracted core | met (estimate) |
-| power | stage.power_mw | at most 4 mW | 2.631 | 2.631 at typical | extracted core | met |
-| startup | startup.cm_error_mv | at most 50 mV | 1.86 | 10.31 at slow_cold | extracted core | met |
-| model_agreement | model.residue_error_mv | at most 1 mV | not run | not run | model | not built, pending |
-| pipeline_sndr | pipeline.sndr_db | at least 57 dB (stretch) | not run | not run | model | not built, pending |
-| dc_gain | ota_gain.gain_db | at least 80 dB (stretch) | 88.69 | 85.53 at slow_hot | extracted core | met (stretch) |
+| settling (ota_core.toml) | settle.t_settle_ns | at most 40 ns | 18.25 | 24.84 at slow_hot | extracted core | met |
+| function_typical | stage.residue_error_lsb | at most 1 LSB | 0.0671 | 0.0671 at typical | extracted core | met |
+| function | stage.residue_error_lsb | at most 1 LSB | 0.0671 | 0.0981 at fast_cold | extracted core | met |
+| settling | settle.t_settle_ns | at most 40 ns | 18.25 | 24.84 at slow_hot | extracted core | met |
+| phase_margin | loop_dm.pm_deg | at least 60 deg | 92.07 | 89.40 at fast_cold | extracted core | met |
+| cmfb_phase_margin | loop_cm.pm_deg | at least 45 deg | 54.06 | 51.43 at fast_cold | extracted core | met |
+| gain_error | stage.gain_error_pct | at most 0.15 % | 0.0210 | 0.0276 at fast_cold | extracted core | met |
+| output_cm | stage.cm_error_mv | at most 50 mV | 6.28 | 16.89 at fast_cold | extracted core | met |
+| output_cm_mismatch | stage.cm_error_mv | at most 50 mV | 28.36 (20 samples) | 28.36 at sample 6 | extracted core | met |
+| threshold | threshold.error_mv | at most 100 mV | 35.40 (20 samples) | 35.89 at slow_hot sample 19 | schematic (sub-ADC alone) | met |
+| noise | noise.vn_in_uv | at most 250 uV | 133.0 | 137.6 at fast_cold, 85 C | extracted core | met (estimate) |
+| power | stage.power_mw | at most 4 mW | 2.711 | 2.711 at typical | extracted core | met |
+| startup | startup.cm_error_mv | at most 50 mV | 1.39 | 11.58 at slow_cold | extracted core | met |
+| model_agreement | model.residue_error_mv | at most 1 mV | 0.171 | 0.171 at typical | model against extracted core | met |
+| model_gain_error (own row) | model.gain_error_pct | at most 0.15 % | 0.0100 | 0.0100 at typical | model | met |
+| pipeline_sndr | pipeline.sndr_db | at least 57 dB (stretch) | 61.16 | 61.16 at typical | model | met (stretch) |
+| dc_gain | ota_gain.gain_db | at least 80 dB (stretch) | 87.85 | 86.32 at slow_hot | extracted core | met (stretch) |
 
-The review findings need some figures that no row holds. They are printed by the same benches in the same run and are given below by corner, on the extracted core. The CMFB share is read from device currents, so it comes from the schematic (`make share`).
+The model bench prints the stage model's parameters, each from a block bench at typical: open-loop gain 87.85 dB (ota_gain), feedback factor 0.4051 and loop unity-gain frequency 88.3 MHz (loop_dm), Cs/Cf 1.000 (dac_gain), slew rate 0.185 V/ns and delay 0.30 ns (settle), thresholds +246.3 and -246.3 mV (threshold, nominal devices), input-referred noise 120.9 uV at 27 C (noise, estimate) and a residue offset of 0.0000 mV (the stage's own nominal run at 0 V). The model settles a 1 V step to 0.05 % in 15.6 ns against 18.2 ns on the transistors. The pipeline of seven 1.5-bit stage models and a 3-bit flash reads an SFDR of 82.5 dB and an ENOB of 9.87 bits at 0.9985 MHz and -0.5 dBFS. `make linearity` (outside CI, a code-density run of 2^20 samples with the parameters of the pipeline bench at typical) gives a DNL of -0.033 to +0.033 LSB and an INL of -0.047 to +0.047 LSB with no missing code.
+
+The review findings need some figures that no row holds. They are printed by the same benches in the same run and are given below by corner, on the extracted core. The CMFB share is read from device currents, so it comes from the schematic (`make share`, run once on commit 1474c6d).
 
 | Figure | typical | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|
-| CMFB share of the tail current, schematic (`make share`) | 0.312 | 0.307 | 0.316 | 0.321 |
-| differential output at the start of phi2, worse polarity (settle) | 38.7 mV | 64.3 mV | 63.0 mV | 22.6 mV |
-| amplify-phase loop unity-gain frequency (loop_dm) | 91.5 MHz | 81.1 MHz | 101.8 MHz | 107.5 MHz |
-| CMFB margin in phi1 / phi2 (loop_cm) | 54.2 / 79.4 deg | 56.5 / 82.1 deg | 60.5 / 84.4 deg | 51.6 / 77.4 deg |
-| CMFB unity-gain frequency in phi1 / phi2 (loop_cm) | 64.5 / 29.8 MHz | 52.7 / 24.7 MHz | 57.8 / 26.4 MHz | 79.4 / 36.4 MHz |
-| sampled / amplify-phase noise at 85 C, input-referred (noise) | 97.9 / 90.0 uV | 93.7 / 90.8 uV | not run | 102.8 / 92.7 uV |
-| signed output common-mode offset, mean over the levels (stage) | -4.6 mV | +7.4 mV | +10.2 mV | -15.5 mV |
-| supply power at the avdd pin (stage) | 2.63 mW | 2.36 mW | 2.38 mW | 2.93 mW |
+| CMFB share of the tail current, schematic (`make share`) | 0.313 | 0.307 | 0.317 | 0.322 |
+| differential output at the start of phi2, worse polarity (settle) | 36.3 mV | 61.8 mV | 60.1 mV | 21.0 mV |
+| amplify-phase loop unity-gain frequency (loop_dm) | 88.3 MHz | 79.4 MHz | 98.5 MHz | 103.2 MHz |
+| CMFB margin in phi1 / phi2 (loop_cm) | 54.1 / 79.5 deg | 56.4 / 82.2 deg | 60.5 / 84.8 deg | 51.4 / 77.4 deg |
+| CMFB unity-gain frequency in phi1 / phi2 (loop_cm) | 64.3 / 29.8 MHz | 52.5 / 24.7 MHz | 57.5 / 26.3 MHz | 79.0 / 36.4 MHz |
+| sampled / amplify-phase noise at 85 C, input-referred (noise) | 97.9 / 90.0 uV | 93.7 / 91.1 uV | not run | 102.8 / 91.4 uV |
+| signed output common-mode offset, mean over the levels (stage) | -4.2 mV | +7.6 mV | +11.4 mV | -14.8 mV |
+| supply power at the avdd pin (stage) | 2.71 mW | 2.43 mW | 2.45 mW | 3.02 mW |
 
-Over the 20 mismatch samples at typical the signed output common-mode offset has a mean of -5.2 mV and a sigma of 11.3 mV, and the residue offset, referred to the input, a mean of 0.27 mV and a sigma of 1.96 mV (extracted core, from the samples of the same run). The design budget of 9 mV for that sigma is not met, and doc/design_notes.rst (section 2) gives the ranking of contributors and the attempts.
+Over the 20 mismatch samples at typical the signed output common-mode offset has a mean of -4.8 mV and a sigma of 11.0 mV, and the residue offset, referred to the input, a mean of 0.30 mV and a sigma of 1.97 mV (extracted core, from the samples of the same run). The design budget of 9 mV for that sigma is not met, and doc/design_notes.rst (section 2) gives the ranking of contributors and the attempts.
 
-Noise is an estimate from .noise, since ngspice devices are silent in a transient. The transient benches keep ngspice's transient fallback for the operating point (a 30 us run with a 2 us supply ramp), but in this run every one of them found its operating point by Newton with gmin stepping, slow_cold included.
+Noise is an estimate from .noise, since ngspice devices are silent in a transient. The transient benches keep ngspice's transient fallback for the operating point (a 30 us run with a 2 us supply ramp) for a corner where Newton fails.
 
-The code pins follow the comparator decisions, so dh dl reads 11, 01 and 00 for D = +1, 0 and -1. The stage bench reads both pins at every level, so a wrong or invalid code fails the function rows. They are held from the decision, within 2 ns after phi1e falls, until the next one, and are not gated by phi2.
+The code pins follow the comparator decisions, so dh dl reads 11, 01 and 00 for D = +1, 0 and -1. The stage bench reads both pins at every level, so a wrong or invalid code fails the function rows. They are held from the decision until the next one and are not gated by phi2. A one-off deck at slow_hot with 10 mV overdrive puts the decision 1.01 to 1.53 ns and the code pins 1.58 to 1.99 ns after phi1e falls.
 
-The crossings of the ranges and the device stress were run once outside CI (`make crossings`, `make stress`), and doc/design_notes.rst (sections 3 and 4) holds their figures. Every binding row holds at the four crossings. The CMFB margin is lowest at ff, 3.0 V, 85 C with bcs passives (46.4 deg against 45). The stretch row dc_gain reads 78.7 dB there, which stays in signoff/pending (crossing_dc_gain). At fast_cold no device above 3.3 V is shorter than its rated length, and 51 comparator and decoder devices see 3.70 to 3.91 V for under 1 ns at clock edges, which also stays in signoff/pending (stress_overshoot).
+The crossings of the ranges and the device stress were run once outside CI on commit 1474c6d (`make crossings`, `make stress`), and doc/design_notes.rst (sections 3 and 4) holds their figures. Every row holds at the four crossings, the stretch DC gain included (82.04 dB at ff, 3.0 V, 85 C with bcs passives, after the ncas1 and ncas2 references were made to follow the tail). The CMFB margin is lowest there (46.4 deg against 45). At fast_cold no device above 3.3 V is shorter than its rated length, and 19 comparator and decoder devices see 3.702 to 3.723 V for under 1 ns at clock edges, against the 3.70 V aimed at. That item stays in signoff/pending (stress_overshoot) after four recorded attempts, with its best figure.
 
-Three planted faults are caught by `signoff run`: a PBIAS replica of the bias typed 46 um instead of 64 um (output_cm), the decoder's code pins swapped (function_typical), and the input labels of the two half-cells swapped in the layout script (LVS of ota_core.toml).
+Four planted faults are caught by `signoff run`: a PBIAS replica of the bias typed 46 um instead of 64 um (output_cm), the decoder's code pins swapped (function_typical), one Cf unit left off the P side of the MDAC (model_gain_error, a figure of the model: Cs/Cf reads 1.154 and the model's gain error 7.7 %), and the input labels of the two half-cells swapped in the layout script (LVS of ota_core.toml).
 
 ## 2 Commands
 
