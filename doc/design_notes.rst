@@ -176,6 +176,18 @@ named.
      - Icarus 13 reads $isunknown of a concatenation of automatic task
        arguments as unknown.
      - Each code pin is tested on its own, and the bench passes.
+   * - Stretch DC gain 78.7 dB at ff, 3.0 V, 85 C with bcs passives
+     - The two-diode ncas1 reference fell twice as fast as vcmi with fast
+       devices when hot, and left INPUT in triode.
+     - ncas1 is a vcmi replica plus an rppd drop, and ncas2 steps from it
+       by a Vgs difference and a smaller drop (section 3). 82.04 dB there.
+   * - Comparator and decoder nodes up to 0.31 V beyond the rails at
+       fast_cold
+     - Steep set, reset and clock edges coupled into nodes that only weak
+       keepers held.
+     - Gentler reset edges, small capacitors on the latch nodes, shorter
+       keepers and held decoder stacks (section 4). 3.723 V remains, against
+       3.70 V.
 
 2 Output common mode over mismatch
 ----------------------------------

@@ -22,7 +22,7 @@ The datasheet, doc/datasheet.rst, gives the stage's pins, conditions, timing and
 
 The OTA and CMFB core (ota_core) is drawn by layout/ota_core.py and passes the kit's KLayout DRC deck with zero errors, the LVS of `signoff run` (Magic and Netgen) and the kit's KLayout LVS deck (`make lvs`). The project's own rule script (`make rules`) finds no LU.b or wide-metal spacing violation. The core measures 57.9 x 208.0 um (ota_core.area_um2 = 12035, reported and not binding).
 
-Every transistor row of signoff/inicasc.toml simulates the extracted core (Magic, capacitance only) with the bias, MDAC, comparators and decoder as schematics. The column Netlist says so: "extracted core" means ota_core from its layout and the other blocks from their SPICE netlists, and "model" means model/stage.sv in Icarus with its parameters taken from block benches at the same corner. The figures below were made by `.ci/run` on a clean clone of commit 900e33c (`make check`, with `signoff run signoff/inicasc.toml` and `signoff run signoff/ota_core.toml`). Both configurations end SIGNOFF PASS. Figures are in the unit of their limit, and the worst corner is given where the row covers several. The threshold row holds 20 fixed-seed mismatch samples at each corner, and output_cm_mismatch 20 at typical.
+Every transistor row of signoff/inicasc.toml simulates the extracted core (Magic, capacitance only) with the bias, MDAC, comparators and decoder as schematics. The column Netlist says so: "extracted core" means ota_core from its layout and the other blocks from their SPICE netlists, and "model" means model/stage.sv in Icarus with its parameters taken from block benches at the same corner. The figures below were made by `.ci/run` on a clean clone of commit 900e33c (`make check`, with `signoff run signoff/inicasc.toml` and `signoff run signoff/ota_core.toml`). That run took 27 min 53 s on 8 cores, and a clean-clone run of the next commit, b6fc808, which adds only documents, took 24 min 54 s and gave the same value for every row. Both configurations end SIGNOFF PASS. Figures are in the unit of their limit, and the worst corner is given where the row covers several. The threshold row holds 20 fixed-seed mismatch samples at each corner, and output_cm_mismatch 20 at typical.
 
 | Row | Figure | Limit | Typical | Worst corner | Netlist | State |
 |---|---|---|---|---|---|---|
