@@ -172,6 +172,15 @@ named.
        OTA pole.
      - The ratio is read in the current-probe run, where the output is one
        node. It reads 0.4061 from 1 kHz to 30 MHz (section 5).
+   * - Model loop gain 80.8 dB against 76.6 dB in the amplify loop
+     - The model took A0 from ota_gain (88.7 dB, the OTA alone). In the
+       amplify loop the Tian loop gain at 1 kHz reads 76.6 dB and its
+       dominant pole sits at about 12.6 kHz against 7.5 kHz, so the loop
+       loads the OTA below its pole. The closed-loop reference gain of the
+       equal Cs and Cf units agrees with the loop's figure, not with A0 x
+       beta, so the model understated its finite-gain error by a third.
+     - OPEN_LOOP_GAIN_DB is the loop gain at 1 kHz over beta, the same loop
+       gain that sets CAP_RATIO, and ota_gain stays a printed comparison.
    * - Self-checking model bench failed every level with unknown codes
      - Icarus 13 reads $isunknown of a concatenation of automatic task
        arguments as unknown.
@@ -918,8 +927,10 @@ is the extracted one.
      - Deck
      - Reading
    * - OPEN_LOOP_GAIN_DB
-     - ota_gain.sp
-     - differential gain at 1 Hz, outputs at vcm
+     - loop_dm.sp
+     - loop gain at 1 kHz over the feedback factor, so the OTA as the
+       amplify loop loads it (ota_gain.sp, the OTA alone, is printed beside
+       it as ota_gain_db)
    * - LOOP_UGF_MHZ
      - loop_dm.sp
      - unity crossing of the Tian-probe loop gain

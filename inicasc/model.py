@@ -20,8 +20,9 @@ MODEL = ROOT / "model"
 # Cells that signoff supplies in $SIGNOFF_NETLIST, extracted where drawn
 LISTED_CELLS = ("ota_core", "bias", "strongarm", "decoder", "mdac")
 
-# Frequencies of the AC parameter runs
-DAC_FREQ     = 1e3
+# Frequencies of the AC parameter runs. At 1 kHz the loop gain is within
+# 0.3 % of its DC value, and the summing-node inductors are still open.
+LOW_FREQ     = 1e3
 MIDBAND_FREQ = 1e6
 
 # Step fractions that bound the slewing part of the full-scale step
@@ -66,6 +67,16 @@ def cap_ratio(dac_gain, loop_gain):
     if dac_gain == 0 or loop_gain == 0:
         raise MeasurementError("the reference gain and the loop gain must not be zero")
     return float(abs(dac_gain * (1 + loop_gain) / loop_gain))
+
+
+def loaded_gain_db(loop_gain, beta):
+    """Open-loop gain in dB behind a loop gain and its feedback factor."""
+    loop_gain = abs(complex(loop_gain))
+    beta = number(beta, "beta")
+    if loop_gain <= 1 or beta <= 0:
+        raise MeasurementError(f"a loop gain of {loop_gain:.4g} and a feedback factor of "
+                               f"{beta:.4g} give no open-loop gain")
+    return float(20 * np.log10(loop_gain / beta))
 
 
 def feedback_factor(beta):
@@ -244,10 +255,10 @@ def measure_parameters(folder):
     parameters = {"VREF_V": VREF, "AMPLIFY_NS": AMPLIFY_NS}
     figures = {}
 
-    # open-loop gain
+    # open-loop gain of the OTA alone, outputs at vcm, for comparison
     where = simulate(folder, "ota_gain", block_deck(bench / "ota_gain.sp", header, netlist))
     table = wrdata.read(where / "ota_gain.dat")
-    parameters["OPEN_LOOP_GAIN_DB"] = loop.dc_gain_db(table["frequency"].real, table["vod"])
+    figures["ota_gain_db"] = loop.dc_gain_db(table["frequency"].real, table["vod"])
 
     # loop gain, unity-gain frequency and feedback factor
     where = simulate(folder, "loop_dm", block_deck(bench / "loop_dm.sp", header, netlist))
@@ -258,12 +269,17 @@ def measure_parameters(folder):
     parameters["FEEDBACK_FACTOR"] = feedback_factor(at_frequency(freq, beta, MIDBAND_FREQ))
     figures["loop_pm_deg"] = loop.phase_margin_deg(freq, gain)
 
+    # The amplify loop loads the OTA below its pole, so its open-loop gain
+    # there is read from the loop gain and not from ota_gain.
+    low_gain = at_frequency(freq, gain, LOW_FREQ)
+    parameters["OPEN_LOOP_GAIN_DB"] = loaded_gain_db(low_gain, parameters["FEEDBACK_FACTOR"])
+
     # capacitor ratio from the reference gain
     where = simulate(folder, "dac_gain", block_deck(bench / "dac_gain.sp", header, netlist))
     post.check_summing_nodes(where / "dac_gain_op.dat")
     table = wrdata.read(where / "dac_gain.dat")
-    dac = at_frequency(table["frequency"].real, table["vod"] / table["vref"], DAC_FREQ)
-    parameters["CAP_RATIO"] = cap_ratio(dac, at_frequency(freq, gain, DAC_FREQ))
+    dac = at_frequency(table["frequency"].real, table["vod"] / table["vref"], LOW_FREQ)
+    parameters["CAP_RATIO"] = cap_ratio(dac, low_gain)
 
     # slew rate and delay of the full-scale step, and its settling time
     where = simulate(folder, "settle", block_deck(bench / "settle.sp", header, netlist))
@@ -450,6 +466,7 @@ def bench():
               f"model {mres:+.5f} V code {mcode}")
     for figure, name, scale in PRINTED:
         post.emit(figure, parameters[name] * scale)
+    post.emit("ota_gain_db", figures["ota_gain_db"])
     post.emit("loop_pm_deg", figures["loop_pm_deg"])
     post.emit("t_settle_model_ns", model_settling)
     post.emit("t_settle_transistor_ns", figures["t_settle_transistor_ns"])

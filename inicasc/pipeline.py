@@ -2,13 +2,12 @@
 # pipeline.py   SNDR of a pipeline of stage models in Icarus
 #------------------------------------------------------------------------------
 
-import os
 import shutil
 import subprocess
 import sys
 from pathlib import Path
 
-from inicasc import MeasurementError, model, spectrum
+from inicasc import MeasurementError, model, post, spectrum
 from inicasc.checks import number
 
 ROOT    = Path(__file__).resolve().parent.parent
@@ -113,9 +112,7 @@ def run_pipeline(folder, parameters):
 def main():
     """Command bench of signoff, run in the project root."""
     try:
-        folder = os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            raise MeasurementError("SIGNOFF_DIR is not set, so the run folder is unknown")
+        folder = post.run_dir()
         parameters, _ = model.model_parameters(folder)
         result = run_pipeline(folder, dict(parameters, SEED=1))
     except (MeasurementError, OSError) as error:

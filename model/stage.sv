@@ -9,7 +9,7 @@ module stage #(
     parameter real    VREF_V            = 1.0,     // refp - refn
     parameter real    THRESHOLD_HIGH_V  = 0.25,    // sub-ADC decision levels
     parameter real    THRESHOLD_LOW_V   = -0.25,
-    parameter real    OPEN_LOOP_GAIN_DB = 80.0,    // OTA, outputs at vcm
+    parameter real    OPEN_LOOP_GAIN_DB = 80.0,    // OTA as loaded in the amplify loop
     parameter real    FEEDBACK_FACTOR   = 0.45,    // amplify-phase beta
     parameter real    CAP_RATIO         = 1.0,     // Cs / Cf
     parameter real    LOOP_UGF_MHZ      = 50.0,    // amplify-phase loop

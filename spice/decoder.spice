@@ -71,8 +71,8 @@ xdownbp2 downb  down_int avdd   avdd  sg13_hv_pmos w=16u  l=0.5u ng=4  $ same lo
 xdownbn2 downb  down_int avss   avss  sg13_hv_nmos w=8u   l=0.6u ng=2  $ same load as up
 
 * code outputs
-xdhp    dh      qhb     avdd    avdd  sg13_hv_pmos w=5u   l=0.5u ng=1  $ 50 fF fast, keeps dh within 2 ns
-xdhn    dh      qhb     avss    avss  sg13_hv_nmos w=3u   l=0.6u ng=1  $ 50 fF fast, keeps dh within 2 ns
+xdhp    dh      qhb     avdd    avdd  sg13_hv_pmos w=5u   l=0.5u ng=1  $ widened to win back the time of the slower latch
+xdhn    dh      qhb     avss    avss  sg13_hv_nmos w=3u   l=0.6u ng=1  $ widened to win back the time of the slower latch
 xdlap   dl      qhb     avdd    avdd  sg13_hv_pmos w=4u   l=0.5u ng=1  $ 50 fF in well under 1 ns
 xdlbp   dl      qlb     avdd    avdd  sg13_hv_pmos w=4u   l=0.5u ng=1  $ 50 fF in well under 1 ns
 * The qlb device sits at the output end. With the qhb device there, its

@@ -128,6 +128,17 @@ def test_cap_ratio_of_zero_gain_fails():
         model.cap_ratio(0, 1000)
 
 
+def test_loaded_gain_takes_the_feedback_factor_off():
+    assert model.loaded_gain_db(6760 * np.exp(-0.08j), 0.4) == pytest.approx(
+        20 * math.log10(6760 / 0.4))
+
+
+@pytest.mark.parametrize("loop_gain, beta", [(0.5, 0.4), (1000, 0.0), (1000, math.nan)])
+def test_loaded_gain_without_a_loop_fails(loop_gain, beta):
+    with pytest.raises(MeasurementError):
+        model.loaded_gain_db(loop_gain, beta)
+
+
 @pytest.mark.parametrize("beta, valid", [(0.45, True), (-0.45j, True), (1.2, False), (0, False)])
 def test_feedback_factor_range(beta, valid):
     if valid:
