@@ -259,7 +259,7 @@ figures.
 
 .. include:: characteristics.rst
 
-The figures were made by ``make check`` on a clean clone of commit 900e33c,
+The figures were made by ``make check`` on a clean clone of commit 3ce3145,
 which runs ``signoff run`` on signoff/inicasc.toml and signoff/ota_core.toml.
 Both configurations end SIGNOFF PASS. The one open item of the pending list
 (section 12) is a device-stress figure outside CI.
@@ -645,7 +645,9 @@ every step starts from zero. The noise figure is an estimate from .noise.
 
 Every parameter is taken from a block deck at the corner of the run, with
 the extracted core, by the model bench (``python3 -m inicasc.model``).
-doc/design_notes.rst (section 5) gives the reading of each. The values at
+doc/design_notes.rst (section 5) gives the reading of each. The amplify
+loop loads the OTA below its pole, so the open-loop gain is read from the
+loop gain and lies below the 87.85 dB of the OTA alone (ota_gain). The values at
 typical, from the model bench in the run of section 5, are given below.
 
 .. list-table::
@@ -657,9 +659,9 @@ typical, from the model bench in the run of section 5, are given below.
      - Unit
      - Source deck
    * - OPEN_LOOP_GAIN_DB
-     - 87.85
+     - 84.53
      - dB
-     - ota_gain.sp
+     - loop_dm.sp, loop gain at 1 kHz over FEEDBACK_FACTOR
    * - FEEDBACK_FACTOR
      - 0.4051
      -
@@ -707,12 +709,12 @@ section 5).
      - Limit
    * - Largest residue difference, model against transistors
        (model_agreement)
-     - 0.171
+     - 0.125
      - mV
      - at most 1
    * - Residue gain-of-two error of the model (model_gain_error, a row of
        this project)
-     - 0.0100
+     - 0.0146
      - %
      - at most 0.15
    * - Settling of a 1 V step to 0.05 %, model / transistors
@@ -742,7 +744,7 @@ plotted in section 5.
      - Unit
      - Limit
    * - SNDR (pipeline_sndr)
-     - 61.16
+     - 61.15
      - dB
      - at least 57 (stretch)
    * - SFDR
@@ -750,16 +752,16 @@ plotted in section 5.
      - dB
      -
    * - ENOB
-     - 9.87
+     - 9.86
      - bits
      -
 
 The static linearity of the model pipeline was taken once outside CI, on
-commit 1474c6d, by a code-density run of 2^20 samples of a sine at 1.02 V
+commit 3ce3145, by a code-density run of 2^20 samples of a sine at 1.02 V
 amplitude with the noise on (``make linearity``). The target first runs the
 pipeline bench at typical, and ``python3 -m inicasc.linearity`` then takes
-the parameters that the bench printed. The DNL lies between -0.033 and
-+0.033 LSB and the endpoint INL between -0.047 and +0.047 LSB, with no
+the parameters that the bench printed. The DNL lies between -0.044 and
++0.034 LSB and the endpoint INL between -0.060 and +0.059 LSB, with no
 missing code (model).
 
 11 Layout and area

@@ -967,7 +967,7 @@ the largest residue difference at the end of phi2. The offset comes from
 the same run without mismatch, since a sample's offset of about 2 mV at the
 input would take the residue 4 mV off the nominal stage (review T5).
 
-The run of ``make check`` on a clean clone of commit 900e33c gave the
+The run of ``make check`` on a clean clone of commit 3ce3145 gave the
 figures below at typical (extracted core). The model is settled at the end
 of phi2, so the agreement rests on its static terms. Its 1 V step settles in
 15.6 ns against 18.2 ns on the transistors, because the transistor step has
@@ -981,10 +981,10 @@ a slower tail after 10 ns that a single pole does not hold.
      - Value
      - Note
    * - residue_error_mv
-     - 0.171
+     - 0.125
      - largest at the full-scale ends
    * - gain_error_pct (model)
-     - 0.0100
+     - 0.0146
      - the transistor stage reads 0.0210
    * - t_settle_model_ns / t_settle_transistor_ns
      - 15.6 / 18.2
@@ -992,13 +992,13 @@ a slower tail after 10 ns that a single pole does not hold.
 
 With one Cf unit left off the P side (tests/faults/mdac_missing_cf_unit.patch)
 the same bench, in the fault run of that check, reads CAP_RATIO 1.154 and a
-model gain error of 7.67 %, while the model still meets the transistors
-within 0.52 mV, so the model follows the array and the project row
+model gain error of 7.66 %, while the model still meets the transistors
+within 0.47 mV, so the model follows the array and the project row
 model_gain_error catches the slip.
 
 The pipeline bench (``python3 -m inicasc.pipeline``) runs the same decks
 and a 0 V stage run for the offset, and builds seven 1.5-bit stages and a
 3-bit flash from the model with the first stage's parameters and the noise
-on. In the same check it read an SNDR of 61.16 dB, an SFDR of 82.5 dB and
-an ENOB of 9.87 bits at 0.9985 MHz and -0.5 dBFS.
+on. In the same check it read an SNDR of 61.15 dB, an SFDR of 82.5 dB and
+an ENOB of 9.86 bits at 0.9985 MHz and -0.5 dBFS.
 

@@ -22,7 +22,7 @@ The datasheet, doc/datasheet.rst, gives the stage's pins, conditions, timing and
 
 The OTA and CMFB core (ota_core) is drawn by layout/ota_core.py and passes the kit's KLayout DRC deck with zero errors, the LVS of `signoff run` (Magic and Netgen) and the kit's KLayout LVS deck (`make lvs`). The project's own rule script (`make rules`) finds no LU.b or wide-metal spacing violation. The core measures 57.9 x 208.0 um (ota_core.area_um2 = 12035, reported and not binding).
 
-Every transistor row of signoff/inicasc.toml simulates the extracted core (Magic, capacitance only) with the bias, MDAC, comparators and decoder as schematics. The column Netlist says so: "extracted core" means ota_core from its layout and the other blocks from their SPICE netlists, and "model" means model/stage.sv in Icarus with its parameters taken from block benches at the same corner. The figures below were made by `.ci/run` on a clean clone of commit 900e33c (`make check`, with `signoff run signoff/inicasc.toml` and `signoff run signoff/ota_core.toml`). That run took 27 min 53 s on 8 cores, and a clean-clone run of the next commit, b6fc808, which adds only documents, took 24 min 54 s and gave the same value for every row. Both configurations end SIGNOFF PASS. Figures are in the unit of their limit, and the worst corner is given where the row covers several. The threshold row holds 20 fixed-seed mismatch samples at each corner, and output_cm_mismatch 20 at typical.
+Every transistor row of signoff/inicasc.toml simulates the extracted core (Magic, capacitance only) with the bias, MDAC, comparators and decoder as schematics. The column Netlist says so: "extracted core" means ota_core from its layout and the other blocks from their SPICE netlists, and "model" means model/stage.sv in Icarus with its parameters taken from block benches at the same corner. The figures below were made by `.ci/run` on a clean clone of commit 3ce3145 (`make check`, with `signoff run signoff/inicasc.toml` and `signoff run signoff/ota_core.toml`). The transistor rows read the same as in the clean-clone runs of the earlier commits 900e33c and b6fc808, and only the model rows moved, when the model's open-loop gain was taken from the amplify loop. Both configurations end SIGNOFF PASS. Figures are in the unit of their limit, and the worst corner is given where the row covers several. The threshold row holds 20 fixed-seed mismatch samples at each corner, and output_cm_mismatch 20 at typical.
 
 | Row | Figure | Limit | Typical | Worst corner | Netlist | State |
 |---|---|---|---|---|---|---|
@@ -39,12 +39,12 @@ Every transistor row of signoff/inicasc.toml simulates the extracted core (Magic
 | noise | noise.vn_in_uv | at most 250 uV | 133.0 | 137.6 at fast_cold, 85 C | extracted core | met (estimate) |
 | power | stage.power_mw | at most 4 mW | 2.711 | 2.711 at typical | extracted core | met |
 | startup | startup.cm_error_mv | at most 50 mV | 1.39 | 11.58 at slow_cold | extracted core | met |
-| model_agreement | model.residue_error_mv | at most 1 mV | 0.171 | 0.171 at typical | model against extracted core | met |
-| model_gain_error (own row) | model.gain_error_pct | at most 0.15 % | 0.0100 | 0.0100 at typical | model | met |
-| pipeline_sndr | pipeline.sndr_db | at least 57 dB (stretch) | 61.16 | 61.16 at typical | model | met (stretch) |
+| model_agreement | model.residue_error_mv | at most 1 mV | 0.125 | 0.125 at typical | model against extracted core | met |
+| model_gain_error (own row) | model.gain_error_pct | at most 0.15 % | 0.0146 | 0.0146 at typical | model | met |
+| pipeline_sndr | pipeline.sndr_db | at least 57 dB (stretch) | 61.15 | 61.15 at typical | model | met (stretch) |
 | dc_gain | ota_gain.gain_db | at least 80 dB (stretch) | 87.85 | 86.32 at slow_hot | extracted core | met (stretch) |
 
-The model bench prints the stage model's parameters, each from a block bench at typical: open-loop gain 87.85 dB (ota_gain), feedback factor 0.4051 and loop unity-gain frequency 88.3 MHz (loop_dm), Cs/Cf 1.000 (dac_gain), slew rate 0.185 V/ns and delay 0.30 ns (settle), thresholds +246.3 and -246.3 mV (threshold, nominal devices), input-referred noise 120.9 uV at 27 C (noise, estimate) and a residue offset of 0.0000 mV (the stage's own nominal run at 0 V). The model settles a 1 V step to 0.05 % in 15.6 ns against 18.2 ns on the transistors. The pipeline of seven 1.5-bit stage models and a 3-bit flash reads an SFDR of 82.5 dB and an ENOB of 9.87 bits at 0.9985 MHz and -0.5 dBFS. `make linearity` (outside CI, a code-density run of 2^20 samples with the parameters of the pipeline bench at typical) gives a DNL of -0.033 to +0.033 LSB and an INL of -0.047 to +0.047 LSB with no missing code.
+The model bench prints the stage model's parameters, each from a block bench at typical: open-loop gain 84.53 dB as the amplify loop loads the OTA (loop_dm, against 87.85 dB for the OTA alone in ota_gain), feedback factor 0.4051 and loop unity-gain frequency 88.3 MHz (loop_dm), Cs/Cf 1.000 (dac_gain), slew rate 0.185 V/ns and delay 0.30 ns (settle), thresholds +246.3 and -246.3 mV (threshold, nominal devices), input-referred noise 120.9 uV at 27 C (noise, estimate) and a residue offset of 0.0000 mV (the stage's own nominal run at 0 V). The model settles a 1 V step to 0.05 % in 15.6 ns against 18.2 ns on the transistors. The pipeline of seven 1.5-bit stage models and a 3-bit flash reads an SFDR of 82.5 dB and an ENOB of 9.86 bits at 0.9985 MHz and -0.5 dBFS. `make linearity` (outside CI, on commit 3ce3145, a code-density run of 2^20 samples with the parameters of the pipeline bench at typical) gives a DNL of -0.044 to +0.034 LSB and an INL of -0.060 to +0.059 LSB with no missing code.
 
 The review findings need some figures that no row holds. They are printed by the same benches in the same run and are given below by corner, on the extracted core. The CMFB share is read from device currents, so it comes from the schematic (`make share`, run once on commit 1474c6d).
 
@@ -67,7 +67,7 @@ The code pins follow the comparator decisions, so dh dl reads 11, 01 and 00 for 
 
 The crossings of the ranges and the device stress were run once outside CI on commit 1474c6d (`make crossings`, `make stress`), and doc/design_notes.rst (sections 3 and 4) holds their figures. Every row holds at the four crossings, the stretch DC gain included (82.04 dB at ff, 3.0 V, 85 C with bcs passives, after the ncas1 and ncas2 references were made to follow the tail). The CMFB margin is lowest there (46.4 deg against 45). At fast_cold no device above 3.3 V is shorter than its rated length, and 19 comparator and decoder devices see 3.702 to 3.723 V for under 1 ns at clock edges, against the 3.70 V aimed at. That item stays in signoff/pending (stress_overshoot) after four recorded attempts, with its best figure.
 
-Four planted faults are caught by `signoff run`: a PBIAS replica of the bias typed 46 um instead of 64 um (output_cm), the decoder's code pins swapped (function_typical), one Cf unit left off the P side of the MDAC (model_gain_error, a figure of the model: Cs/Cf reads 1.154 and the model's gain error 7.7 %), and the input labels of the two half-cells swapped in the layout script (LVS of ota_core.toml).
+Four planted faults are caught by `signoff run`: a PBIAS replica of the bias typed 46 um instead of 64 um (output_cm), the decoder's code pins swapped (function_typical), one Cf unit left off the P side of the MDAC (model_gain_error, a figure of the model: Cs/Cf reads 1.154 and the model's gain error 7.66 %), and the input labels of the two half-cells swapped in the layout script (LVS of ota_core.toml).
 
 ## 2 Commands
 
