@@ -10,7 +10,7 @@ CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 GDS      := build/gds/ota_core.gds
 
-.PHONY: all stage layout lvs rules plot plots share cm-rank crossings stress linearity test model-check check pending clean
+.PHONY: all stage layout lvs rules plot plots share held cm-rank crossings stress linearity test model-check check pending clean
 
 all: layout stage
 
@@ -53,6 +53,10 @@ plot: layout
 share: layout
 	$(SIGNOFF) sim signoff/inicasc.toml share --schematic \
 	    --corner typical,slow_hot,slow_cold,fast_cold --out build/share
+
+# charge held by the next stage against the output at the read instant
+held: layout
+	$(SIGNOFF) sim signoff/inicasc.toml held --corner slow_hot,fast_cold --samples 0 -j 2 --out build/held
 
 # output common-mode spread of each device group, DC, 20 seeds at typical
 cm-rank:

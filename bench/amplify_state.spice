@@ -38,6 +38,7 @@ lsump    sumbias_p sump 1g
 lsumn    sumbias_n sumn 1g
 
 * next-stage load, on its own supply
+* In a static state the next stage's early phase is phi2 itself.
 vvsum    vsum_src 0        1.1
 rvsum    vsum_src vsum     10
-xload    outp outn vsum vcm vcm vcm vcm phi1 phi2 avdd_bench avss nextstage
+xload    outp outn vsum vcm vcm vcm vcm phi1 phi2 phi2 avdd_bench avss nextstage

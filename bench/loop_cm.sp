@@ -24,6 +24,9 @@ rprobe   cmfb_gate 0        1e12
 
 .option reltol=1e-4
 
+* The sweep starts at 100 Hz, below the phi1 output pole, so its first point
+* gives the low-frequency loop gain. In phi2 the output common mode also
+* reaches the OTA inputs through Cf, which takes part of that gain.
 .control
 set num_threads=1
 set wr_singlescale
@@ -32,13 +35,13 @@ set wr_vecnames
 * amplify phase
 op
 wrdata loop_cm_op2.dat v(vcmi) v(sump) v(sumn)
-ac dec 40 100k 10g
+ac dec 40 100 10g
 let vv = v(cmfb_gate)
 let iv = i(vprobe)
 wrdata loop_cm_phi2_vrun.dat vv iv
 alter @vprobe[acmag] = 0
 alter @iprobe[acmag] = 1
-ac dec 40 100k 10g
+ac dec 40 100 10g
 let vi = v(cmfb_gate)
 let ii = i(vprobe)
 wrdata loop_cm_phi2_irun.dat vi ii
@@ -50,13 +53,13 @@ op
 wrdata loop_cm_op1.dat v(vcmi) v(sump) v(sumn)
 alter @vprobe[acmag] = 1
 alter @iprobe[acmag] = 0
-ac dec 40 100k 10g
+ac dec 40 100 10g
 let vv = v(cmfb_gate)
 let iv = i(vprobe)
 wrdata loop_cm_phi1_vrun.dat vv iv
 alter @vprobe[acmag] = 0
 alter @iprobe[acmag] = 1
-ac dec 40 100k 10g
+ac dec 40 100 10g
 let vi = v(cmfb_gate)
 let ii = i(vprobe)
 wrdata loop_cm_phi1_irun.dat vi ii

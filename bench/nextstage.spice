@@ -1,8 +1,8 @@
 *------------------------------------------------------------------------------
 * nextstage.spice   Next-stage sampling network as the output load
 *------------------------------------------------------------------------------
-* ports: outp outn (stage outputs), vsum (summing level), csp csn (Cs level in phi1), cfp cfn (Cf level in phi1), phi1 phi2, avdd avss
-.subckt nextstage outp outn vsum csp csn cfp cfn phi1 phi2 avdd avss
+* ports: outp outn (stage outputs), vsum (summing level), csp csn (Cs level in phi1), cfp cfn (Cf level in phi1), phi1 phi2 phi2e, avdd avss
+.subckt nextstage outp outn vsum csp csn cfp cfn phi1 phi2 phi2e avdd avss
 
 *------------------------------------------------------------------------------
 * Clock complements
@@ -23,9 +23,10 @@ xsamfp   cf_p   phi2    outp   avss  sg13_hv_nmos w=4u   l=0.6u ng=1  $ matched 
 xsamfq   cf_p   phi2b   outp   avdd  sg13_hv_pmos w=8u   l=0.5u ng=2  $ matched to xsamsq
 
 * summing plates
-* There is no early phase here, so the summing switch opens with phi2. The
+* The summing switch opens on phi2e, 1 ns before the sampling switches, so
+* the held charge is frozen before this stage's outputs are released. The
 * phi1 switch stands in for the virtual ground of the next amplifier.
-xsump    sum_p  phi2    vsum   avss  sg13_hv_nmos w=2u   l=0.6u ng=1  $ half the first-stage summing switch
+xsump    sum_p  phi2e   vsum   avss  sg13_hv_nmos w=2u   l=0.6u ng=1  $ half the first-stage summing switch
 xholdp   sum_p  phi1    vsum   avss  sg13_hv_nmos w=2u   l=0.6u ng=1  $ as xsump
 
 * capacitors, 0.25 pF each
@@ -51,7 +52,7 @@ xsamfn   cf_n   phi2    outn   avss  sg13_hv_nmos w=4u   l=0.6u ng=1  $ matched 
 xsamfr   cf_n   phi2b   outn   avdd  sg13_hv_pmos w=8u   l=0.5u ng=2  $ matched to xsamsq
 
 * summing plates
-xsumn    sum_n  phi2    vsum   avss  sg13_hv_nmos w=2u   l=0.6u ng=1  $ matched to xsump
+xsumn    sum_n  phi2e   vsum   avss  sg13_hv_nmos w=2u   l=0.6u ng=1  $ matched to xsump
 xholdn   sum_n  phi1    vsum   avss  sg13_hv_nmos w=2u   l=0.6u ng=1  $ matched to xholdp
 
 * capacitors, 0.25 pF each

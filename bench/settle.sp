@@ -19,6 +19,8 @@ vphi1e   phi1e_src 0  pulse({vdd} 0 46.2n 0.3n 0.3n 203.2n 250n)
 rphi1e   phi1e_src phi1e  50
 vphi2    phi2_src  0  pulse(0 {vdd} 50n   0.3n 0.3n 197.2n 250n)
 rphi2    phi2_src  phi2   50
+vphi2e   phi2e_src 0  pulse(0 {vdd} 50n   0.3n 0.3n 196.2n 250n)
+rphi2e   phi2e_src phi2e  50
 
 *------------------------------------------------------------------------------
 * input and next-stage plate levels
@@ -45,7 +47,7 @@ xdut     inp inn outp outn refp vcm refn thp thn ibias phi1 phi1e phi2 dh dl avd
 
 vvsum    vsum_src 0        1.1
 rvsum    vsum_src vsum     10
-xload    outp outn vsum platep platen platep platen phi1 phi2 avdd_bench avss nextstage
+xload    outp outn vsum platep platen platep platen phi1 phi2 phi2e avdd_bench avss nextstage
 
 * code pins into a logic input each
 cdh      dh       avss     20f

@@ -15,6 +15,10 @@ rphi1e   phi1e_src phi1e  50
 vphi2    phi2_src  0  pulse(0 {vdd} 50n   0.3n 0.3n 47.2n 100n)
 rphi2    phi2_src  phi2   50
 
+* next stage's early phase, falls 1 ns before phi2
+vphi2e   phi2e_src 0  pulse(0 {vdd} 50n   0.3n 0.3n 46.2n 100n)
+rphi2e   phi2e_src phi2e  50
+
 *------------------------------------------------------------------------------
 * stage and next-stage load
 *------------------------------------------------------------------------------
@@ -22,7 +26,7 @@ xdut     inp inn outp outn refp vcm refn thp thn ibias phi1 phi1e phi2 dh dl avd
 
 vvsum    vsum_src 0        1.1
 rvsum    vsum_src vsum     10
-xload    outp outn vsum vcm vcm vcm vcm phi1 phi2 avdd_bench avss nextstage
+xload    outp outn vsum vcm vcm vcm vcm phi1 phi2 phi2e avdd_bench avss nextstage
 
 * code pins into a logic input each
 cdh      dh       avss     20f

@@ -53,18 +53,21 @@ rinn     inn_src  inn      50
 vphi1u   phi1_unit  0  pulse(1 0 47.2n 0.3n 0.3n 52.2n 100n)
 vphi1eu  phi1e_unit 0  pulse(1 0 46.2n 0.3n 0.3n 53.2n 100n)
 vphi2u   phi2_unit  0  pulse(0 1 50n   0.3n 0.3n 47.2n 100n)
+vphi2eu  phi2e_unit 0  pulse(0 1 50n   0.3n 0.3n 46.2n 100n)
 bphi1    phi1_src   0  v = v(supply) * v(phi1_unit)
 bphi1e   phi1e_src  0  v = v(supply) * v(phi1e_unit)
 bphi2    phi2_src   0  v = v(supply) * v(phi2_unit)
+bphi2e   phi2e_src  0  v = v(supply) * v(phi2e_unit)
 rphi1    phi1_src   phi1   50
 rphi1e   phi1e_src  phi1e  50
 rphi2    phi2_src   phi2   50
+rphi2e   phi2e_src  phi2e  50
 
 *------------------------------------------------------------------------------
 * stage and next-stage load
 *------------------------------------------------------------------------------
 xdut     inp inn outp outn refp vcm refn thp thn ibias phi1 phi1e phi2 dh dl avdd avss stage
-xload    outp outn vsum vcm vcm vcm vcm phi1 phi2 avdd avss nextstage
+xload    outp outn vsum vcm vcm vcm vcm phi1 phi2 phi2e avdd avss nextstage
 
 cdh      dh       avss     20f
 cdl      dl       avss     20f

@@ -29,6 +29,12 @@ MIDBAND_FREQ = 1e6
 SLEW_LOW  = 0.2
 SLEW_HIGH = 0.6
 
+# Error band, as fractions of the final value, over which the linear tail of
+# the step is fitted. It ends above the 0.05 % band so that the final value's
+# own ripple stays out of the fit.
+TAIL_HIGH = 2e-2
+TAIL_LOW  = 1e-3
+
 # Read of the residue after the start of phi2 in the level benches
 AMPLIFY_NS = (post.PHI2_SAMPLE - post.PHI2_START) * 1e9
 
@@ -127,6 +133,37 @@ def delay_ns(t, v, start, stop):
     rate = abs(final - initial) * (SLEW_HIGH - SLEW_LOW) / (high - low)
     begin = low - abs(final - initial) * SLEW_LOW / rate
     return float(max(begin - start, 0.0) * 1e9)
+
+
+def linear_tau_ns(t, v, start, stop, final_window=10e-9):
+    """Time constant of the exponential tail of a step, fitted on its error band, in ns."""
+    t, v = axis_and_signal(t, v)
+    start, stop = window(t, start, stop)
+    final = mean_between(t, v, stop - final_window, stop)
+    if abs(final) < 0.1:
+        raise MeasurementError(f"the final value is {final * 1e3:.1f} mV, too small for a step")
+    inside = (t >= start) & (t <= stop - final_window)
+    times, error = t[inside], np.abs(v[inside] - final) / abs(final)
+
+    above = np.flatnonzero(error > TAIL_HIGH)
+    if len(above) == 0:
+        raise MeasurementError(f"the step is never {TAIL_HIGH:.0%} from its final value")
+    tail = np.arange(above[-1] + 1, len(times))
+    tail = tail[error[tail] >= TAIL_LOW]
+    if len(tail) < 5 or np.any(np.diff(tail) != 1):
+        raise MeasurementError(f"the error does not fall steadily from {TAIL_HIGH:.1%} "
+                               f"to {TAIL_LOW:.1%}, so the tail is not one exponential")
+    slope = np.polyfit(times[tail], np.log(error[tail]), 1)[0]
+    if slope >= 0:
+        raise MeasurementError("the error grows along the tail")
+    return float(-1 / slope * 1e9)
+
+
+def settling_error_pct(model_ns, transistor_ns):
+    """Model settling time from the transistors', in % of the transistors'."""
+    model_ns = positive(model_ns, "model settling time")
+    transistor_ns = positive(transistor_ns, "transistor settling time")
+    return float(abs(model_ns - transistor_ns) / transistor_ns * 100)
 
 
 def slower_slew(*rates):
@@ -264,7 +301,7 @@ def measure_parameters(folder):
     where = simulate(folder, "loop_dm", block_deck(bench / "loop_dm.sp", header, netlist))
     post.check_summing_nodes(where / "loop_dm_op.dat")
     freq, gain = post.probe_loop_gain(where, "loop_dm")
-    parameters["LOOP_UGF_MHZ"] = loop.unity_gain_hz(freq, gain) / 1e6
+    figures["loop_ugf_mhz"] = loop.unity_gain_hz(freq, gain) / 1e6
     beta = wrdata.read(where / "loop_dm_irun.dat")["beta"]
     parameters["FEEDBACK_FACTOR"] = feedback_factor(at_frequency(freq, beta, MIDBAND_FREQ))
     figures["loop_pm_deg"] = loop.phase_margin_deg(freq, gain)
@@ -281,17 +318,20 @@ def measure_parameters(folder):
     dac = at_frequency(table["frequency"].real, table["vod"] / table["vref"], LOW_FREQ)
     parameters["CAP_RATIO"] = cap_ratio(dac, low_gain)
 
-    # slew rate and delay of the full-scale step, and its settling time
+    # slew rate, delay and tail of the full-scale step, and its settling time
     where = simulate(folder, "settle", block_deck(bench / "settle.sp", header, netlist))
     table = wrdata.read(where / "settle.dat")
     t, vdiff = table["time"], post.differential(table)
-    rates, delays = [], []
+    rates, delays, taus = [], [], []
     for cycle in post.SETTLE_CYCLES:
         begin = cycle * post.SETTLE_PERIOD
-        rates.append(slew_v_per_ns(t, vdiff, begin + post.PHI2_START, begin + post.SETTLE_STOP))
-        delays.append(delay_ns(t, vdiff, begin + post.PHI2_START, begin + post.SETTLE_STOP))
+        start, stop = begin + post.PHI2_START, begin + post.SETTLE_STOP
+        rates.append(slew_v_per_ns(t, vdiff, start, stop))
+        delays.append(delay_ns(t, vdiff, start, stop))
+        taus.append(linear_tau_ns(t, vdiff, start, stop))
     parameters["SLEW_V_PER_NS"] = slower_slew(*rates)
     parameters["DELAY_NS"] = longer_delay(*delays)
+    parameters["LINEAR_TAU_NS"] = max(taus)
     times, _ = post.settle_cycles(table)
     figures["t_settle_transistor_ns"] = max(times)
 
@@ -408,7 +448,7 @@ PRINTED = (
     ("open_loop_gain_db", "OPEN_LOOP_GAIN_DB", 1),
     ("feedback_factor",   "FEEDBACK_FACTOR",   1),
     ("cap_ratio",         "CAP_RATIO",         1),
-    ("loop_ugf_mhz",      "LOOP_UGF_MHZ",      1),
+    ("linear_tau_ns",     "LINEAR_TAU_NS",     1),
     ("slew_v_per_ns",     "SLEW_V_PER_NS",     1),
     ("delay_ns",          "DELAY_NS",          1),
     ("offset_mv",         "OFFSET_MV",         1),
@@ -468,8 +508,11 @@ def bench():
         post.emit(figure, parameters[name] * scale)
     post.emit("ota_gain_db", figures["ota_gain_db"])
     post.emit("loop_pm_deg", figures["loop_pm_deg"])
+    post.emit("loop_ugf_mhz", figures["loop_ugf_mhz"])
     post.emit("t_settle_model_ns", model_settling)
     post.emit("t_settle_transistor_ns", figures["t_settle_transistor_ns"])
+    post.emit("settling_error_pct",
+              settling_error_pct(model_settling, figures["t_settle_transistor_ns"]))
 
     mismatched = [index for index, (code, mcode) in enumerate(zip(codes, model_codes))
                   if code != mcode]

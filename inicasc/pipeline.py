@@ -17,7 +17,7 @@ BITS    = 10
 
 # stage parameters, as named in model/stage.sv
 PARAMETERS = ("VREF_V", "THRESHOLD_HIGH_V", "THRESHOLD_LOW_V", "OPEN_LOOP_GAIN_DB",
-              "FEEDBACK_FACTOR", "CAP_RATIO", "LOOP_UGF_MHZ", "SLEW_V_PER_NS", "DELAY_NS",
+              "FEEDBACK_FACTOR", "CAP_RATIO", "LINEAR_TAU_NS", "SLEW_V_PER_NS", "DELAY_NS",
               "AMPLIFY_NS", "OFFSET_MV", "NOISE_UV", "SEED")
 
 # 409 cycles in 4096 samples at 10 MS/s is 0.9985 MHz, at -0.5 dBFS

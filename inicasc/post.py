@@ -14,18 +14,25 @@ from inicasc.waveform import value_at
 
 # Clock of the stage benches. The input is read 1.5 ns before phi1e falls,
 # because the summing switch kicks the input pins through Cs and Cf as it opens.
+# The residue is read 0.1 ns before phi2e falls, the instant at which the next
+# stage's summing switch freezes the charge that it holds.
 PERIOD       = 100e-9
 INPUT_SAMPLE = 45e-9
 PHI2_START   = 50e-9
-PHI2_SAMPLE  = 97e-9
+PHI2_SAMPLE  = 96.4e-9
 
-# Settling bench, amplify phase lengthened to 200 ns
+# Settling bench, amplify phase lengthened to 200 ns, read as above
 SETTLE_PERIOD = 250e-9
-SETTLE_STOP   = 247e-9
+SETTLE_STOP   = 246.4e-9
 SETTLE_CYCLES = (1, 2)
 
+# Held residue: the output just before phi2 falls, and the load's plates once
+# its sampling switches have opened and before phi1 drives them
+HELD_LATE   = 97.4e-9
+HELD_FROZEN = 99.0e-9
+
 # Start-up bench
-STARTUP_SAMPLE = 4997e-9
+STARTUP_SAMPLE = 4996.4e-9
 
 # Largest summing-node distance from vcmi in the AC and noise benches
 MAX_SUM_OFFSET = 5e-3
@@ -134,6 +141,35 @@ def share():
     emit("cmfb_share_max", max(shares))
 
 
+def held():
+    """Residue at the read instant, after phi2e and as the load holds it, at the end levels."""
+    table = wrdata.read(run_dir() / "held.dat")
+    t = table["time"]
+    periods = int(round(t[-1] / PERIOD))
+    if periods < 2:
+        raise MeasurementError(f"the run holds {periods} periods, at least 2 needed")
+
+    errors = {}
+    for k in range(1, periods):
+        start = k * PERIOD
+        level = value_at(t, table["v(inp)"] - table["v(inn)"], start + INPUT_SAMPLE)
+        if abs(abs(level) - 1.0) > 0.01:
+            continue
+        read = value_at(t, differential(table), start + PHI2_SAMPLE)
+        late = value_at(t, differential(table), start + HELD_LATE)
+        plates = [value_at(t, table[f"v(xload.{node})"], start + HELD_FROZEN)
+                  for node in ("cs_p", "cf_p", "sum_p", "cs_n", "cf_n", "sum_n")]
+        kept = residue.held_residue(*plates)
+        sign = "plus" if level > 0 else "minus"
+        print(f"level {level:+.4f} V  output at the read {read * 1e3:+.2f} mV  "
+              f"before phi2 falls {late * 1e3:+.2f} mV  held {kept * 1e3:+.2f} mV")
+        errors[sign] = (kept - read) * 1e3
+    for sign in ("plus", "minus"):
+        if sign not in errors:
+            raise MeasurementError(f"the run holds no {sign} 1 V level")
+        emit(f"held_error_{sign}_mv", errors[sign])
+
+
 def settle_cycles(table):
     """Settling time in ns and start value in mV of each measured cycle."""
     t = table["time"]
@@ -185,6 +221,7 @@ def loop_cm():
         margins.append(margin)
         emit(f"pm_{state}_deg", margin)
         emit(f"ugf_{state}_mhz", loop.unity_gain_hz(freq, gain) / 1e6)
+        emit(f"lf_gain_{state}_db", loop.dc_gain_db(freq, gain))
     emit("pm_deg", loop.worse_pm(*margins))
 
 
@@ -233,6 +270,7 @@ def threshold_bench():
 BENCHES = {
     "stage":     stage,
     "share":     share,
+    "held":      held,
     "settle":    settle_bench,
     "loop_dm":   loop_dm,
     "loop_cm":   loop_cm,

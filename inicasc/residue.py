@@ -120,6 +120,15 @@ def offset_mv(vin, vres, codes):
     return float(np.mean(vres - ideal) / 2 * 1e3)
 
 
+def held_residue(cs_p, cf_p, sum_p, cs_n, cf_n, sum_n):
+    """Differential residue held on equal Cs and Cf units by their floating summing plates, in V."""
+    plates = [number(value, name) for value, name in
+              ((cs_p, "cs_p"), (cf_p, "cf_p"), (sum_p, "sum_p"),
+               (cs_n, "cs_n"), (cf_n, "cf_n"), (sum_n, "sum_n"))]
+    cs_p, cf_p, sum_p, cs_n, cf_n, sum_n = plates
+    return ((cs_p + cf_p) / 2 - sum_p) - ((cs_n + cf_n) / 2 - sum_n)
+
+
 # -- common mode ---------------------------------------------------------------
 
 def cm_error_mv(vcm_out, vcm_target):

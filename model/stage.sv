@@ -12,7 +12,7 @@ module stage #(
     parameter real    OPEN_LOOP_GAIN_DB = 80.0,    // OTA as loaded in the amplify loop
     parameter real    FEEDBACK_FACTOR   = 0.45,    // amplify-phase beta
     parameter real    CAP_RATIO         = 1.0,     // Cs / Cf
-    parameter real    LOOP_UGF_MHZ      = 50.0,    // amplify-phase loop
+    parameter real    LINEAR_TAU_NS     = 3.2,     // time constant of the linear settling
     parameter real    SLEW_V_PER_NS     = 0.2,     // differential output
     parameter real    DELAY_NS          = 1.0,     // phi2 to the start of slewing
     parameter real    AMPLIFY_NS        = 47.0,    // phi2 to the residue read
@@ -22,12 +22,10 @@ module stage #(
 ) (
     input  logic clk,        // rising edge: input sampled, decided and amplified
     input  real  vin,        // differential input (V)
-    output real  residue,    // differential residue at the end of phi2 (V)
+    output real  residue,    // differential residue as the next stage holds it (V)
     output logic dh,         // code pins: 11, 01, 00 for D = +1, 0, -1
     output logic dl
 );
-
-    localparam real PI = 3.14159265358979;
 
     //--------------------------------------------------------------------------
     // closed loop
@@ -36,7 +34,6 @@ module stage #(
     localparam real CLOSED_LOOP = LOOP_GAIN / (1.0 + LOOP_GAIN);
     localparam real SIGNAL_GAIN = (1.0 + CAP_RATIO) * CLOSED_LOOP;
     localparam real DAC_GAIN    = CAP_RATIO * CLOSED_LOOP;
-    localparam real TAU_NS      = 1.0e3 / (2.0 * PI * LOOP_UGF_MHZ);
 
     //--------------------------------------------------------------------------
     // sub-ADC
@@ -54,7 +51,8 @@ module stage #(
     //--------------------------------------------------------------------------
     // The outputs are shorted until phi2, so every step starts from zero.
     // The output slews while the linear response would ask for more than the
-    // slew rate, then settles with the loop time constant.
+    // slew rate, then settles with the time constant measured on the
+    // transistor step, which is longer than 1 / (2 pi UGF) of the loop.
     function automatic real settled(input real target, input real t_ns);
         real t, step, linear_limit, t_slew;
 
@@ -63,15 +61,15 @@ module stage #(
             return 0.0;
 
         step = (target < 0.0) ? -target : target;
-        linear_limit = SLEW_V_PER_NS * TAU_NS;
+        linear_limit = SLEW_V_PER_NS * LINEAR_TAU_NS;
         if (step <= linear_limit)
-            return target * (1.0 - $exp(-t / TAU_NS));
+            return target * (1.0 - $exp(-t / LINEAR_TAU_NS));
 
         t_slew = (step - linear_limit) / SLEW_V_PER_NS;
         if (t <= t_slew)
             return (target < 0.0) ? -SLEW_V_PER_NS * t : SLEW_V_PER_NS * t;
         return target - ((target < 0.0) ? -linear_limit : linear_limit)
-                        * $exp(-(t - t_slew) / TAU_NS);
+                        * $exp(-(t - t_slew) / LINEAR_TAU_NS);
     endfunction
 
     // residue target of one sample, before settling

@@ -14,7 +14,7 @@ module stage_run;
     parameter real    OPEN_LOOP_GAIN_DB = 80.0;
     parameter real    FEEDBACK_FACTOR   = 0.45;
     parameter real    CAP_RATIO         = 1.0;
-    parameter real    LOOP_UGF_MHZ      = 50.0;
+    parameter real    LINEAR_TAU_NS     = 3.2;
     parameter real    SLEW_V_PER_NS     = 0.2;
     parameter real    DELAY_NS          = 1.0;
     parameter real    AMPLIFY_NS        = 47.0;
@@ -37,7 +37,7 @@ module stage_run;
     stage #(
         .VREF_V(VREF_V), .THRESHOLD_HIGH_V(THRESHOLD_HIGH_V), .THRESHOLD_LOW_V(THRESHOLD_LOW_V),
         .OPEN_LOOP_GAIN_DB(OPEN_LOOP_GAIN_DB), .FEEDBACK_FACTOR(FEEDBACK_FACTOR),
-        .CAP_RATIO(CAP_RATIO), .LOOP_UGF_MHZ(LOOP_UGF_MHZ), .SLEW_V_PER_NS(SLEW_V_PER_NS),
+        .CAP_RATIO(CAP_RATIO), .LINEAR_TAU_NS(LINEAR_TAU_NS), .SLEW_V_PER_NS(SLEW_V_PER_NS),
         .DELAY_NS(DELAY_NS), .AMPLIFY_NS(AMPLIFY_NS), .OFFSET_MV(OFFSET_MV),
         .NOISE_UV(NOISE_UV), .SEED(SEED)
     ) dut (

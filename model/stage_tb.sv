@@ -17,28 +17,28 @@ module stage_tb;
     // ideal: gain of two, ideal thresholds, settled
     real  residue_ideal;
     logic dh_ideal, dl_ideal;
-    stage #(.OPEN_LOOP_GAIN_DB(200.0), .LOOP_UGF_MHZ(1.0e4), .SLEW_V_PER_NS(1.0e3),
+    stage #(.OPEN_LOOP_GAIN_DB(200.0), .LINEAR_TAU_NS(0.016), .SLEW_V_PER_NS(1.0e3),
             .DELAY_NS(0.0)) ideal (
         .clk(clk), .vin(vin), .residue(residue_ideal), .dh(dh_ideal), .dl(dl_ideal));
 
     // finite gain: loop gain 500
     real  residue_finite;
     logic dh_finite, dl_finite;
-    stage #(.OPEN_LOOP_GAIN_DB(60.0), .FEEDBACK_FACTOR(0.5), .LOOP_UGF_MHZ(1.0e4),
+    stage #(.OPEN_LOOP_GAIN_DB(60.0), .FEEDBACK_FACTOR(0.5), .LINEAR_TAU_NS(0.016),
             .SLEW_V_PER_NS(1.0e3), .DELAY_NS(0.0)) finite (
         .clk(clk), .vin(vin), .residue(residue_finite), .dh(dh_finite), .dl(dl_finite));
 
     // slew-limited over the whole amplify phase
     real  residue_slew;
     logic dh_slew, dl_slew;
-    stage #(.OPEN_LOOP_GAIN_DB(200.0), .LOOP_UGF_MHZ(100.0), .SLEW_V_PER_NS(0.01),
+    stage #(.OPEN_LOOP_GAIN_DB(200.0), .LINEAR_TAU_NS(1.6), .SLEW_V_PER_NS(0.01),
             .DELAY_NS(1.0)) slew (
         .clk(clk), .vin(vin), .residue(residue_slew), .dh(dh_slew), .dl(dl_slew));
 
     // offset and shifted thresholds
     real  residue_offset;
     logic dh_offset, dl_offset;
-    stage #(.OPEN_LOOP_GAIN_DB(200.0), .LOOP_UGF_MHZ(1.0e4), .SLEW_V_PER_NS(1.0e3),
+    stage #(.OPEN_LOOP_GAIN_DB(200.0), .LINEAR_TAU_NS(0.016), .SLEW_V_PER_NS(1.0e3),
             .DELAY_NS(0.0), .OFFSET_MV(2.0), .THRESHOLD_HIGH_V(0.3),
             .THRESHOLD_LOW_V(-0.2)) offset (
         .clk(clk), .vin(vin), .residue(residue_offset), .dh(dh_offset), .dl(dl_offset));
@@ -46,7 +46,7 @@ module stage_tb;
     // noise of 1 mV rms at the input
     real  residue_noisy;
     logic dh_noisy, dl_noisy;
-    stage #(.OPEN_LOOP_GAIN_DB(200.0), .LOOP_UGF_MHZ(1.0e4), .SLEW_V_PER_NS(1.0e3),
+    stage #(.OPEN_LOOP_GAIN_DB(200.0), .LINEAR_TAU_NS(0.016), .SLEW_V_PER_NS(1.0e3),
             .DELAY_NS(0.0), .NOISE_UV(1000.0), .SEED(7)) noisy (
         .clk(clk), .vin(vin), .residue(residue_noisy), .dh(dh_noisy), .dl(dl_noisy));
 

@@ -20,11 +20,13 @@ xsb2     sb2    ntail  avss   avss  sg13_hv_nmos w=23u  l=1u   ng=2   $ matched 
 * load
 * The sense current is mirrored 3:2 onto the reference side and the excess
 * sinks in the diode that sets the OTA's CMFB devices, so a rising output
-* common mode raises the cmfb node. The self-biased cascodes hold both mirror
-* drains at the same voltage to keep the 3:2 ratio exact, and cost only a
-* small drop so the sense node stays above the pair's triode edge.
+* common mode raises the cmfb node. The mirror is a self-cascode. Each lower
+* device shares the sense gate with its cascode, so it runs in triode, about
+* 0.2 V below its Vdsat, and the pair acts as one long device whose drain
+* sits at the same voltage on both sides. The ratio stays 3:2 and the drop
+* is small, so the sense node stays above the pair's triode edge.
 xlsense  senset sense  avdd   avdd  sg13_hv_pmos w=4u   l=0.5u ng=2   $ 60 uA at about 0.35 V overdrive, small to keep the sense pole away from the CM loop crossover
-xlsensc  sense  sense  senset avdd  sg13_hv_pmos w=16u  l=0.5u ng=4   $ four times the W/L of xlsense, so xlsense sits just in saturation
+xlsensc  sense  sense  senset avdd  sg13_hv_pmos w=16u  l=0.5u ng=4   $ four times the W/L of xlsense, which runs in triode below it
 xlmir    mirt   sense  avdd   avdd  sg13_hv_pmos w=6u   l=0.5u ng=3   $ 1.5 units, 90 uA
 xlmirc   refd   sense  mirt   avdd  sg13_hv_pmos w=24u  l=0.5u ng=6   $ 1.5 units of xlsensc
 xshift   refd   refd   cmfb   avss  sg13_hv_nmos w=4u   l=0.6u ng=1   $ level shift, holds refd near the sense node so the pairs see equal drain voltages

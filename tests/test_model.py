@@ -81,6 +81,56 @@ def test_garbled_step_fails(step):
         model.slew_v_per_ns(t, v, 50e-9, 200e-9)
 
 
+# -- linear tail -------------------------------------------------------------------
+
+def test_linear_tau_of_the_case(step):
+    t, v = step
+    assert model.linear_tau_ns(t, v, 50e-9, 200e-9) == pytest.approx(TAU * 1e9, rel=0.01)
+
+
+def test_linear_tau_of_a_falling_slower_step():
+    t = np.linspace(0, 200e-9, 20001)
+    v = step_response(t, 50e-9, step=-STEP, tau=4e-9)
+    assert model.linear_tau_ns(t, v, 50e-9, 200e-9) == pytest.approx(4.0, rel=0.01)
+
+
+def test_linear_tau_of_a_step_that_starts_settled_fails():
+    t = np.linspace(0, 200e-9, 20001)
+    v = np.full_like(t, 1.0)
+    with pytest.raises(MeasurementError, match="never"):
+        model.linear_tau_ns(t, v, 50e-9, 200e-9)
+
+
+def test_linear_tau_of_a_ringing_tail_fails():
+    # the error crosses zero in the fit band, so it is no single exponential
+    t = np.linspace(0, 200e-9, 20001)
+    elapsed = np.clip(t - 50e-9, 0, None)
+    v = 1 - 0.5 * np.exp(-elapsed / 10e-9) * np.cos(2 * np.pi * elapsed / 8e-9)
+    with pytest.raises(MeasurementError, match="steadily"):
+        model.linear_tau_ns(t, v, 50e-9, 200e-9)
+
+
+def test_linear_tau_of_a_garbled_step_fails(step):
+    t, v = step
+    v = v.copy()
+    v[5000] = np.nan
+    with pytest.raises(MeasurementError):
+        model.linear_tau_ns(t, v, 50e-9, 200e-9)
+
+
+@pytest.mark.parametrize("model_ns, transistor_ns, error", [
+    (16.4, 18.2, 9.890), (20.0, 18.2, 9.890), (18.2, 16.4, 10.976),
+])
+def test_settling_error_in_both_orders(model_ns, transistor_ns, error):
+    assert model.settling_error_pct(model_ns, transistor_ns) == pytest.approx(error, abs=1e-3)
+
+
+@pytest.mark.parametrize("times", [(0.0, 18.2), (18.2, -1.0), ("x", 18.2)])
+def test_settling_error_of_a_bad_time_fails(times):
+    with pytest.raises(MeasurementError):
+        model.settling_error_pct(*times)
+
+
 @pytest.mark.parametrize("rates", [(0.2, 0.3), (0.3, 0.2)])
 def test_slower_slew_in_both_orders(rates):
     assert model.slower_slew(*rates) == 0.2
@@ -259,8 +309,8 @@ def test_missing_model_output_fails(tmp_path):
 
 IDEAL = {"VREF_V": 1.0, "THRESHOLD_HIGH_V": 0.25, "THRESHOLD_LOW_V": -0.25,
          "OPEN_LOOP_GAIN_DB": 200.0, "FEEDBACK_FACTOR": 0.5, "CAP_RATIO": 1.0,
-         "LOOP_UGF_MHZ": 100.0, "SLEW_V_PER_NS": 0.2, "DELAY_NS": 1.0,
-         "AMPLIFY_NS": 47.0, "OFFSET_MV": 0.0, "NOISE_UV": 0.0, "SEED": 1}
+         "LINEAR_TAU_NS": 1.6, "SLEW_V_PER_NS": 0.2, "DELAY_NS": 1.0,
+         "AMPLIFY_NS": 46.4, "OFFSET_MV": 0.0, "NOISE_UV": 0.0, "SEED": 1}
 
 
 def test_model_run_gives_the_ideal_residue(tmp_path):
@@ -270,7 +320,7 @@ def test_model_run_gives_the_ideal_residue(tmp_path):
     assert residues == pytest.approx([-1.0, 0.4, 0.2, -0.4, 1.0], abs=1e-6)
 
     # slewing to within SR x tau, then 7.6 time constants, after the delay
-    tau = 1e3 / (2 * math.pi * 100.0)
+    tau = IDEAL["LINEAR_TAU_NS"]
     expected = 1.0 + (1.0 - 0.2 * tau) / 0.2 + tau * math.log(0.2 * tau / 5e-4)
     assert settling == pytest.approx(expected, abs=0.02)
 
@@ -296,7 +346,7 @@ def test_model_testbench_catches_a_wrong_gain(tmp_path):
 LOG = """open_loop_gain_db = 88.6908
 feedback_factor = 0.40613
 cap_ratio = 1
-loop_ugf_mhz = 91.4753
+linear_tau_ns = 2.1812
 slew_v_per_ns = 0.18626
 delay_ns = 0.315231
 offset_mv = 1.2e-05
@@ -314,7 +364,8 @@ def test_parameters_are_read_back(tmp_path):
     assert parameters["THRESHOLD_HIGH_V"] == pytest.approx(0.246826)
     assert parameters["THRESHOLD_LOW_V"] == pytest.approx(-0.246338)
     assert parameters["OPEN_LOOP_GAIN_DB"] == pytest.approx(88.6908)
-    assert parameters["AMPLIFY_NS"] == pytest.approx(47.0)
+    assert parameters["LINEAR_TAU_NS"] == pytest.approx(2.1812)
+    assert parameters["AMPLIFY_NS"] == pytest.approx(46.4)
     assert set(parameters) == set(IDEAL) - {"SEED"}
 
 

@@ -182,3 +182,27 @@ def test_cmfb_share():
     for bad in (0.0, -1e-6, math.nan):
         with pytest.raises(MeasurementError):
             residue.cmfb_share(bad, 10e-6)
+
+
+# -- held residue ----------------------------------------------------------------
+
+def test_held_residue_known():
+    # +1 V residue held on plates at 1.1 V, with a 20 mV kick on one Cs plate
+    value = residue.held_residue(2.12, 2.10, 1.1, 1.10, 1.10, 1.1)
+    assert value == pytest.approx(1.01)
+
+
+def test_held_residue_sign():
+    assert residue.held_residue(1.1, 1.1, 1.1, 2.1, 2.1, 1.1) == pytest.approx(-1.0)
+
+
+def test_held_residue_summing_plate():
+    # a summing plate 10 mV high holds 10 mV less
+    assert residue.held_residue(2.1, 2.1, 1.11, 1.1, 1.1, 1.1) == pytest.approx(0.99)
+
+
+def test_held_residue_garbled():
+    with pytest.raises(MeasurementError):
+        residue.held_residue(2.1, "x", 1.1, 1.1, 1.1, 1.1)
+    with pytest.raises(MeasurementError):
+        residue.held_residue(2.1, float("nan"), 1.1, 1.1, 1.1, 1.1)

@@ -23,10 +23,10 @@ TYPICAL = {
     "OPEN_LOOP_GAIN_DB": 88.69,
     "FEEDBACK_FACTOR":   0.45,
     "CAP_RATIO":         1.0,
-    "LOOP_UGF_MHZ":      91.5,
+    "LINEAR_TAU_NS":     2.2,
     "SLEW_V_PER_NS":     0.19,
     "DELAY_NS":          0.6,
-    "AMPLIFY_NS":        47.0,
+    "AMPLIFY_NS":        46.4,
     "OFFSET_MV":         0.1,
     "NOISE_UV":          133.0,
     "SEED":              1,
@@ -226,9 +226,10 @@ def test_typical_pipeline_noise(tmp_path):
 
 
 def test_pipeline_stops_on_nan(tmp_path):
-    stalled = dict(TYPICAL, SLEW_V_PER_NS=0.0, LOOP_UGF_MHZ=0.0)
+    # 10^(1e6 / 20) overflows, so the closed-loop gain is inf / inf
+    overflowed = dict(TYPICAL, OPEN_LOOP_GAIN_DB=1e6)
     with pytest.raises(MeasurementError, match="NaN"):
-        pipeline.run_pipeline(tmp_path, stalled)
+        pipeline.run_pipeline(tmp_path, overflowed)
     assert not (tmp_path / pipeline.SPECTRUM).exists()
 
 
