@@ -176,9 +176,11 @@ The load is the next stage's sampling network (bench/nextstage.spice), two
 that close in phi2. In phi1 the stage bench holds its plates at vcm, and the
 settling bench drives them to the opposite full-scale residue.
 
-The sign-off rows run at the four corners below, or at those that a row
-names. Passives (resistors and capacitors) follow the kit's wcs corner in the slow corners and its bcs
-corner in the fast one.
+The sign-off rows run at the five corners below, or at those that a row
+names. Passives (resistors and capacitors) follow the kit's wcs corner in the
+slow corners and its bcs corner in the fast ones. fast_hot is the crossing
+of fast devices, low supply and heat, where the CMFB phase margin and the
+PMOS stack headroom are least.
 
 .. list-table::
    :header-rows: 1
@@ -209,6 +211,11 @@ corner in the fast one.
      - 3.6 V
      - -40 C
      - bcs
+   * - fast_hot
+     - ff
+     - 3.0 V
+     - 85 C
+     - bcs
 
 The noise row runs at 85 C in each corner (section 9). The crossings of the
 ranges were run once outside these corners (section 7).
@@ -216,8 +223,10 @@ ranges were run once outside these corners (section 7).
 4 Clock timing
 --------------
 
-The three clocks share a 100 ns period and have 0.3 ns linear edges (the
-clock sources of the stage bench, bench/stage.sp). Their edges within one period are given below.
+The clocks share a 100 ns period and have 0.3 ns linear edges (the clock
+sources of the stage bench, bench/stage_clocks.spice). phi2e is not a pin of
+the stage. It is the early phase of the following stage, which opens that
+stage's summing switch. Their edges within one period are given below.
 
 .. list-table::
    :header-rows: 1
@@ -239,13 +248,26 @@ clock sources of the stage bench, bench/stage.sp). Their edges within one period
      - 97.5 to 97.8 ns
      - 50.0 to 50.3 ns
      - Cf on the output, Cs on the selected reference, output short open
+   * - phi2e (next stage)
+     - 96.5 to 96.8 ns
+     - 50.0 to 50.3 ns
+     - the next stage's summing switch closed, its Cs and Cf track the
+       residue
 
 These edges leave 2.5 ns from the fall of phi1 to the rise of phi2 and 1.9 ns
 from the fall of phi2 to the rise of phi1. The sample is taken as phi1e falls,
-and the comparators then evaluate. The codes on dh and dl are valid within
-2 ns after phi1e falls and are held until the next decision. They are not
-gated by phi2. The benches read the input 1.5 ns before phi1e falls and the
-residue at 97.0 ns, 0.5 ns before phi2 begins to fall (inicasc/post.py).
+and the comparators then evaluate. The codes on dh and dl are held until the
+next decision and are not gated by phi2 (section 5 gives the decision time).
+
+The following stage must open its summing switch at least 1 ns before phi2
+falls. When phi2 falls, the feedback switch opens and the output short closes,
+and the OTA runs open loop for a few hundred picoseconds. A next stage that
+samples on that same edge holds the output as it is kicked away from the
+residue. The load of the benches (bench/nextstage.spice) samples on phi2e in
+this way, so the charge that it holds is frozen while the loop is still
+closed. The benches read the input 1.5 ns before phi1e falls and the residue
+at 96.4 ns, 0.1 ns before phi2e begins to fall (inicasc/post.py), which is
+the value that the next stage holds.
 
 Note that a simulation of the stage must start with phi1 and phi1e high.
 With phi1 low the summing nodes and capacitor plates have no DC path, and the

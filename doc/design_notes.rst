@@ -181,6 +181,20 @@ named.
        beta, so the model understated its finite-gain error by a third.
      - OPEN_LOOP_GAIN_DB is the loop gain at 1 kHz over beta, the same loop
        gain that sets CAP_RATIO, and ota_gain stays a printed comparison.
+   * - Model step settled in 15.6 ns against 18.2 ns on the transistors
+     - The model settled with 1 / (2 pi UGF) of the loop (1.80 ns), while
+       the transistor step's tail falls with 2.19 ns. model_agreement reads
+       both residues settled and could not see it (review U6).
+     - LINEAR_TAU_NS is fitted to the tail of the transistor step, and
+       model_settling holds the two within 10 % (0.48 % at typical, 0.15 %
+       at slow_hot).
+   * - loop_dm operating point failed, summing node 346 mV off vcmi
+     - The next stage's summing switches moved from phi2 to a new phi2e
+       source. In the static amplify state phi2e equals phi2, but the new
+       node changed the matrix order and Newton stopped on a singular node
+       of the extracted core.
+     - In the static states phi2e is the phi2 net itself
+       (bench/amplify_state.spice), so the AC benches solve as before.
    * - Self-checking model bench failed every level with unknown codes
      - Icarus 13 reads $isunknown of a concatenation of automatic task
        arguments as unknown.
@@ -931,9 +945,10 @@ is the extracted one.
      - loop gain at 1 kHz over the feedback factor, so the OTA as the
        amplify loop loads it (ota_gain.sp, the OTA alone, is printed beside
        it as ota_gain_db)
-   * - LOOP_UGF_MHZ
-     - loop_dm.sp
-     - unity crossing of the Tian-probe loop gain
+   * - LINEAR_TAU_NS
+     - settle.sp
+     - time constant of a straight-line fit to the log of the settling error
+       of each 1 V step while it falls from 2 % to 0.1 %, slower polarity
    * - FEEDBACK_FACTOR
      - loop_dm.sp
      - summing-node to output ratio of the current-probe run at 1 MHz
@@ -967,11 +982,20 @@ the largest residue difference at the end of phi2. The offset comes from
 the same run without mismatch, since a sample's offset of about 2 mV at the
 input would take the residue 4 mV off the nominal stage (review T5).
 
-The run of ``make check`` on a clean clone of commit 3ce3145 gave the
-figures below at typical (extracted core). The model is settled at the end
-of phi2, so the agreement rests on its static terms. Its 1 V step settles in
-15.6 ns against 18.2 ns on the transistors, because the transistor step has
-a slower tail after 10 ns that a single pole does not hold.
+The model's step takes the transistors' step as it is (review U6). The
+delay and the slew rate come from the start and the slewing part of the
+transistor step, and the linear part settles with the time constant of the
+transistor step's own tail. The loop's unity-gain frequency (88.3 MHz at
+typical) would give 1.80 ns, while the tail falls with 2.19 ns, so a model
+built on the loop's single pole settled in 15.6 ns against 18.2 ns. The loop
+unity-gain frequency is still printed (loop_ugf_mhz). The project's row
+model_settling holds the model's settling time within 10 % of the
+transistors' at typical and slow_hot, where the amplify phase is tightest.
+
+``signoff sim signoff/inicasc.toml model --corner typical,slow_hot`` on
+commit 5fe54b8 gave the figures below (extracted core). The model is
+settled at the read instant, so the agreement rests on its static terms,
+and model_settling compares the steps.
 
 .. list-table::
    :header-rows: 1
@@ -982,13 +1006,20 @@ a slower tail after 10 ns that a single pole does not hold.
      - Note
    * - residue_error_mv
      - 0.125
-     - largest at the full-scale ends
+     - largest at the full-scale ends, typical
    * - gain_error_pct (model)
      - 0.0146
-     - the transistor stage reads 0.0210
+     - the transistor stage reads 0.0210, typical
+   * - linear_tau_ns
+     - 2.187 / 3.169
+     - typical / slow_hot, against 1.80 / 2.01 ns from the loop's
+       unity-gain frequency
    * - t_settle_model_ns / t_settle_transistor_ns
-     - 15.6 / 18.2
-     - 1 V step to 0.05 %
+     - 18.16 / 18.25
+     - 1 V step to 0.05 %, typical (settling_error_pct 0.48)
+   * - t_settle_model_ns / t_settle_transistor_ns
+     - 24.88 / 24.84
+     - slow_hot (settling_error_pct 0.15)
 
 With one Cf unit left off the P side (tests/faults/mdac_missing_cf_unit.patch)
 the same bench, in the fault run of that check, reads CAP_RATIO 1.154 and a

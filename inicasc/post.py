@@ -26,10 +26,12 @@ SETTLE_PERIOD = 250e-9
 SETTLE_STOP   = 246.4e-9
 SETTLE_CYCLES = (1, 2)
 
-# Held residue: the output just before phi2 falls, and the load's plates once
-# its sampling switches have opened and before phi1 drives them
-HELD_LATE   = 97.4e-9
-HELD_FROZEN = 99.0e-9
+# Held residue, read just before phi2 falls. The load's summing plates float
+# from phi2e on, so their charge is frozen, and the other plates still follow
+# the outputs. Once the sampling switches open, their charge injection moves
+# the plates of the small parasitic capacitance on each summing node, so a
+# plate difference read later no longer gives the held charge.
+HELD_LATE = 97.4e-9
 
 # Start-up bench
 STARTUP_SAMPLE = 4996.4e-9
@@ -157,7 +159,7 @@ def held():
             continue
         read = value_at(t, differential(table), start + PHI2_SAMPLE)
         late = value_at(t, differential(table), start + HELD_LATE)
-        plates = [value_at(t, table[f"v(xload.{node})"], start + HELD_FROZEN)
+        plates = [value_at(t, table[f"v(xload.{node})"], start + HELD_LATE)
                   for node in ("cs_p", "cf_p", "sum_p", "cs_n", "cf_n", "sum_n")]
         kept = residue.held_residue(*plates)
         sign = "plus" if level > 0 else "minus"
