@@ -39,6 +39,21 @@ I_LOW     = 1e-3
 I_HIGH    = 10e-3
 PERIOD    = 100e-9
 
+# decision timing, times in ns
+DECISION_GRID = 0.5
+DECISION_EDGES = {
+    "v(phi1e)": [(100, 1), (106.2, 1), (106.5, 0), (125, 0)],
+    "v(phi2)":  [(100, 0), (110.0, 0), (110.3, 1), (125, 1)],
+    "v(dh)":    [(100, 0), (107.5, 0), (108.5, 1), (125, 1)],
+    "v(dl)":    [(100, 1), (107.8, 1), (108.0, 0.92), (108.2, 1), (125, 1)],
+    "v(up)":    [(100, 0), (110.5, 0), (111.5, 1), (125, 1)],
+    "v(upb)":   [(100, 1), (110.75, 1), (111.75, 0), (125, 0)],
+    "v(mid)":   [(100, 0), (125, 0)],
+    "v(midb)":  [(100, 1), (125, 1)],
+    "v(down)":  [(100, 0), (125, 0)],
+    "v(downb)": [(100, 1), (125, 1)],
+}
+
 # residue
 VREF        = 1.0
 GAIN_ERRORS = {-1: +0.002, 0: -0.004, +1: +0.001}
@@ -185,6 +200,19 @@ def residue():
           [vin, vres, np.where(code > 0, VDD, 0.0), np.where(code >= 0, VDD, 0.0)])
 
 
+# -- decision timing -----------------------------------------------------------
+
+def decision():
+    corners = {time for edges in DECISION_EDGES.values() for time, _ in edges}
+    grid = np.arange(100, 125 + DECISION_GRID / 2, DECISION_GRID)
+    t = np.union1d(np.round(grid, 6), sorted(corners))
+    columns = [VDD * pwl(t, edges) for edges in DECISION_EDGES.values()]
+    write("decision_high_plus.txt",
+          "phi1e 50 % at 106.35 ns, dh at 90 % at 108.4 ns, dl dipping "
+          "to 92 %, phi2 50 % at 110.15 ns, up at 90 % at 111.4 ns, upb at 10 % at 111.65 ns",
+          ["time", *DECISION_EDGES], [t * 1e-9, *columns])
+
+
 # -- thresholds ----------------------------------------------------------------
 
 def thresholds():
@@ -199,4 +227,5 @@ if __name__ == "__main__":
     noise()
     supply()
     residue()
+    decision()
     thresholds()
