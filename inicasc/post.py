@@ -9,7 +9,8 @@ from pathlib import Path
 
 import numpy as np
 
-from inicasc import MeasurementError, loop, noise, power, residue, settle, stress, threshold, wrdata
+from inicasc import (MeasurementError, decision, loop, noise, power, residue, settle, stress,
+                     threshold, wrdata)
 from inicasc.waveform import value_at
 
 # Clock of the stage benches. The input is read 1.5 ns before phi1e falls,
@@ -230,6 +231,25 @@ def threshold_bench():
     emit("error_mv", threshold.error_mv(levels, nominals))
 
 
+def decision_bench():
+    folder = run_dir()
+    vdd = corner_vdd()
+    found = threshold.read(folder / "decision.txt")
+    for name, (level, nominal) in found.items():
+        print(f"{name}: own threshold {level * 1e3:+.2f} mV against {nominal * 1e3:+.1f} mV")
+
+    decide, select = [], []
+    for case in decision.CASES:
+        table = wrdata.read(folder / f"decision_{case}.dat")
+        code_time, select_time = decision.case_times(table, case, vdd)
+        print(f"{case}: code pins {code_time:.3f} ns after phi1e, selects {select_time:.3f} ns "
+              f"after phi2")
+        decide.append(code_time)
+        select.append(select_time)
+    emit("t_decide_ns", decision.worst_ns(decide))
+    emit("t_select_ns", decision.worst_ns(select))
+
+
 BENCHES = {
     "stage":     stage,
     "share":     share,
@@ -240,6 +260,7 @@ BENCHES = {
     "startup":   startup,
     "ota_gain":  ota_gain,
     "threshold": threshold_bench,
+    "decision":  decision_bench,
     "stress":    stress.bench,
 }
 

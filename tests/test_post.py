@@ -7,7 +7,8 @@ import math
 import numpy as np
 import pytest
 
-from inicasc import post
+from inicasc import decision, post
+from inicasc.residue import pin_code
 
 VDD    = 3.3
 LEVELS = [-1.0, -0.6, -0.1, 0.1, 0.6, 1.0]
@@ -159,6 +160,64 @@ def test_settle_worse_polarity(run, capsys, taus):
     found = figures(capsys, "settle")
     assert found["t_settle_ns"] == pytest.approx(3 * math.log(1 / 5e-4), rel=0.01)
     assert found["v_start_mv"] == pytest.approx(0, abs=1e-3)
+
+
+# -- decision ------------------------------------------------------------------
+
+# Pin edge starts in ns after 106.35 ns, where phi1e falls, and select edge
+# starts after 110.15 ns, where phi2 rises. Every edge is a 1 ns ramp.
+PIN_STARTS    = {"high_plus": 1.0, "high_minus": 2.0, "low_plus": 1.5, "low_minus": 0.5}
+SELECT_STARTS = {"high_plus": 0.4, "high_minus": 0.2, "low_plus": 0.7, "low_minus": 0.3}
+
+
+def ramp(t_ns, start, first, last, length=1.0):
+    return VDD * np.interp(t_ns, [start, start + length], [first, last])
+
+
+def decision_columns(case):
+    t_ns = np.round(np.arange(100, 125.005, 0.01), 6)
+    columns = {"time": t_ns * 1e-9,
+               "v(phi1e)": ramp(t_ns, 106.2, 1, 0, length=0.3),
+               "v(phi2)": ramp(t_ns, 110.0, 0, 1, length=0.3)}
+    before, after = decision.CASES[case]
+    for pin, first, last in zip(decision.CODE_PINS, before, after):
+        columns[f"v({pin})"] = ramp(t_ns, 106.35 + PIN_STARTS[case], first, last)
+    selected = decision.SELECTED[pin_code(*after)]
+    for name in decision.SELECTS:
+        complement = name.endswith("b")
+        chosen = name.removesuffix("b") == selected
+        first = 1 if complement else 0
+        last = 1 - first if chosen else first
+        columns[f"v({name})"] = ramp(t_ns, 110.15 + SELECT_STARTS[case], first, last)
+    return columns
+
+
+@pytest.fixture
+def decision_run(run):
+    (run / "decision.txt").write_text("high 0.2466 0.25\nlow -0.2459 -0.25\n")
+    for case in decision.CASES:
+        write_table(run / f"decision_{case}.dat", decision_columns(case))
+    return run
+
+
+def test_decision(decision_run, capsys):
+    found = figures(capsys, "decision")
+    assert found["t_decide_ns"] == pytest.approx(2.0 + 0.9, abs=1e-6)
+    assert found["t_select_ns"] == pytest.approx(0.7 + 0.9, abs=1e-6)
+
+
+@pytest.mark.parametrize("name", ["decision.txt", "decision_low_plus.dat"])
+def test_decision_missing(decision_run, capsys, name):
+    (decision_run / name).unlink()
+    assert post.main(["decision"]) == 1
+    assert "no such file" in capsys.readouterr().err
+
+
+def test_decision_garbled(decision_run, capsys):
+    path = decision_run / "decision_high_minus.dat"
+    path.write_text(path.read_text().replace("e-07", "x-07", 1))
+    assert post.main(["decision"]) == 1
+    assert "not a number" in capsys.readouterr().err
 
 
 # -- summing-node check --------------------------------------------------------
