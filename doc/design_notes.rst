@@ -1033,3 +1033,122 @@ and a 0 V stage run for the offset, and builds seven 1.5-bit stages and a
 on. In the same check it read an SNDR of 61.15 dB, an SFDR of 82.5 dB and
 an ENOB of 9.86 bits at 0.9985 MHz and -0.5 dBFS.
 
+
+6 Residue as the next stage holds it
+------------------------------------
+
+The next stage's summing switches open on phi2e, 1 ns before phi2 falls, so
+the charge that the load holds is frozen while this stage's loop is still
+closed. The residue figures of every row are read 0.1 ns before phi2e falls.
+``make held`` runs the stage bench with the load's plates saved, and prints
+for the +1 V and -1 V levels the output at the read instant, the output just
+before phi2 falls, and the residue that the load holds, taken from its
+plates just before phi2 falls (inicasc/residue.py, held_residue). Later
+than that the sampling switches open, and their charge injection moves the
+plates across the small parasitic capacitance of each floating summing
+node, so a plate difference read then no longer gives the held charge. A
+first version of the run read the plates at 99 ns and showed 8.7 mV too much
+at slow_hot for that reason.
+
+``make held`` on commit 65e83dd (extracted core) gave the figures below, in
+mV of differential residue.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 20 22 14 18
+
+   * - Corner
+     - Level
+     - Output at the read
+     - Output before phi2 falls
+     - Held
+     - Held less read
+   * - slow_hot
+     - +1 V
+     - +999.75
+     - +999.89
+     - +999.73
+     - -0.021
+   * - slow_hot
+     - -1 V
+     - -999.76
+     - -999.91
+     - -999.74
+     - +0.023
+   * - fast_cold
+     - +1 V
+     - +999.62
+     - +999.97
+     - +999.41
+     - -0.205
+   * - fast_cold
+     - -1 V
+     - -999.62
+     - -999.98
+     - -999.41
+     - +0.206
+
+The held residue lies within 0.21 mV (0.02 %) of the output at the read
+instant. With the load sampling on the falling phi2 itself, the held residue
+was 13.7 mV off at fast_cold (review U1).
+
+7 Common-mode loop gain
+-----------------------
+
+loop_cm prints the low-frequency gain of the CMFB loop in both switch
+states (lf_gain_phi1_db, lf_gain_phi2_db), from a sweep that now starts at
+100 Hz, below the phi1 output pole. ``signoff sim signoff/inicasc.toml
+loop_cm --corner typical`` on commit 5fe54b8 (extracted core) reads 98.2 dB
+in phi1 and 22.7 dB in phi2. The phi2 figure is flat from 100 Hz to 100 kHz.
+
+In phi2 the summing nodes float, so the output common mode also returns to
+the OTA inputs through Cf. That path closes a second common-mode loop in
+parallel with the CMFB, and the Tian probe at the CMFB ports reads the CMFB
+loop gain divided by one plus the gain of that second loop. A one-off run of
+the same bench with each summing node held at vcmi through 1 ohm instead of
+the bench inductor read 97.9 dB in phi2 at typical. The 20 to 23 dB figure
+is therefore the CMFB's share of the common-mode loop in phi2 and not the
+gain that divides a bias imbalance, which the phi1 figure gives. The output
+common mode of each amplify phase starts from its phi1 value, where the CMFB
+alone holds it with about 98 dB.
+
+The CMFB load mirror is a self-cascode (spice/cmfb.spice). Its lower devices
+share the sense gate with their cascodes and run in triode, about 0.2 V
+below Vdsat, as the comment beside them now says.
+
+One attempt toward 30 dB of phi2 CMFB gain was made on the schematic, with
+the degeneration of both pairs cut from about 20 to 13.5 kohm (rppd length
+40 to 27 um), against the unchanged schematic at the same corners
+(``signoff sim signoff/inicasc.toml loop_cm --schematic --corner
+typical,fast_cold,fast_hot``). It was not kept, because the worst CMFB margin
+fell by 10 deg.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner
+     - phi2 gain, 20 kohm
+     - phi2 gain, 13.5 kohm
+     - Margin, 20 kohm
+     - Margin, 13.5 kohm
+   * - typical
+     - 22.65 dB
+     - 25.28 dB
+     - 52.69 deg
+     - 42.86 deg
+   * - fast_cold
+     - 22.07 dB
+     - 24.71 dB
+     - 49.84 deg
+     - 39.48 deg
+   * - fast_hot
+     - 25.49 dB
+     - 28.02 dB
+     - 45.10 deg
+     - 34.82 deg
+
+A higher CMFB transconductance raises the phi1 crossover in proportion, and
+the phi1 margin is the one that binds. The phase margin of the schematic at
+fast_hot (45.10 deg) lies below that of the extracted core, so fast_hot is
+watched on the extracted core in every run.
