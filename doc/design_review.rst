@@ -215,3 +215,125 @@ plan was fixed. No limit was eased.
        mismatch sigma goes to the datasheet.
      - The model bench reads OFFSET_MV from the 0 V level of its stage run
        without mismatch. The datasheet gives the mismatch sigma (section 6).
+
+4 Review of the landed stage and of the work beyond the specification
+---------------------------------------------------------------------
+
+Once the specification signed off, the landed stage was read as at a design
+review, and the plan for the work beyond the specification (the residue as
+the next stage holds it, the headroom at full swing, the decision time, the
+device stress, the power-down mode and the drawn blocks) was read as well.
+Items U1 to U6 come from the landed stage and V1 to V5 from the plan. The
+table gives each case with its severity, fix and covering test or run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - One phi2 edge opened the feedback switch, closed the output short and
+       opened the next stage's sampling switch, so the open-loop OTA kicked
+       the output before the load held it. The load held a residue 13.7 mV
+       off at fast_cold while the rows, read before the edge, passed.
+     - serious
+     - The next stage samples on its own early phase phi2e, 1 ns before
+       phi2 falls (bench/nextstage.spice), and every residue figure is read
+       0.1 ns before phi2e falls. The datasheet's clock table states that
+       the following stage must open its summing switch at least 1 ns
+       before phi2 falls.
+     - function, gain_error, output_cm, output_cm_mismatch and the model's
+       agreement levels, read at phi2e. ``make held`` compares the charge
+       held by the load with the output (doc/design_notes.rst, section 6).
+   * - U2
+     - PCAS2 left saturation at +/-1 V output on 3.0 V, and the loop gain at
+       that output fell to about 64 dB, while ota_gain and loop_dm measured
+       at zero output only.
+     - serious
+     - pcas2 follows pcas1 through an rppd drop in the bias, as ncas2
+       follows ncas1.
+     - dc_gain_swing (ota_gain at +1 V and -1 V differential output, at
+       least 73 dB at every corner) and ``make headroom``.
+   * - U3
+     - The CMFB load mirror is a self-cascode whose lower devices are in
+       triode, against its comment, and the CMFB loop gain read 20 to 23 dB
+       against the 30 dB of the plan.
+     - minor
+     - The comment states the self-cascode. loop_cm prints its
+       low-frequency gain in both states. The phi2 figure is the CMFB's
+       share beside a second common-mode loop through Cf, and the phi1
+       figure is about 98 dB. One attempt at more phi2 gain cost 10 deg of
+       margin and was not kept.
+     - loop_cm (lf_gain_phi1_db, lf_gain_phi2_db) and doc/design_notes.rst,
+       section 7.
+   * - U4
+     - No bench timed a decision near a threshold, and the decision time in
+       the documents came from a deck outside the project.
+     - serious
+     - bench/decision.sp finds each comparator's own threshold by bisection
+       in the run, sets the opposite decision for one period, and drives
+       each threshold with 1 mV of overdrive on both sides.
+     - decision_time (code pins within 3.0 ns of phi1e falling, every
+       corner) and decision_time_mismatch (20 samples at typical).
+   * - U5
+     - 121 devices exceed 3.3 V at fast_cold and the datasheet marked 102
+       of them accepted, while the kit's process specification gives VGS at
+       most 3.3 V.
+     - serious
+     - The datasheet states the exceedance plainly, and signoff/pending
+       lists it as out of reach within the specification's supply range.
+       ``make stress`` runs at fast_cold and at ff, 3.6 V, 85 C.
+     - ``make stress`` records (doc/design_notes.rst, section 4) and the
+       pending row stress_rating.
+   * - U6
+     - The model settled a 1 V step in 15.6 ns against 18.2 ns on the
+       transistors, and model_agreement, read after both settle, could not
+       see it.
+     - minor
+     - The model's linear settling takes the time constant fitted to the
+       tail of the transistor step.
+     - model_settling (within 10 % at typical and slow_hot).
+   * - V1
+     - decision_time as first planned timed the selects, which phi2 gates,
+       and a latch that holds its decision made one side of each pair void.
+     - serious
+     - The row times the code pins from phi1e, the select delay from phi2
+       is printed, and each 1 mV decision follows a period of the opposite
+       decision.
+     - decision_time.
+   * - V2
+     - A power-down that only held the start-up node low would send the
+       start-up pull-up's current from avdd to avss.
+     - serious
+     - pd switches the pull-up off, and the datasheet states that ibias
+       keeps flowing into its pin.
+     - pd_current (at most 1 uA, every corner).
+   * - V3
+     - wake_up and the startup row could pass with a stage that never
+       started, because an unbiased OTA repeats a wrong residue and the
+       load pulls floating outputs to vcm.
+     - serious
+     - wake_up judges every conversion against the ideal residue and the
+       supply current against its value in operation, and the startup post
+       script fails a stage that did not start.
+     - wake_up, startup and the planted fault bias_startup_held_off.
+   * - V4
+     - The headroom and CMFB repairs were checked only at the four CI
+       corners, while their worst case is ff, 3.0 V, 85 C.
+     - serious
+     - pcas2 tracks pcas1, and every limits file gains the corner fast_hot.
+     - every row without named corners at fast_hot, and ``make headroom``
+       at five corners.
+   * - V5
+     - Four more configurations in series, faults that redraw every cell
+       and block configurations that simulate the other blocks as
+       schematics would break the CI budget.
+     - minor
+     - Per-cell layout targets, faults aimed at rows of few corners, and
+       the full check kept in signoff/inicasc.toml. This belongs to the
+       drawing of the remaining blocks, which is not built yet.
+     - the CI time in the README.
