@@ -10,7 +10,7 @@ CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 GDS      := build/gds/ota_core.gds
 
-.PHONY: all stage layout lvs rules plot plots share cm-rank crossings stress linearity test model-check check pending clean
+.PHONY: all stage layout lvs rules plot plots share headroom cm-rank crossings stress linearity test model-check check pending clean
 
 all: layout stage
 
@@ -53,6 +53,12 @@ plot: layout
 share: layout
 	$(SIGNOFF) sim signoff/inicasc.toml share --schematic \
 	    --corner typical,slow_hot,slow_cold,fast_cold --out build/share
+
+# saturation margin of every core and bias device at 0 V and +/-1 V
+# differential output, from device operating points of the schematic
+headroom:
+	$(SIGNOFF) sim signoff/inicasc.toml headroom --schematic \
+	    --corner typical,slow_hot,slow_cold,fast_cold,fast_hot --samples 0 -j 2 --out build/headroom
 
 # output common-mode spread of each device group, DC, 20 seeds at typical
 cm-rank:

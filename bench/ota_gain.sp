@@ -24,14 +24,40 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* input offset that puts the outputs at vcm, then the gain about it
+* input offsets that put the outputs at vcm and at +/-1 V differential
 dc vdrive -2m 2m 2u
 let vod = v(outp) - v(outn)
 let drive = v(inp) - v(vcmi)
 meas dc offset find drive when vod=0
-alter vdrive dc = $&offset
+meas dc offset_pos find drive when vod=1
+meas dc offset_neg find drive when vod=-1
+
+* The measures live in the dc plot, so they are copied to variables before
+* the next analysis changes the plot.
+set offset = $&offset
+set offset_pos = $&offset_pos
+set offset_neg = $&offset_neg
+
+* gain about each output level
+alter vdrive dc = $offset
+op
+wrdata ota_gain_op.dat v(outp) v(outn)
 ac dec 10 1 1g
 let vod = v(outp) - v(outn)
 wrdata ota_gain.dat vod
+
+alter vdrive dc = $offset_pos
+op
+wrdata ota_gain_pos_op.dat v(outp) v(outn)
+ac dec 10 1 1g
+let vod = v(outp) - v(outn)
+wrdata ota_gain_pos.dat vod
+
+alter vdrive dc = $offset_neg
+op
+wrdata ota_gain_neg_op.dat v(outp) v(outn)
+ac dec 10 1 1g
+let vod = v(outp) - v(outn)
+wrdata ota_gain_neg.dat vod
 .endc
 .end

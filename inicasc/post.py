@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from inicasc import MeasurementError, loop, noise, power, residue, settle, stress, threshold, wrdata
+from inicasc import MeasurementError, headroom, loop, noise, power, residue, settle, stress, threshold, wrdata
 from inicasc.waveform import value_at
 
 # Clock of the stage benches. The input is read 1.5 ns before phi1e falls,
@@ -216,9 +216,63 @@ def startup():
     emit("cm_error_mv", residue.cm_error_mv([vcm_out], target))
 
 
+def held_gain_db(folder, name, level):
+    """Low-frequency gain of an AC run whose operating point holds an output level."""
+    point = wrdata.read(folder / f"{name}_op.dat")
+    headroom.held_level(differential(point)[0], headroom.LEVELS[level], name)
+    table = wrdata.read(folder / f"{name}.dat")
+    return loop.dc_gain_db(table["frequency"].real, table["vod"])
+
+
 def ota_gain():
-    table = wrdata.read(run_dir() / "ota_gain.dat")
-    emit("gain_db", loop.dc_gain_db(table["frequency"].real, table["vod"]))
+    folder = run_dir()
+    emit("gain_db", held_gain_db(folder, "ota_gain", "zero"))
+    positive = held_gain_db(folder, "ota_gain_pos", "pos")
+    negative = held_gain_db(folder, "ota_gain_neg", "neg")
+    emit("gain_pos_db", positive)
+    emit("gain_neg_db", negative)
+    emit("gain_swing_db", headroom.worse_gain_db(positive, negative))
+
+
+# Device groups of the headroom bench, by instance prefix
+HEADROOM_GROUPS = {"stack": "xcore.xota.", "cmfb": "xcore.xcmfb.", "bias": "xbias."}
+
+# Devices in triode by design, printed but left out of the least margins: the
+# lower devices of the self-cascode CMFB load mirror, and the start-up sense
+# device, which holds its drain at avss while the bias runs.
+HEADROOM_TRIODE = ("xcore.xcmfb.xlsense", "xcore.xcmfb.xlmir", "xbias.xsusense")
+
+
+def headroom_bench():
+    folder = run_dir()
+    devices = {device.name: device.cell for device in stress.devices(folder / "run.sp")
+               if device.name.startswith(tuple(HEADROOM_GROUPS.values()))}
+
+    margins = {}
+    for level, target in headroom.LEVELS.items():
+        point = wrdata.read(folder / f"headroom_{level}.dat")
+        headroom.held_level(differential(point)[0], target, f"headroom_{level}")
+        margins[level] = headroom.margins(headroom.read_show(folder / f"headroom_{level}.txt"),
+                                          devices)
+
+    # margin table, worst first
+    width = max(len(name) for name in devices)
+    print(f"{'device':<{width}}  " + "  ".join(f"{f'{target:+.0f} V':>8}"
+                                               for target in headroom.LEVELS.values()) + "   (mV)")
+    order = sorted(devices, key=lambda name: (min(found[name] for found in margins.values()), name))
+    for name in order:
+        note = "  triode by design" if name in HEADROOM_TRIODE else ""
+        print(f"{name:<{width}}  " + "  ".join(f"{margins[level][name] * 1e3:8.1f}"
+                                               for level in margins) + note)
+
+    # least margin of each group and level
+    for group, prefix in HEADROOM_GROUPS.items():
+        for level, target in headroom.LEVELS.items():
+            chosen = {name: value for name, value in margins[level].items()
+                      if name.startswith(prefix) and name not in HEADROOM_TRIODE}
+            name, value = headroom.worst(chosen)
+            print(f"{group} at {target:+.0f} V: least margin {value * 1e3:.1f} mV in {name}")
+            emit(f"{group}_{level}_mv", value * 1e3)
 
 
 def threshold_bench():
@@ -239,6 +293,7 @@ BENCHES = {
     "noise":     noise_bench,
     "startup":   startup,
     "ota_gain":  ota_gain,
+    "headroom":  headroom_bench,
     "threshold": threshold_bench,
     "stress":    stress.bench,
 }

@@ -3,11 +3,15 @@
 #------------------------------------------------------------------------------
 
 import math
+import shutil
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from inicasc import post
+from inicasc import headroom, post
+
+CASES = Path(__file__).resolve().parent / "cases"
 
 VDD    = 3.3
 LEVELS = [-1.0, -0.6, -0.1, 0.1, 0.6, 1.0]
@@ -228,3 +232,105 @@ def test_probe_loop_gain_frequencies_differ(run):
     write_complex(run / "loop_dm_irun.dat", freq, {"vi": np.zeros(101, complex), "ii": np.zeros(101, complex)})
     with pytest.raises(post.MeasurementError, match="different frequencies"):
         post.probe_loop_gain(run, "loop_dm")
+
+
+# -- OTA gain at swing ---------------------------------------------------------
+
+GAIN_RUNS = {"ota_gain": (0.0, 85.0), "ota_gain_pos": (1.0, 77.0), "ota_gain_neg": (-1.0, 74.5)}
+
+
+def gain_runs(run, runs=GAIN_RUNS):
+    freq = np.logspace(0, 9, 91)
+    for name, (level, gain_db) in runs.items():
+        write_table(run / f"{name}_op.dat", {"supply": [3.0], "v(outp)": [1.6 + level / 2],
+                                             "v(outn)": [1.6 - level / 2]})
+        vod = 10 ** (gain_db / 20) / (1 + 1j * freq / 1e3)
+        write_complex(run / f"{name}.dat", freq, {"vod": vod})
+
+
+@pytest.mark.parametrize("positive, negative", [(77.0, 74.5), (74.5, 77.0)])
+def test_ota_gain_at_swing(run, capsys, positive, negative):
+    gain_runs(run, {**GAIN_RUNS, "ota_gain_pos": (1.0, positive), "ota_gain_neg": (-1.0, negative)})
+    found = figures(capsys, "ota_gain")
+    assert found["gain_db"] == pytest.approx(85.0, abs=1e-3)
+    assert found["gain_pos_db"] == pytest.approx(positive, abs=1e-3)
+    assert found["gain_neg_db"] == pytest.approx(negative, abs=1e-3)
+    assert found["gain_swing_db"] == pytest.approx(74.5, abs=1e-3)
+
+
+def test_ota_gain_level_missed(run, capsys):
+    # a search that failed leaves the negative run at the positive level
+    gain_runs(run, {**GAIN_RUNS, "ota_gain_neg": (1.0, 74.5)})
+    assert post.main(["ota_gain"]) == 1
+    assert "offset search failed" in capsys.readouterr().err
+
+
+def test_ota_gain_run_missing(run, capsys):
+    gain_runs(run)
+    (run / "ota_gain_pos.dat").unlink()
+    assert post.main(["ota_gain"]) == 1
+    assert "no such file" in capsys.readouterr().err
+
+
+# -- headroom ------------------------------------------------------------------
+
+# Margins in V of the case netlist's devices at each level, and their
+# printed names
+HEADROOM_MARGINS = {
+    "xcore.xota.xntaila":  ("n.xcore.xota.xntaila.", {"zero": 0.110, "pos": 0.108, "neg": 0.109}),
+    "xcore.xota.xpcas2b":  ("n.xcore.xota.xpcas2b.", {"zero": 0.450, "pos": -0.030, "neg": 0.900}),
+    "xcore.xcmfb.xlsense": ("n.xcore.xcmfb.xlsense", {"zero": -0.200, "pos": -0.200, "neg": -0.200}),
+    "xcore.xcmfb.xlsensc": ("n.xcore.xcmfb.xlsensc", {"zero": 0.700, "pos": 0.650, "neg": 0.750}),
+    "xbias.xp2top":        ("n.xbias.xp2top.nsg13_", {"zero": 0.550, "pos": 0.550, "neg": 0.550}),
+    "xbias.xreftl":        ("n.xbias.xreftl.nsg13_", {"zero": 0.115, "pos": 0.115, "neg": 0.115}),
+}
+
+
+def show_text(level):
+    names = [printed for printed, _ in HEADROOM_MARGINS.values()]
+    vdss = 0.2
+    vds = [vdss + margins[level] for _, margins in HEADROOM_MARGINS.values()]
+    return (" PSP103VA: A simulator independent device loaded with OSDI\n"
+            "     device " + " ".join(names) + "\n"
+            "        vds " + " ".join(f"{value:.6f}" for value in vds) + "\n"
+            "       vdss " + " ".join(f"{vdss:.6f}" for _ in vds) + "\n")
+
+
+@pytest.fixture
+def headroom_run(run):
+    shutil.copy(CASES / "headroom_run.sp", run / "run.sp")
+    for level, target in headroom.LEVELS.items():
+        write_table(run / f"headroom_{level}.dat", {"supply": [3.0], "v(outp)": [1.6 + target / 2],
+                                                    "v(outn)": [1.6 - target / 2]})
+        (run / f"headroom_{level}.txt").write_text(show_text(level))
+    return run
+
+
+def test_headroom_least_margins(headroom_run, capsys):
+    found = figures(capsys, "headroom")
+    assert found["stack_zero_mv"] == pytest.approx(110.0, abs=1e-3)
+    assert found["stack_pos_mv"] == pytest.approx(-30.0, abs=1e-3)
+    assert found["stack_neg_mv"] == pytest.approx(109.0, abs=1e-3)
+    # xlsense is in triode by design, so the CMFB figure is xlsensc's
+    assert found["cmfb_pos_mv"] == pytest.approx(650.0, abs=1e-3)
+    assert found["bias_zero_mv"] == pytest.approx(115.0, abs=1e-3)
+
+
+def test_headroom_names_the_worst_device(headroom_run, capsys):
+    assert post.main(["headroom"]) == 0
+    out = capsys.readouterr().out
+    assert "stack at +1 V: least margin -30.0 mV in xcore.xota.xpcas2b" in out
+    assert "xload" not in out
+
+
+def test_headroom_device_missing(headroom_run, capsys):
+    text = show_text("neg").replace("n.xbias.xreftl.nsg13_", "n.xbias.xrefin.nsg13_")
+    (headroom_run / "headroom_neg.txt").write_text(text)
+    assert post.main(["headroom"]) == 1
+    assert "no device n.xbias.xreftl.nsg13_" in capsys.readouterr().err
+
+
+def test_headroom_level_missed(headroom_run, capsys):
+    write_table(headroom_run / "headroom_pos.dat", {"supply": [3.0], "v(outp)": [1.6], "v(outn)": [1.6]})
+    assert post.main(["headroom"]) == 1
+    assert "offset search failed" in capsys.readouterr().err

@@ -39,6 +39,17 @@ I_LOW     = 1e-3
 I_HIGH    = 10e-3
 PERIOD    = 100e-9
 
+# headroom: show tables of one operating point, as printed names with
+# vds and vdss, a resistor table between them
+SHOW_BLOCKS = [
+    ("PSP103VA:", [("n.xcore.xota.xntaila.", 0.300, 0.190),
+                   ("n.xcore.xota.xpcas2b.", 0.200, 0.250),
+                   ("n.xcore.xcmfb.xlsensc", 0.700, 0.300)]),
+    ("r3_cmc:",   [("n.xbias.xp2shift.nr1", None, None)]),
+    ("PSP103VA:", [("n.xbias.xp2top.nsg13_", 0.800, 0.250),
+                   ("n.xbias.xreftl.nsg13_", 0.320, 0.205)]),
+]
+
 # residue
 VREF        = 1.0
 GAIN_ERRORS = {-1: +0.002, 0: -0.004, +1: +0.001}
@@ -185,6 +196,30 @@ def residue():
           [vin, vres, np.where(code > 0, VDD, 0.0), np.where(code >= 0, VDD, 0.0)])
 
 
+# -- headroom ------------------------------------------------------------------
+
+def show_table(blocks):
+    """Lines of ngspice show tables, 'show n : vds vdss', resistors as question marks."""
+    lines = []
+    for model, devices in blocks:
+        lines.append(f" {model} A simulator independent device loaded with OSDI")
+        lines.append("     device " + " ".join(f"{name:>21}" for name, _, _ in devices))
+        lines.append("      model " + " ".join(f"{name[2:]:>21}" for name, _, _ in devices))
+        for index, parameter in enumerate(("vds", "vdss")):
+            cells = []
+            for _, vds, vdss in devices:
+                value = (vds, vdss)[index]
+                cells.append(f"{'?????????' if value is None else f'{value:g}':>21}")
+            lines.append(f"{parameter:>11} " + " ".join(cells))
+        lines.append("")
+    return lines
+
+
+def headroom():
+    save("headroom_show.txt", [f"{NOTICE}: five MOS devices in two tables, one resistor table"]
+         + show_table(SHOW_BLOCKS))
+
+
 # -- thresholds ----------------------------------------------------------------
 
 def thresholds():
@@ -200,3 +235,4 @@ if __name__ == "__main__":
     supply()
     residue()
     thresholds()
+    headroom()
