@@ -48,10 +48,19 @@ xp1snki  pcas1  vcmi   p1snk  avss  sg13_hv_nmos w=10u  l=0.5u ng=1   $ cascode 
 xp1dio   pcas1  pcas1  avdd   avdd  sg13_hv_pmos w=1u   l=0.5u ng=1   $ PCAS1 Vsg plus the 0.3 V PBIAS needs
 
 * pcas2 stack
+* pcas2 follows pcas1 down by a Vsg difference and a resistor drop, 0.36 to
+* 0.40 V over the corners, so PCAS1 and PCAS2 share the room that PBIAS
+* leaves. The long top device in its own well sits 0.09 V above the follower
+* at ss and 0.12 V at ff, against the spread of the rppd drop.
+* With an output at 2.1 V on 3.0 V, PCAS1 and PCAS2 together keep at most
+* 40 mV above Vdsat at fast_hot and none at slow_hot, so no pcas2 level gives
+* both of them 50 mV there. The drop is sized for 50 mV at the other corners.
+xp2srcb  p2mid  pbias  avdd   avdd  sg13_hv_pmos w=32u  l=1u   ng=4   $ 40 uA, PBIAS density, for both devices below
+xp2fol   avss   pcas1  p2mid  avdd  sg13_hv_pmos w=16u  l=0.5u ng=2   $ follower from pcas1, 1.25 uA/um
+xp2top   p2dio  p2dio  p2mid  p2mid sg13_hv_pmos w=16u  l=2u   ng=2   $ bulk on its source, about 0.1 V above xp2fol
+xp2shift p2dio  pcas2  avss   rppd  w=0.5u l=27u   b=0               $ about 0.28 V at 20 uA
 xp2snkt  p2snk  ntail  avss   avss  sg13_hv_nmos w=16u  l=1u   ng=2   $ 20 uA sink
 xp2snki  pcas2  vcmi   p2snk  avss  sg13_hv_nmos w=10u  l=0.5u ng=1   $ cascode of the sink
-xp2top   p2mid  p2mid  avdd   avdd  sg13_hv_pmos w=16u  l=1u   ng=2   $ PBIAS density
-xp2bot   pcas2  pcas2  p2mid  avdd  sg13_hv_pmos w=48u  l=0.5u ng=4   $ PCAS2 Vsg with body effect, less its overdrive
 
 * start-up
 * Every branch conducts only once vcmi is up, so the bias has a second,
