@@ -10,7 +10,7 @@ CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 GDS      := build/gds/ota_core.gds
 
-.PHONY: all stage layout lvs rules plot plots share held cm-rank crossings stress linearity test model-check check pending clean
+.PHONY: all stage layout lvs rules plot plots share held headroom cm-rank crossings stress linearity test model-check check pending clean
 
 all: layout stage
 
@@ -57,6 +57,12 @@ share: layout
 # charge held by the next stage against the output at the read instant
 held: layout
 	$(SIGNOFF) sim signoff/inicasc.toml held --corner slow_hot,fast_cold --samples 0 -j 2 --out build/held
+
+# saturation margin of every core and bias device at 0 V and +/-1 V
+# differential output, from device operating points of the schematic
+headroom:
+	$(SIGNOFF) sim signoff/inicasc.toml headroom --schematic \
+	    --corner typical,slow_hot,slow_cold,fast_cold,fast_hot --samples 0 -j 2 --out build/headroom
 
 # output common-mode spread of each device group, DC, 20 seeds at typical
 cm-rank:
