@@ -1152,3 +1152,117 @@ A higher CMFB transconductance raises the phi1 crossover in proportion, and
 the phi1 margin is the one that binds. The phase margin of the schematic at
 fast_hot (45.10 deg) lies below that of the extracted core, so fast_hot is
 watched on the extracted core in every run.
+
+8 Full-swing headroom
+---------------------
+
+At +/-1 V differential output on 3.0 V one output sits at 2.10 V, and
+PBIAS, PCAS1 and PCAS2 share about 0.9 V. pcas2 was a diode stack of its
+own, and PCAS2 went into triode there while PCAS1 kept its room (review U2).
+pcas2 now follows pcas1 down by the Vsg difference of a follower and a long
+diode in its own well and an rppd drop, 0.36 to 0.40 V over the corners, the
+way ncas2 follows ncas1 (spice/bias.spice).
+
+``make headroom`` runs bench/headroom.sp on the schematic at the five
+corners. It holds the OTA open loop with its CMFB and bias, finds by a DC
+sweep of the input offset the drive that puts the differential output at
+0 V, +1 V and -1 V, and prints Vds - Vdsat (the PSP model's own saturation
+voltage, PMOS in magnitude) of every core and bias device at each level. The
+self-cascode devices of the CMFB mirror (xlsense, xlmir) and the start-up
+sense device (xsusense) run in triode by design and are left out of the
+least margins. The figures below are the least margin at 0 V / at +/-1 V
+over both halves, in mV, before and after the pcas2 change (``make
+headroom`` on commits c04efdd and c950d96).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 15 15 15 15 16
+
+   * - Device
+     - typical
+     - slow_hot
+     - slow_cold
+     - fast_cold
+     - fast_hot
+   * - PCAS2 before
+     - 689 / 194
+     - 353 / -133
+     - 293 / -188
+     - 1029 / 534
+     - 479 / -11
+   * - PCAS2 after
+     - 847 / 352
+     - 457 / -35
+     - 582 / 85
+     - 1240 / 745
+     - 513 / 21
+   * - PCAS1 before
+     - 209 / 204
+     - 138 / 97
+     - 357 / 275
+     - 278 / 275
+     - 62 / 49
+   * - PCAS1 after
+     - 55 / 52
+     - 38 / 21
+     - 75 / 68
+     - 71 / 68
+     - 30 / 19
+   * - PBIAS after
+     - 114 / 114
+     - 130 / 128
+     - 117 / 116
+     - 100 / 100
+     - 110 / 109
+   * - NCAS1 (unchanged)
+     - 48 / 39
+     - 51 / 40
+     - 59 / 51
+     - 45 / 37
+     - 28 / 18
+   * - INPUT (unchanged)
+     - 75 / 74
+     - 74 / 74
+     - 123 / 122
+     - 76 / 76
+     - 26 / 26
+
+The 50 mV aim at +/-1 V is not met at any corner, and stays in
+signoff/pending (headroom_swing). Three attempts on pcas2 are recorded,
+each as the least PCAS1 and PCAS2 margin over the three levels at typical,
+slow_hot, slow_cold, fast_cold and fast_hot, from one-off schematic decks.
+An ideal pcas2 source a fixed step below pcas1 bounds what pcas2 alone can
+do: -6 mV at slow_hot (0.36 V step) and 20 mV at fast_hot (0.38 V).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 40 20
+
+   * - Attempt
+     - Least PCAS1 and PCAS2 margin (mV)
+     - Kept
+   * - Follower, own-well diode and 27 um of rppd
+     - 52 / -35 / 68 / 69 / 19
+     - yes
+   * - The same with 23 um of rppd
+     - 23 / -6 / 38 / 42 / -5
+     - no, three corners lose 50 mV
+   * - Plain rppd drop in the pcas1 branch, 36 to 40 um
+     - 40 to 69 at typical, -38 to -69 at slow_hot, -9 to +15 at fast_hot
+     - no
+
+Raising pcas1 as well was tried in a one-off deck only. At slow_hot 0.12 V
+more gives PBIAS, PCAS1 and PCAS2 45, 40 and 39 mV, so no bias setting
+gives all three 50 mV there, and the PMOS stack would need a lower Vdsat
+(wider devices in the drawn core) or a lower high-side output. At fast_hot
+0.08 V more gives 54, 51 and 49 mV. On the NMOS side NCAS1 and INPUT are set
+by the ncas1 and ncas2 references and were not changed here.
+
+The open-loop gain at +/-1 V differential output is held by the project's
+row dc_gain_swing (ota_gain.gain_swing_db, at least 73 dB at every corner).
+Before the change the same deck read 85.23, 76.76, 85.14, 87.65 and
+76.78 dB at the five corners, and after it 84.96, 77.40, 88.15, 87.39 and
+76.80 dB (``signoff sim`` of ota_gain, extracted core), so the drop to about
+64 dB that the review estimated does not appear in the simulated gain. The
++1 V and -1 V gains agree within 0.02 dB. The pcas2 branch draws 20 uA
+more, and the power at typical rose from 2.711 to 2.778 mW.
