@@ -48,7 +48,7 @@ DECK = """* cm_rank {group} seed {seed}
 .include {root}/bench/supplies.spice
 
 xcore    sumn sump outp outn vcm cmfb cmfb ntail ncas1 ncas2 pcas2 pcas1 pbias avdd avss ota_core
-xbias    ibias ntail ncas1 ncas2 pcas2 pcas1 pbias vcmi avdd avss bias
+xbias    ibias ntail ncas1 ncas2 pcas2 pcas1 pbias vcmi pd avdd avss bias
 
 * DC feedback with the summing nodes at vcmi
 elow     low  0  vol='2 * v(vcmi) - v(vcm)'

@@ -10,7 +10,7 @@
 * stage blocks, loop broken between the CMFB drive and the OTA's CMFB gates
 *------------------------------------------------------------------------------
 xcore    sumn   sump   outp   outn   vcm    cmfb_drive cmfb_gate ntail ncas1 ncas2 pcas2 pcas1 pbias avdd avss ota_core
-xbias    ibias  ntail  ncas1  ncas2  pcas2  pcas1  pbias  vcmi   avdd   avss   bias
+xbias    ibias  ntail  ncas1  ncas2  pcas2  pcas1  pbias  vcmi   pd     avdd   avss   bias
 xmdac    inp    inn    sump   sumn   outp   outn   refp   vcm    refn   vcmi   up     upb    mid  midb  down  downb
 +        phi1   phi1e  phi2   avdd   avss   mdac
 

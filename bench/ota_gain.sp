@@ -7,7 +7,7 @@
 * amplifier, inputs on vcmi
 *------------------------------------------------------------------------------
 xcore    inp    inn    outp   outn   vcm    cmfb   cmfb   ntail  ncas1  ncas2  pcas2  pcas1  pbias  avdd  avss  ota_core
-xbias    ibias  ntail  ncas1  ncas2  pcas2  pcas1  pbias  vcmi   avdd   avss   bias
+xbias    ibias  ntail  ncas1  ncas2  pcas2  pcas1  pbias  vcmi   pd     avdd   avss   bias
 
 vdrive   inp    vcmi     dc 0 ac 1
 vhold    inn    vcmi     dc 0

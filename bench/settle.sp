@@ -41,7 +41,7 @@ rplaten  platen_src platen 10
 *------------------------------------------------------------------------------
 * stage and next-stage load
 *------------------------------------------------------------------------------
-xdut     inp inn outp outn refp vcm refn thp thn ibias phi1 phi1e phi2 dh dl avdd avss stage
+xdut     inp inn outp outn refp vcm refn thp thn ibias phi1 phi1e phi2 pd dh dl avdd avss stage
 
 vvsum    vsum_src 0        1.1
 rvsum    vsum_src vsum     10

@@ -18,7 +18,7 @@ rphi2    phi2_src  phi2   50
 *------------------------------------------------------------------------------
 * stage and next-stage load
 *------------------------------------------------------------------------------
-xdut     inp inn outp outn refp vcm refn thp thn ibias phi1 phi1e phi2 dh dl avdd avss stage
+xdut     inp inn outp outn refp vcm refn thp thn ibias phi1 phi1e phi2 pd dh dl avdd avss stage
 
 vvsum    vsum_src 0        1.1
 rvsum    vsum_src vsum     10

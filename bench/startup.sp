@@ -32,6 +32,9 @@ rthn     thn_src  thn      1k
 iibias   supply   ibias    pwl(0 0  1u 20u)
 ribias   ibias    avss     10meg
 
+vpd      pd_src   0        0
+rpd      pd_src   pd       50
+
 vinp     inp_src  0        pwl(0 0  1u 1.6)
 rinp     inp_src  inp      50
 vinn     inn_src  0        pwl(0 0  1u 1.6)
@@ -56,7 +59,7 @@ rphi2    phi2_src   phi2   50
 *------------------------------------------------------------------------------
 * stage and next-stage load
 *------------------------------------------------------------------------------
-xdut     inp inn outp outn refp vcm refn thp thn ibias phi1 phi1e phi2 dh dl avdd avss stage
+xdut     inp inn outp outn refp vcm refn thp thn ibias phi1 phi1e phi2 pd dh dl avdd avss stage
 xload    outp outn vsum vcm vcm vcm vcm phi1 phi2 avdd avss nextstage
 
 cdh      dh       avss     20f

@@ -23,3 +23,7 @@ rthn     thn_src  thn      1k
 
 iibias   avdd_bench ibias  20u
 ribias   ibias    avss     10meg
+
+* power-down pin, low in operation
+vpd      pd_src   0        0
+rpd      pd_src   pd       50

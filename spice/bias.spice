@@ -1,7 +1,7 @@
 *------------------------------------------------------------------------------
 * bias.spice   cascode bias generator with vcmi replica
 *------------------------------------------------------------------------------
-.subckt bias ibias ntail ncas1 ncas2 pcas2 pcas1 pbias vcmi avdd avss
+.subckt bias ibias ntail ncas1 ncas2 pcas2 pcas1 pbias vcmi pd avdd avss
 
 * NMOS reference
 * The INPUT replica above the NTAIL replica puts the replica's drain at the
@@ -57,10 +57,28 @@ xp2bot   pcas2  pcas2  p2mid  avdd  sg13_hv_pmos w=48u  l=0.5u ng=4   $ PCAS2 Vs
 * Every branch conducts only once vcmi is up, so the bias has a second,
 * dead operating point. While vcmi is low the kick devices pull pbias and
 * pcas1 down, the PMOS sources lift vcmi, and once vcmi is up they turn off.
-xsupull  start  avss   avdd   avdd  sg13_hv_pmos w=2u   l=20u  ng=1   $ weak pull-up, about 8 uA, strong enough that Newton finds the bias operating point
+xsupull  start  avss   suen   avdd  sg13_hv_pmos w=2u   l=20u  ng=1   $ weak pull-up, about 8 uA, strong enough that Newton finds the bias operating point
 xsusense start  vcmi   avss   avss  sg13_hv_nmos w=2u   l=1u   ng=1   $ pulls start to avss once vcmi passes Vth
 xsukickb pbias  start  avss   avss  sg13_hv_nmos w=1u   l=1u   ng=1   $ pulls pbias down while the bias is dead
 xsukickc pcas1  start  avss   avss  sg13_hv_nmos w=1u   l=1u   ng=1   $ opens the cascodes of the PMOS sources
+
+* power-down
+* pd high shunts ibias, puts every line at the rail that turns its devices
+* off and holds start low. The start-up pull-up is switched off in series,
+* because a held start node would otherwise draw its 8 uA from avdd. Its own
+* long gate on pd stalled the transient at the 0.3 ns pd edge.
+xsuen    suen   pd     avdd   avdd  sg13_hv_pmos w=2u   l=0.5u ng=1   $ series switch of the pull-up, about 23 mV at 8 uA
+xpdinvp  pdb    pd     avdd   avdd  sg13_hv_pmos w=1u   l=0.5u ng=1   $ pd complement for the PMOS pull-ups
+xpdinvn  pdb    pd     avss   avss  sg13_hv_nmos w=1u   l=0.6u ng=1   $ as above
+xpdibias ibias  pd     avss   avss  sg13_hv_nmos w=2u   l=0.6u ng=1   $ takes the 20 uA of the pin at 12 to 25 mV
+xpdntail ntail  pd     avss   avss  sg13_hv_nmos w=1u   l=0.6u ng=1   $ full-rail gate, minimum NMOS length
+xpdncas1 ncas1  pd     avss   avss  sg13_hv_nmos w=1u   l=0.6u ng=1   $ as above
+xpdncas2 ncas2  pd     avss   avss  sg13_hv_nmos w=1u   l=0.6u ng=1   $ as above
+xpdvcmi  vcmi   pd     avss   avss  sg13_hv_nmos w=1u   l=0.6u ng=1   $ leaves vcmi below xsusense Vth, so pd low always kicks
+xpdstart start  pd     avss   avss  sg13_hv_nmos w=1u   l=0.6u ng=1   $ keeps the kick devices off
+xpdpbias pbias  pdb    avdd   avdd  sg13_hv_pmos w=1u   l=0.5u ng=1   $ full-rail gate, minimum PMOS length
+xpdpcas1 pcas1  pdb    avdd   avdd  sg13_hv_pmos w=1u   l=0.5u ng=1   $ as above
+xpdpcas2 pcas2  pdb    avdd   avdd  sg13_hv_pmos w=1u   l=0.5u ng=1   $ as above
 
 * decoupling
 xcncas1  ncas1  avss   cap_cmim w=10u l=10u                           $ about 0.15 pF each, holds the gates against the OTA's Cgd kick
