@@ -32,16 +32,25 @@ rthn     thn_src  thn      1k
 iibias   supply   ibias    pwl(0 0  1u 20u)
 ribias   ibias    avss     10meg
 
+vvsum    vsum_src 0        pwl(0 0  1u 1.1)
+rvsum    vsum_src vsum     10
+
+* power-down pin, low throughout
 vpd      pd_src   0        0
 rpd      pd_src   pd       50
 
-vinp     inp_src  0        pwl(0 0  1u 1.6)
+*------------------------------------------------------------------------------
+* input, mid-scale after the ramp, then one level a period in each code
+*------------------------------------------------------------------------------
+* The last four conversions see +0.70, -0.10, -0.55 and +0.15 V, so a stage
+* that did not start cannot hold one residue that happens to fit. Levels
+* change 60 ns into the period, while the input switches are open.
+vinp     inp_src  0  pwl(0 0  1u 1.6  4560n 1.6
++ 4560.3n 1.950  4660n 1.950  4660.3n 1.550  4760n 1.550  4760.3n 1.325  4860n 1.325  4860.3n 1.675)
 rinp     inp_src  inp      50
-vinn     inn_src  0        pwl(0 0  1u 1.6)
+vinn     inn_src  0  pwl(0 0  1u 1.6  4560n 1.6
++ 4560.3n 1.250  4660n 1.250  4660.3n 1.650  4760n 1.650  4760.3n 1.875  4860n 1.875  4860.3n 1.525)
 rinn     inn_src  inn      50
-
-vvsum    vsum_src 0        pwl(0 0  1u 1.1)
-rvsum    vsum_src vsum     10
 
 *------------------------------------------------------------------------------
 * clocks, 10 MHz from t = 0, amplitude following the supply
@@ -70,8 +79,8 @@ cdl      dl       avss     20f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(outp) v(outn) v(vcm)
+save v(inp) v(inn) v(outp) v(outn) v(vcm) v(dh) v(dl) i(vsupply)
 tran 0.2n 5u
-wrdata startup.dat v(outp) v(outn) v(vcm)
+wrdata startup.dat v(inp) v(inn) v(outp) v(outn) v(vcm) v(dh) v(dl) i(vsupply)
 .endc
 .end

@@ -25,6 +25,8 @@ NETLISTS = {
     "loop_cm":   "extracted",
     "noise":     "extracted",
     "startup":   "extracted",
+    "powerdown": "extracted",
+    "wake":      "extracted",
     "ota_gain":  "extracted",
     "threshold": "schematic",
     "model":     "model",

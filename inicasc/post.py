@@ -9,8 +9,9 @@ from pathlib import Path
 
 import numpy as np
 
-from inicasc import MeasurementError, loop, noise, power, residue, settle, stress, threshold, wrdata
-from inicasc.waveform import value_at
+from inicasc import (MeasurementError, loop, noise, power, powerdown, residue, settle, stress,
+                     threshold, wrdata)
+from inicasc.waveform import mean_between, value_at
 
 # Clock of the stage benches. The input is read 1.5 ns before phi1e falls,
 # because the summing switch kicks the input pins through Cs and Cf as it opens.
@@ -26,6 +27,23 @@ SETTLE_CYCLES = (1, 2)
 
 # Start-up bench
 STARTUP_SAMPLE = 4997e-9
+STARTUP_CHECKS = 4
+
+# The started stage draws 0.84 to 0.85 mA from the start-up supply, ibias and
+# the load's clock drivers included. A bias held in a wrong state drew 0.98 to
+# 1.56 mA in the wake-up bench, so the band catches a gross error and the
+# residues catch the rest.
+STARTED_CURRENT = (0.6e-3, 1.1e-3)
+
+# Power-down bench, current averaged from this long after pd rises to the end
+PD_SETTLE = 1.75e-6
+
+# Residue error of a right conversion, as in the function row
+CONVERSION_MAX_LSB = 1.0
+
+# Wake-up bench
+WAKE_REFERENCE_PERIODS = 2
+WAKE_CURRENT_TOLERANCE = 0.05
 
 # Largest summing-node distance from vcmi in the AC and noise benches
 MAX_SUM_OFFSET = 5e-3
@@ -208,12 +226,86 @@ def noise_bench():
     emit("vn_in_uv", noise.total_uv(sampled_uv, amplify_uv))
 
 
+def conversion(table, start, vdd):
+    """Input, residue and its error in LSB of the conversion in the period from start."""
+    t = table["time"]
+    read = start + PHI2_SAMPLE
+    vin = value_at(t, table["v(inp)"] - table["v(inn)"], start + INPUT_SAMPLE)
+    vres = value_at(t, differential(table), read)
+    code = powerdown.read_code(value_at(t, table["v(dh)"], read), value_at(t, table["v(dl)"], read), vdd)
+    return vin, vres, code, powerdown.conversion_error_lsb(vin, vres, code)
+
+
+def check_started(table, vdd):
+    """Fail the run where the supply current or the last residues show a dead stage."""
+    t = table["time"]
+    last = int(round(t[-1] / PERIOD))
+    start = (last - STARTUP_CHECKS) * PERIOD
+    current = mean_between(t, -table["i(vsupply)"], start, last * PERIOD)
+    low, high = STARTED_CURRENT
+    if not low <= current <= high:
+        raise MeasurementError(f"the supply carries {current * 1e3:.3f} mA over the last "
+                               f"{STARTUP_CHECKS} periods, outside {low * 1e3:g} to {high * 1e3:g} mA, "
+                               f"so the stage did not start")
+    for k in range(last - STARTUP_CHECKS, last):
+        vin, vres, code, error = conversion(table, k * PERIOD, vdd)
+        print(f"level {vin:+.4f} V  residue {vres:+.5f} V  code {code}  error {error:.3f} LSB")
+        if error > CONVERSION_MAX_LSB:
+            raise MeasurementError(f"the residue at {vin:+.3f} V is {error:.1f} LSB off, "
+                                   f"so the stage did not start")
+    print(f"supply current {current * 1e3:.4f} mA")
+
+
 def startup():
     table = wrdata.read(run_dir() / "startup.dat")
     t = table["time"]
+    check_started(table, corner_vdd())
     vcm_out = value_at(t, common_mode(table), STARTUP_SAMPLE)
     target = value_at(t, table["v(vcm)"], STARTUP_SAMPLE)
     emit("cm_error_mv", residue.cm_error_mv([vcm_out], target))
+
+
+def powerdown_bench():
+    table = wrdata.read(run_dir() / "powerdown.dat")
+    t = table["time"]
+    rise = powerdown.edge(t, table["v(pd_pin)"], corner_vdd() / 2, rising=True)
+    start = rise + PD_SETTLE
+    emit("i_avdd_ua", powerdown.mean_current_ua(t, -table["i(vsupply)"], start, t[-1]))
+    emit("v_ibias_mv", mean_between(t, table["v(ibias)"], start, t[-1]) * 1e3)
+
+
+def wake():
+    table = wrdata.read(run_dir() / "wake.dat")
+    t = table["time"]
+    vdd = corner_vdd()
+    fall = powerdown.edge(t, table["v(pd_pin)"], vdd / 2, rising=False)
+    current = -table["i(vsupply)"]
+
+    periods = int(round(t[-1] / PERIOD))
+    reference_start = (periods - WAKE_REFERENCE_PERIODS) * PERIOD
+    if reference_start <= fall:
+        raise MeasurementError(f"the run ends {(t[-1] - fall) * 1e9:.1f} ns after pd falls, "
+                               f"too short for its reference stretch")
+    reference = mean_between(t, current, reference_start, periods * PERIOD)
+
+    reads, stops, errors, currents = [], [], [], []
+    for k in range(periods):
+        start = k * PERIOD
+        if start + PHI2_SAMPLE <= fall:
+            continue
+        vin, vres, code, error = conversion(table, start, vdd)
+        period_current = mean_between(t, current, start, start + PERIOD)
+        print(f"{(start + PHI2_SAMPLE) * 1e9:7.1f} ns  level {vin:+.4f} V  residue {vres:+.5f} V  "
+              f"code {code}  error {error:9.3f} LSB  current {period_current * 1e3:.4f} mA")
+        reads.append(start + PHI2_SAMPLE)
+        stops.append(start + PERIOD)
+        errors.append(error)
+        currents.append(period_current)
+
+    wake_up = powerdown.wake_up_s(fall, reads, stops, errors, currents, reference, reference_start,
+                                  CONVERSION_MAX_LSB, WAKE_CURRENT_TOLERANCE)
+    emit("t_wake_ns", wake_up * 1e9)
+    emit("i_avdd_ma", reference * 1e3)
 
 
 def ota_gain():
@@ -238,6 +330,8 @@ BENCHES = {
     "loop_cm":   loop_cm,
     "noise":     noise_bench,
     "startup":   startup,
+    "powerdown": powerdown_bench,
+    "wake":      wake,
     "ota_gain":  ota_gain,
     "threshold": threshold_bench,
     "stress":    stress.bench,

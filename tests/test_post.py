@@ -228,3 +228,130 @@ def test_probe_loop_gain_frequencies_differ(run):
     write_complex(run / "loop_dm_irun.dat", freq, {"vi": np.zeros(101, complex), "ii": np.zeros(101, complex)})
     with pytest.raises(post.MeasurementError, match="different frequencies"):
         post.probe_loop_gain(run, "loop_dm")
+
+
+# -- start-up ------------------------------------------------------------------
+
+STARTUP_LEVELS = [0.70, -0.10, -0.55, 0.15]
+
+
+def startup_columns(started=True, current=0.8e-3):
+    # the last four periods of the run, one level each
+    t = np.arange(46 * post.PERIOD, 50 * post.PERIOD + 0.25e-9, 0.5e-9)
+    period = np.minimum((t / post.PERIOD + 1e-9).astype(int) - 46, 3)
+    level = np.array([STARTUP_LEVELS[k] for k in period])
+    columns = {"time": t, "v(inp)": 1.6 + level / 2, "v(inn)": 1.6 - level / 2,
+               "v(vcm)": np.full_like(t, 1.6)}
+    if started:
+        residue = np.array([ideal(x)[1] for x in level])
+        pins = np.array([CODES[ideal(x)[0]] for x in level])
+    else:
+        # an unbiased OTA: one small residue and no decision from the latches
+        residue = np.full_like(t, 0.02)
+        pins = np.zeros((len(t), 2))
+    columns["v(outp)"] = 1.6 + 0.004 + residue / 2
+    columns["v(outn)"] = 1.6 + 0.004 - residue / 2
+    columns["v(dh)"], columns["v(dl)"] = pins[:, 0], pins[:, 1]
+    columns["i(vsupply)"] = np.full_like(t, -current)
+    return columns
+
+
+@pytest.mark.parametrize("current", [0.65e-3, 0.8e-3, 1.05e-3])
+def test_startup_started(run, capsys, current):
+    write_table(run / "startup.dat", startup_columns(current=current))
+    found = figures(capsys, "startup")
+    assert found["cm_error_mv"] == pytest.approx(4.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("columns, message", [
+    (lambda: startup_columns(current=0.03e-3), "did not start"),
+    (lambda: startup_columns(current=1.5e-3), "did not start"),
+    (lambda: startup_columns(started=False), "did not start"),
+    (lambda: startup_columns(started=False, current=0.03e-3), "did not start"),
+])
+def test_startup_dead(run, capsys, columns, message):
+    write_table(run / "startup.dat", columns())
+    assert post.main(["startup"]) == 1
+    assert message in capsys.readouterr().err
+
+
+def test_startup_without_current(run, capsys):
+    columns = startup_columns()
+    del columns["i(vsupply)"]
+    write_table(run / "startup.dat", columns)
+    assert post.main(["startup"]) == 1
+    assert "i(vsupply)" in capsys.readouterr().err
+
+
+# -- power-down ----------------------------------------------------------------
+
+def powerdown_columns(leak=40e-9, rise=250e-9):
+    t = np.linspace(0, 4e-6, 4001)
+    pd = np.interp(t, [0, rise, rise + 0.3e-9, 4e-6], [0, 0, VDD, VDD])
+    current = np.where(t < rise + 100e-9, 0.8e-3, leak)
+    return {"time": t, "v(pd_pin)": pd, "v(avdd)": np.full_like(t, VDD),
+            "i(vsupply)": -current, "v(ibias)": np.where(t < rise, 0.9, 0.018)}
+
+
+def test_powerdown(run, capsys):
+    write_table(run / "powerdown.dat", powerdown_columns())
+    found = figures(capsys, "powerdown")
+    assert found["i_avdd_ua"] == pytest.approx(0.04, rel=1e-6)
+    assert found["v_ibias_mv"] == pytest.approx(18, rel=1e-6)
+
+
+@pytest.mark.parametrize("columns, message", [
+    (lambda: powerdown_columns(rise=3e-6), "not before its stop"),
+    (lambda: {**powerdown_columns(), "v(pd_pin)": VDD - powerdown_columns()["v(pd_pin)"]}, "starts above"),
+    (lambda: {**powerdown_columns(), "i(vsupply)": -powerdown_columns()["i(vsupply)"]}, "flowing out"),
+])
+def test_powerdown_fails(run, capsys, columns, message):
+    write_table(run / "powerdown.dat", columns())
+    assert post.main(["powerdown"]) == 1
+    assert message in capsys.readouterr().err
+
+
+# -- wake-up -------------------------------------------------------------------
+
+@pytest.fixture
+def wake_case(run, case):
+    (run / "wake.dat").write_text(case("wake.txt").read_text())
+    return run
+
+
+def test_wake_case(wake_case, capsys):
+    # conversion 5 is the first of the steady run, read at 597 ns, and pd
+    # crosses half the supply at 100.15 ns
+    found = figures(capsys, "wake")
+    assert found["t_wake_ns"] == pytest.approx(597 - 100.15, rel=1e-6)
+    assert found["i_avdd_ma"] == pytest.approx(0.8, rel=1e-6)
+
+
+def test_wake_never(wake_case, capsys):
+    table = (wake_case / "wake.dat").read_text().splitlines()
+    names = table[0].split()
+    rows = [[float(field) for field in line.split()] for line in table[1:]]
+    # the outputs hold the dead residue and the supply its dead current throughout
+    for row in rows:
+        row[names.index("v(outp)")] = 1.615
+        row[names.index("v(outn)")] = 1.585
+        row[names.index("i(vsupply)")] = -0.02e-3
+    write_table(wake_case / "wake.dat", {name: np.array([row[index] for row in rows])
+                                          for index, name in enumerate(names)})
+    assert post.main(["wake"]) == 1
+    assert "did not wake" in capsys.readouterr().err
+
+
+def test_wake_short_run(wake_case, capsys):
+    lines = (wake_case / "wake.dat").read_text().splitlines()
+    # keep the run to 700 ns, so the steady stretch reaches into the reference
+    times = [float(line.split()[0]) for line in lines[1:]]
+    keep = [line for line, time in zip(lines[1:], times) if time <= 700e-9 + 1e-12]
+    (wake_case / "wake.dat").write_text("\n".join([lines[0]] + keep) + "\n")
+    assert post.main(["wake"]) == 1
+    assert "too early" in capsys.readouterr().err
+
+
+def test_wake_missing(run, capsys):
+    assert post.main(["wake"]) == 1
+    assert "no such file" in capsys.readouterr().err

@@ -43,6 +43,15 @@ PERIOD    = 100e-9
 VREF        = 1.0
 GAIN_ERRORS = {-1: +0.002, 0: -0.004, +1: +0.001}
 
+# wake-up
+WAKE_LEVELS   = [0.70, -0.10, -0.55, 0.35, 0.15, -0.85, 0.90, 0.05, -0.40]
+WAKE_PERIODS  = 14
+PD_FALL       = 100e-9
+DEAD_RESIDUE  = 0.03
+DEAD_CURRENT  = 0.02e-3
+RUN_CURRENT   = 0.8e-3
+LOW_CURRENT   = 0.75e-3
+
 
 # -- writing -------------------------------------------------------------------
 
@@ -185,6 +194,48 @@ def residue():
           [vin, vres, np.where(code > 0, VDD, 0.0), np.where(code >= 0, VDD, 0.0)])
 
 
+# -- wake-up -------------------------------------------------------------------
+
+def wake_conversion(k):
+    """Residue, pins and supply current of the conversion in period k."""
+    level = WAKE_LEVELS[k % len(WAKE_LEVELS)]
+    code = 1 if level > 0.25 else (-1 if level < -0.25 else 0)
+    if k <= 3:
+        return DEAD_RESIDUE, (0.0, 0.0), DEAD_CURRENT
+    pins = (VDD if code > 0 else 0.0, VDD if code >= 0 else 0.0)
+    current = LOW_CURRENT if k == 4 else RUN_CURRENT
+    # one LSB on the residue is half an LSB at the input, within the limit
+    offset = 2.0 / 1024 if k == 6 else 0.0
+    return 2 * level - code * VREF + offset, pins, current
+
+
+def wake():
+    t, inp, inn, outp, outn, dh, dl, pd, current = ([] for _ in range(9))
+    for k in range(WAKE_PERIODS):
+        start = k * PERIOD
+        for offset, level_index in ((0, k), (0.3e-9, k), (60e-9, k), (60.3e-9, k + 1)):
+            level = WAKE_LEVELS[level_index % len(WAKE_LEVELS)]
+            residue, pins, supply = wake_conversion(k if offset > 0 else max(k - 1, 0))
+            t.append(start + offset)
+            inp.append(1.6 + level / 2)
+            inn.append(1.6 - level / 2)
+            outp.append(1.6 + residue / 2)
+            outn.append(1.6 - residue / 2)
+            dh.append(pins[0])
+            dl.append(pins[1])
+            pd.append(VDD if start + offset <= PD_FALL else 0.0)
+            current.append(-supply)
+    t.append(WAKE_PERIODS * PERIOD)
+    for column in (inp, inn, outp, outn, dh, dl, pd, current):
+        column.append(column[-1])
+    write("wake.txt",
+          f"pd falls at {PD_FALL * 1e9:g} ns, conversions 1 to 3 dead, 4 at "
+          f"{LOW_CURRENT * 1e3:g} mA, 6 half an LSB off, the rest at {RUN_CURRENT * 1e3:g} mA",
+          ["time", "v(inp)", "v(inn)", "v(outp)", "v(outn)", "v(dh)", "v(dl)", "v(pd_pin)",
+           "i(vsupply)"],
+          [t, inp, inn, outp, outn, dh, dl, pd, current])
+
+
 # -- thresholds ----------------------------------------------------------------
 
 def thresholds():
@@ -199,4 +250,5 @@ if __name__ == "__main__":
     noise()
     supply()
     residue()
+    wake()
     thresholds()
