@@ -87,14 +87,11 @@ def first_of_good_run(good):
 
 def wake_up_s(fall, reads, stops, errors_lsb, currents, reference, reference_start,
               max_error_lsb=1.0, tolerance=0.05):
-    """Time from pd falling to the read instant of the first conversion after
-    which every conversion has its residue and supply current in operation.
+    """Time from pd falling to the read instant of the first conversion from
+    which on every residue error and period current is as in operation.
 
-    reads, stops: read instant and period end of each conversion
-    errors_lsb: residue error of each conversion
-    currents: mean supply current over each conversion's period
-    reference, reference_start: supply current in operation, taken from
-    reference_start to the end of the run
+    The reference current is the mean from reference_start to the end of the
+    run, so the steady conversions must begin before that.
     """
     fall = number(fall, "fall")
     reads = values(reads, "reads")
