@@ -61,9 +61,9 @@ optran 1 1 1 10n 30u 2u
 
 set wr_singlescale
 set wr_vecnames
-* The step may grow to 10 ns, since nothing switches in power-down. The
-* current still falls for microseconds as the leakage settles, so its mean
-* from 2 us on is an upper bound of the settled value.
+* The step may grow to 10 ns, since nothing switches in power-down. At
+* typical the current still falls for microseconds as the leakage settles,
+* so its mean from 2 us on is an upper bound of the settled value.
 save v(pd_pin) v(avdd) i(vsupply) v(ibias)
 tran 0.1n 4u 0 10n
 wrdata powerdown.dat v(pd_pin) v(avdd) i(vsupply) v(ibias)
