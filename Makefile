@@ -71,11 +71,12 @@ cm-rank:
 # each block's shortest bench at the crossings of the ranges, extracted core
 crossings: layout
 	$(SIGNOFF) sim bench/crossings.toml ota_gain loop_cm loop_dm startup threshold stage settle \
-	    --samples 0 -j 3 --out build/crossings
+	    --corner slow_cold,fast_hot_low,slow_bcs,fast_wcs --samples 0 -j 3 --out build/crossings
 
-# peak device voltages over start-up and full-scale cycles at fast_cold (R11)
-stress:
-	$(SIGNOFF) sim bench/crossings.toml stress --corner fast_cold --schematic --out build/stress
+# peak device voltages over start-up and full-scale cycles at 3.6 V, cold and
+# hot, on the extracted core
+stress: layout
+	$(SIGNOFF) sim bench/crossings.toml stress --corner fast_cold,fast_hot_high -j 2 --out build/stress
 
 # code-density DNL and INL of the model pipeline, with the parameters that
 # the pipeline bench takes from the block benches at typical

@@ -372,6 +372,9 @@ HEADROOM_GROUPS = {"stack": "xcore.xota.", "cmfb": "xcore.xcmfb.", "bias": "xbia
 # device, which holds its drain at avss while the bias runs.
 HEADROOM_TRIODE = ("xcore.xcmfb.xlsense", "xcore.xcmfb.xlmir", "xbias.xsusense")
 
+# Power-down switches and their pd inverter, off or fully on in operation
+HEADROOM_SWITCHES = ("xbias.xpd", "xbias.xsuen")
+
 
 def headroom_bench():
     folder = run_dir()
@@ -391,7 +394,11 @@ def headroom_bench():
                                                for target in headroom.LEVELS.values()) + "   (mV)")
     order = sorted(devices, key=lambda name: (min(found[name] for found in margins.values()), name))
     for name in order:
-        note = "  triode by design" if name in HEADROOM_TRIODE else ""
+        note = ""
+        if name in HEADROOM_TRIODE:
+            note = "  triode by design"
+        elif name.startswith(HEADROOM_SWITCHES):
+            note = "  switch"
         print(f"{name:<{width}}  " + "  ".join(f"{margins[level][name] * 1e3:8.1f}"
                                                for level in margins) + note)
 
@@ -399,7 +406,8 @@ def headroom_bench():
     for group, prefix in HEADROOM_GROUPS.items():
         for level, target in headroom.LEVELS.items():
             chosen = {name: value for name, value in margins[level].items()
-                      if name.startswith(prefix) and name not in HEADROOM_TRIODE}
+                      if name.startswith(prefix) and name not in HEADROOM_TRIODE
+                      and not name.startswith(HEADROOM_SWITCHES)}
             name, value = headroom.worst(chosen)
             print(f"{group} at {target:+.0f} V: least margin {value * 1e3:.1f} mV in {name}")
             emit(f"{group}_{level}_mv", value * 1e3)
