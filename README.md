@@ -84,9 +84,11 @@ Four planted faults are caught by `signoff run`: a PBIAS replica of the bias typ
 | `make rules` | layout/rules.py, the specification's LU.b and wide-metal spacing rules measured on the core, failing on any violation (CI) |
 | `make plot` | the layout picture doc/ota_core_layout.png |
 | `make share` | the CMFB share of the tail current at every corner, on the schematic (review R3) |
+| `make held` | the residue that the next stage holds against the output at the read instant, at slow_hot and fast_cold (review U1) |
+| `make headroom` | the saturation margin of every core and bias device at 0 V and +/-1 V differential output at the five corners, on the schematic (review U2) |
 | `make cm-rank` | the output common-mode spread of each device group (doc/design_notes.rst, section 2) |
 | `make crossings` | each block's shortest bench at the crossings of the ranges, on the extracted core |
-| `make stress` | peak device voltages over start-up and full-scale cycles at fast_cold (review R11) |
+| `make stress` | peak device voltages over start-up and full-scale cycles at fast_cold and at ff, 3.6 V, 85 C, on the extracted core (reviews R11 and U5) |
 | `make linearity` | DNL and INL of the model pipeline by code density, typical parameters |
 | `make plots` | the datasheet plots in doc/plots/, from one `signoff sim` of their benches at typical |
 
@@ -112,9 +114,9 @@ The project needs the tools below on PATH. `signoff` is the project's sign-off c
 |---|---|
 | spice/ | the stage, one block a file: ota, cmfb, bias, strongarm, decoder, mdac, and the parents ota_core (the drawn core), subadc and stage |
 | layout/ | ota_core.py (the core layout), rules.py (own rule checks) and plot_layout.py (the layout picture) |
-| bench/ | one ngspice deck a row, and the parts the decks share: the next-stage load (nextstage.spice), the bench supplies and references (supplies.spice), the clocks, load and input levels of the stage (stage_clocks.spice, stage_levels.spice) and the static switch states of the AC benches (amplify_state.spice); the reference-gain deck of the model (dac_gain.sp); the schematic-only CMFB share deck (share.sp), the mismatch ranking script (cm_rank.py), the crossing corners with the stress run (crossings.toml, stress.sp), and the cells and benches that both stage configurations include (benches.toml) |
+| bench/ | one ngspice deck a row (the sub-ADC's decision time in decision.sp, the power-down current in powerdown.sp and the wake-up in wake.sp among them), and the parts the decks share: the next-stage load (nextstage.spice), the bench supplies and references (supplies.spice), the clocks, load and input levels of the stage (stage_clocks.spice, stage_levels.spice) and the static switch states of the AC benches (amplify_state.spice); the reference-gain deck of the model (dac_gain.sp); the schematic-only CMFB share and headroom decks (share.sp, headroom.sp), the held-residue deck (held.sp), the mismatch ranking script (cm_rank.py), the crossing corners with the stress run (crossings.toml, stress.sp), and the cells and benches that both stage configurations include (benches.toml) |
 | model/ | stage.sv (the real-number model of the stage), stage_tb.sv (its self-checking testbench), stage_run.sv (the model over a file of levels), pipeline.sv and pipeline_tb.sv (the 10-bit pipeline of stage models) |
-| inicasc/ | measurement package: residue, gain, common mode, power, settling, loop gain, noise, threshold and device stress figures, post.py for the benches, model.py (the model bench), pipeline.py and spectrum.py (the pipeline bench and its FFT figures) and linearity.py (code density) |
+| inicasc/ | measurement package: residue, gain, common mode, power, settling, loop gain, noise, threshold, decision time, headroom, power-down and wake-up, and device stress figures, post.py for the benches, model.py (the model bench), pipeline.py and spectrum.py (the pipeline bench and its FFT figures) and linearity.py (code density) |
 | tests/ | tests of the measurement package and of layout/rules.py, their known-answer cases written by tests/cases/make_cases.py and tests/cases/make_layouts.py, listed misses in misses.txt, planted faults in faults/ |
 | signoff/ | the locked limits files, the configurations inicasc.toml (every row, kind models) and ota_core.toml (the drawn core, kind analog), and the pending list |
 | doc/ | the datasheet (datasheet.rst, with characteristics.rst written by tables.py from a run's values), the porting report (porting.rst), the design review table, the design notes, the plots (plots.py writes doc/plots/) and the layout picture |
