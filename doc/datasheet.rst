@@ -26,7 +26,7 @@ vcm and sets the CMFB devices. A cascode bias generator fed by 20 uA on ibias
 sets the bias lines and the summing-node level vcmi. The sub-ADC holds two
 StrongARM comparators, whose thresholds lie at +/-0.25 V differential (thp -
 thn), and a transistor decoder that drives the reference switches and the
-code pins.
+code pins. A high level on pd powers the whole stage down (section 12).
 
 The OTA and its CMFB block form the drawn core ota_core (section 11). The
 bias, MDAC, comparators and decoder are delivered as SPICE netlists in
@@ -73,7 +73,7 @@ domain.
      - output
      - analog
      - residue 2 Vin - D x 1 V differential about vcm, 1.10 V to 2.10 V per
-       side, read at the end of phi2
+       side, read just before the next stage's phi2e falls (section 4)
      - next stage, 0.5 pF per side (section 3)
    * - refp
      - input
@@ -104,6 +104,12 @@ domain.
      - input
      - clock
      - avss to avdd, 10 MHz (section 4)
+     - 50 ohm
+   * - pd
+     - input
+     - logic
+     - low in operation, high powers the stage down with the clocks stopped
+       (section 12)
      - 50 ohm
    * - dh, dl
      - output
@@ -284,7 +290,7 @@ figures.
 The figures were made by ``make check`` on a clean clone of commit 3ce3145,
 which runs ``signoff run`` on signoff/inicasc.toml and signoff/ota_core.toml.
 Both configurations end SIGNOFF PASS. The one open item of the pending list
-(section 12) is a device-stress figure outside CI.
+(section 13) is a device-stress figure outside CI.
 
 The settling of the residue, the amplify-phase loop gain and the CMFB loop
 gain are plotted below. Each plot prints the command, corner, netlist and
@@ -595,7 +601,7 @@ below.
      - comparator latch, keeper and output devices whose nodes dip about
        0.12 V below avss at the decision, the decoder's dl driver, whose
        output overshoots avdd as it rises, and xhigh.xrbn. Each peak lasts
-       under 1 ns. Open (section 12).
+       under 1 ns. Open (section 13).
 
 Four recorded attempts on the comparator and decoder edges took the highest
 peak from 3.913 V to 3.723 V and the class B count from 51 to 19, with the
@@ -819,7 +825,62 @@ The drawn core is shown below.
 
 .. image:: ota_core_layout.png
 
-12 Pending rows
+12 Power-down
+-------------
+
+A high level on pd powers the stage down. The clocks must first be stopped
+in the sampling state (phi1 and phi1e high, phi2 low), where the
+comparators sit in reset and no switch moves. pd acts in the bias alone
+(spice/bias.spice). It shunts the ibias pin to avss, pulls ntail, ncas1,
+ncas2 and vcmi to avss and pbias, pcas1 and pcas2 to avdd, opens a series
+switch above the start-up pull-up and holds the start-up node low. With
+every bias line at its rail the OTA and CMFB carry no current. A power-down
+with the clocks running is not supported.
+
+When pd falls with the clocks running, the start-up circuit restarts the
+bias as after a supply ramp, because vcmi starts from avss. The clocks must
+be running before pd falls. The ibias current keeps flowing into its pin
+during power-down and is shunted to avss, with the pin 12 to 25 mV above
+avss, so the bias source need not be switched off.
+
+The figures below come from the CI run of section 5 (pd_current and
+wake_up at the five corners) and from one crossing run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 24 36
+
+   * - Figure
+     - Value
+     - Run
+   * - avdd current with pd high, worst of the five corners
+     - PD_WORST
+     - the CI run of section 5
+   * - avdd current with pd high at ff, 3.6 V, 85 C, bcs passives
+     - 0.026 uA
+     - ``signoff sim bench/crossings.toml powerdown --corner
+       fast_hot_high``, commit 18d93e2
+   * - ibias pin voltage in power-down at ff, 3.6 V, 85 C
+     - 19.3 mV
+     - the same run
+   * - Wake-up from pd falling, worst of the five corners
+     - WAKE_WORST
+     - the CI run of section 5
+
+The power-down bench (bench/powerdown.sp) runs the stage for two periods,
+stops the clocks in the sampling state, raises pd 50 ns later and averages
+the avdd current from 2 us to 4 us. The current is still falling slowly at
+the end of that window, so the figure bounds the settled value from above.
+The wake-up bench (bench/wake.sp) starts in power-down, starts the clocks,
+lets pd fall at 100 ns and then converts nine input levels in turn from all
+three codes. The wake-up time runs from pd falling to the read of the first
+conversion after which every conversion lies within 1 LSB of the ideal
+residue and draws its period's avdd current within 5 % of its value in
+operation (the mean over the last two periods of the run). After pd falls
+the supply current overshoots to 1.0 to 1.6 mA for about one period, and
+that overshoot, not the residue, sets the wake-up time at most corners.
+
+13 Pending rows
 ---------------
 
 signoff/pending lists what is open. Every row of the specification is met

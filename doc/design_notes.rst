@@ -1258,6 +1258,45 @@ gives all three 50 mV there, and the PMOS stack would need a lower Vdsat
 0.08 V more gives 54, 51 and 49 mV. On the NMOS side NCAS1 and INPUT are set
 by the ncas1 and ncas2 references and were not changed here.
 
+``make headroom`` on commit 95c587c, with the power-down devices in the
+bias, gives the least stack margin over both halves below, in mV. The
+power-down switches are printed and left out of the least margins.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 15 15 15 15 16
+
+   * - Level
+     - typical
+     - slow_hot
+     - slow_cold
+     - fast_cold
+     - fast_hot
+   * - 0 V
+     - 48.4
+     - 37.5
+     - 52.1
+     - 45.4
+     - 26.4
+   * - +/-1 V
+     - 39.2
+     - -34.8
+     - 50.9
+     - 37.1
+     - 18.1
+   * - CMFB devices, +/-1 V
+     - 43.1
+     - 47.2
+     - 30.2
+     - 37.2
+     - 50.0
+   * - bias devices
+     - 91.3
+     - 100.5
+     - 60.5
+     - 78.8
+     - 113.9
+
 The open-loop gain at +/-1 V differential output is held by the project's
 row dc_gain_swing (ota_gain.gain_swing_db, at least 73 dB at every corner).
 Before the change the same deck read 85.23, 76.76, 85.14, 87.65 and
