@@ -195,6 +195,26 @@ named.
        of the extracted core.
      - In the static states phi2e is the phi2 net itself
        (bench/amplify_state.spice), so the AC benches solve as before.
+   * - Power-down transient stopped with "timestep too small" at the pd edge
+     - The start-up pull-up (2 um by 20 um) was first switched off by its
+       own gate on pd, and its large gate charge moved avdd at the 0.3 ns
+       edge.
+     - A series PMOS (xsuen, 2 um by 0.5 um, gate on pd) above the
+       pull-up, whose gate stays on avss. It drops 23 mV at 8 uA.
+   * - Wake-up bench operating point singular at fast_cold
+     - In power-down at -40 C some nodes of the extracted core touch only
+       off devices, and both Newton and the transient fallback stopped.
+     - 1e13 ohm from every node to ground in bench/wake.sp alone (under
+       0.4 pA a node). 1e14 ohm still failed, and the figures at the other
+       corners are unchanged with it.
+   * - Start-up check let a bias in a wrong state through
+     - With the start-up pull-up held off the bias settles in a wrong state
+       that draws more current (0.98 to 1.56 mA), not less, so a current
+       floor alone passed it.
+     - The startup bench checks the supply current against a band of 0.6 to
+       1.1 mA and four residues against the ideal stage, and fails the run
+       otherwise. The wake-up bench catches that fault at every corner,
+       while a supply ramp starts the bias even without the pull-up.
    * - Self-checking model bench failed every level with unknown codes
      - Icarus 13 reads $isunknown of a concatenation of automatic task
        arguments as unknown.
