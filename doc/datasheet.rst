@@ -561,54 +561,71 @@ bias change that lifted the DC gain at fast_hot_low from 78.7 dB.
 8 Device stress
 ---------------
 
-The sg13_hv devices are rated for 3.3 V, and their Vgs rating holds only at
-L of at least 0.6 um (NMOS) and 0.5 um (PMOS). The stress bench runs the
-whole stage on its schematics at fast_cold (ff, 3.6 V, -40 C, bcs passives),
-ramps every level with avdd from zero over 1 us, and then applies +1 V and
--1 V full-scale inputs in turn for eight periods. It prints the peak Vgs, Vgd
-and Vds of every MOS device in the stage. The next-stage load is not
-counted. The figures come from the run below, which was made once outside
-CI on commit 1474c6d.
+The SG13G2 process specification (HV-NMOS and HV-PMOS tables) gives VGS at
+most 3.3 V (maximum, 27 C) for sg13_hv devices at L of at least 0.6 um
+(NMOS) and 0.5 um (PMOS). The specification of this stage runs the supply to
+3.6 V, so every gate that swings from rail to rail (switches, clock and
+select drivers, comparators, the power-down switches) exceeds that maximum
+at the top of the supply range. No sizing avoids it inside that range, and
+the stage does not meet the kit's VGS maximum at supplies above 3.3 V.
+signoff/pending lists the exceedance (stress_rating). Every device whose
+gate exceeds 3.3 V is at its rated length or longer.
+
+The stress bench (bench/stress.sp) runs the whole stage with the extracted
+core, ramps every level with avdd from zero over 1 us, and then applies +1 V
+and -1 V full-scale inputs in turn for eight periods. It prints the peak
+Vgs, Vgd and Vds of every MOS device of the stage. The next-stage load is
+not counted. ``make stress`` ran it once on commit 95c587c at two corners
+with the command below.
 
 .. code-block:: sh
 
-   signoff sim bench/crossings.toml stress --corner fast_cold --schematic \
-       --out build/stress_final
-
-Of the 217 devices, 121 exceed 3.3 V, and every one of them is at its rated
-length or longer. The OTA core, CMFB and bias stay at or below 2.70 V, apart
-from the start-up pull-up xbias.xsupull (L = 20 um), and the MDAC switches
-stay at or below 3.12 V. The devices above 3.3 V fall into the two classes
-below.
+   signoff sim bench/crossings.toml stress --corner fast_cold,fast_hot_high \
+       -j 2 --out build/stress
 
 .. list-table::
    :header-rows: 1
-   :widths: 8 10 16 66
+   :widths: 34 22 22 22
 
-   * - Class
-     - Devices
-     - Peak
-     - Devices and state
-   * - A
-     - 102
-     - 3.60 to 3.70 V
-     - MDAC clock inverters, decoder gates and select drivers, comparator
-       devices and xbias.xsupull. Each carries the 3.6 V rail plus at most
-       0.1 V of switching overshoot. Accepted (doc/design_review.rst, R11).
-   * - B
+   * - Figure
+     - fast_cold (ff, 3.6 V, -40 C)
+     - ff, 3.6 V, 85 C
+     - Unit
+   * - MOS devices of the stage (extracted core split by fingers)
+     - 372
+     - 372
+     -
+   * - Devices above 3.3 V
+     - 124
+     - 124
+     -
+   * - Devices with VGS above 3.3 V
+     - 123
+     - 123
+     -
+   * - Highest peak
+     - 3.723
+     - 3.719
+     - V
+   * - Devices above 3.70 V
      - 19
-     - 3.70 to 3.723 V
-     - comparator latch, keeper and output devices whose nodes dip about
-       0.12 V below avss at the decision, the decoder's dl driver, whose
-       output overshoots avdd as it rises, and xhigh.xrbn. Each peak lasts
-       under 1 ns. Open (section 13).
+     - 18
+     -
+   * - Devices above 3.3 V below their rated length
+     - 0
+     - 0
+     -
 
-Four recorded attempts on the comparator and decoder edges took the highest
-peak from 3.913 V to 3.723 V and the class B count from 51 to 19, with the
-comparator still deciding within 1.53 ns and the code pins within 1.99 ns
-of phi1e falling at slow_hot with 10 mV overdrive. doc/design_notes.rst
-(section 4) gives the attempts and lists every device above 3.3 V with its
-peaks. No stress run was made at other corners or on the extracted core.
+Of the 124 devices above 3.3 V, 114 are in the sub-ADC, 6 in the MDAC clock
+inverters and 4 in the bias (the pd inverter, the start-up pull-up and its
+series switch). The OTA core and CMFB stay below 3.3 V. Most of the 124
+carry the 3.6 V rail with at most 0.1 V of switching overshoot. At fast_cold
+19 comparator and decoder devices peak at 3.701 to 3.723 V for under 1 ns
+at the reset and decision edges, because their nodes are kicked beyond the
+rails. Four recorded attempts on those edges took the highest peak from
+3.913 V to 3.723 V, and the item stays open (stress_overshoot, section 13).
+doc/design_notes.rst (section 4) gives the attempts and the earlier
+schematic runs.
 
 9 Noise
 -------
@@ -883,8 +900,9 @@ that overshoot, not the residue, sets the wake-up time at most corners.
 13 Pending rows
 ---------------
 
-signoff/pending lists what is open. Every row of the specification is met
-in the run of section 5, and the one open item is given below.
+signoff/pending lists what is open. Every row of signoff/inicasc.toml is met
+in the run of section 5. The open items are the device-stress figures, the
+full-swing headroom aim and the blocks that are not drawn yet.
 
 .. list-table::
    :header-rows: 1
@@ -893,8 +911,21 @@ in the run of section 5, and the one open item is given below.
    * - Key
      - State
    * - stress_overshoot
-     - At fast_cold 19 comparator and decoder devices peak at 3.702 to
+     - At fast_cold 19 comparator and decoder devices peak at 3.701 to
        3.723 V for under 1 ns at the reset and decision edges, against
        3.70 V (the 3.6 V rail plus 0.1 V of switching overshoot). It stays
        open after four recorded attempts with its best figure, 3.723 V
-       (section 8). Every device is at its rated length.
+       (section 8).
+   * - stress_rating
+     - At the specification's 3.6 V every rail-to-rail gate exceeds the
+       kit's VGS maximum of 3.3 V: 124 devices above 3.3 V, highest peak
+       3.723 V (section 8). Out of reach within the specification's supply
+       range.
+   * - headroom_swing
+     - At +/-1 V differential output the least stack margin above Vdsat is
+       39, -35, 51, 37 and 18 mV at typical, slow_hot, slow_cold, fast_cold
+       and fast_hot, against 50 mV, after three recorded attempts on pcas2.
+       The open-loop gain at that swing meets its row (dc_gain_swing).
+   * - mdac, strongarm, bias, decoder
+     - Not drawn yet. Each gets its layout script, LVS, rule check, layout
+       key and a configuration with its locked limits file.

@@ -709,8 +709,8 @@ into the two classes below.
        comparator's tail, reset and regenerative devices and buffer
        pull-ups, and the start-up pull-up xbias.xsupull (L = 20 um). Each
        carries the 3.6 V rail plus at most 0.1 V of switching overshoot,
-       at its rated length or longer. Acceptable, as the review assumed
-       (R11).
+       at its rated length or longer. The kit's VGS maximum is 3.3 V, so
+       these exceed it at 3.6 V (see the end of this section).
    * - B
      - 51
      - 3.70 to 3.91 V
@@ -943,6 +943,49 @@ with the xdut prefix dropped.
    xsubadc.xlow.xnright, 0.60, 3.614, 3.612, 3.618, A
    xsubadc.xhigh.xnleft, 0.60, 3.611, 3.612, 3.618, A
    xbias.xsupull, 20.00, 3.600, 1.270, 3.527, A
+
+The stress bench now runs on the extracted core, and ``make stress`` runs it
+at fast_cold and at ff, 3.6 V, 85 C with bcs passives (the corner
+fast_hot_high of bench/crossings.toml). On commit 95c587c, with the
+power-down devices in the bias, it gave the figures below. The extracted
+core is split by fingers, so the stage counts 372 devices.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - fast_cold
+     - ff, 3.6 V, 85 C
+     - Unit
+   * - Devices above 3.3 V
+     - 124
+     - 124
+     -
+   * - Devices with VGS above 3.3 V
+     - 123
+     - 123
+     -
+   * - Highest peak (xsubadc.xdecode.xdlbn)
+     - 3.723
+     - 3.719
+     - V
+   * - Devices above 3.70 V
+     - 19
+     - 18
+     -
+   * - Highest peak in the OTA core and CMFB
+     - 2.642
+     - 2.623
+     - V
+
+The 124 are 114 sub-ADC devices, the six MDAC clock inverter devices and
+four bias devices (xpdinvp, xpdinvn, xsuen and xsupull). None is below its
+rated length. The kit's process specification gives VGS at most 3.3 V, so
+the class A devices above do not meet the kit's maximum at the
+specification's 3.6 V either. They are not accepted, and signoff/pending
+lists the exceedance (stress_rating) as out of reach within the
+specification's supply range.
 
 5 Stage model
 -------------

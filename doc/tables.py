@@ -29,6 +29,7 @@ NETLISTS = {
     "wake":      "extracted",
     "ota_gain":  "extracted",
     "threshold": "schematic",
+    "decision":  "schematic",
     "model":     "model",
     "pipeline":  "model",
 }
