@@ -790,7 +790,10 @@ slow_hot with 10 mV overdrive (for example xhu and xhbu at 3 um, which gave
 3.719 V and 2.03 ns). With attempt 4 the comparator decides 1.01 to 1.53 ns
 after phi1e falls (1.04 to 1.48 ns before the attempts) and the code pins
 follow at 1.58 to 1.99 ns (1.47 to 1.95 ns before), from a one-off deck
-that is not kept. The stage at slow_hot read 0.0631 LSB after each attempt,
+that is not kept. Those decision times are superseded by the decision bench
+(bench/decision.sp), which times the code pins at 1 mV of overdrive on the
+unchanged comparator and decoder and reads 2.64 ns at slow_hot, its worst
+corner, in the decision_time row. The stage at slow_hot read 0.0631 LSB after each attempt,
 and the threshold row over 20 samples at slow_hot 35.9 mV after attempt 2.
 
 The 19 devices left above 3.70 V reach 3.702 to 3.723 V. The dl output
@@ -1368,3 +1371,143 @@ Before the change the same deck read 85.23, 76.76, 85.14, 87.65 and
 64 dB that the review estimated does not appear in the simulated gain. The
 +1 V and -1 V gains agree within 0.02 dB. The pcas2 branch draws 20 uA
 more, and the power at typical rose from 2.711 to 2.778 mW.
+
+9 Decision time
+---------------
+
+bench/decision.sp runs the sub-ADC alone with the sources, edges and loads
+of the threshold bench. Each threshold is bisected over +/-128 mV around
+nominal in 11 steps, so the midpoint lies within 0.07 mV of it, and each
+step reads one decision from the precharged operating point. A slower
+search that read each decision after a full period on either side moved
+the threshold by under 0.1 mV, well inside the 1 mV of overdrive. For each
+threshold and each side the run first sets the opposite decision 100 mV
+away, then drives the threshold with 1 mV of overdrive, four cases in all.
+The post script checks that the pins held the opposite code as phi1e fell
+and end on the intended code with its select asserted, and prints the time
+from phi1e falling until dh and dl lie within 10 % of their rails, worse
+case (t_decide_ns), and the delay from phi2 rising to the selects settled
+(t_select_ns). ``signoff sim signoff/inicasc.toml decision --corner C
+--samples 0`` on commit 99959da gave the figures below, in ns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Corner
+     - high, +1 mV
+     - high, -1 mV
+     - low, +1 mV
+     - low, -1 mV
+     - t_decide_ns
+     - t_select_ns
+   * - typical
+     - 1.779
+     - 1.718
+     - 1.910
+     - 1.650
+     - 1.910
+     - 0.864
+   * - slow_hot
+     - 2.468
+     - 2.381
+     - 2.643
+     - 2.299
+     - 2.643
+     - 1.195
+   * - slow_cold
+     - 1.784
+     - 1.674
+     - 1.885
+     - 1.618
+     - 1.885
+     - 0.850
+   * - fast_cold
+     - 1.288
+     - 1.201
+     - 1.340
+     - 1.188
+     - 1.340
+     - 0.616
+   * - fast_hot
+     - 2.037
+     - 1.973
+     - 2.176
+     - 1.911
+     - 2.176
+     - 1.013
+
+The slowest case is always the low comparator at +1 mV, where dl rises as
+the code goes from -1 to 0. Over 20 mismatch samples at typical the code
+pins settle in 1.889 to 1.925 ns (sigma 0.012 ns), and the thresholds found
+range from +214.7 mV to -264.6 mV. A run takes 22 to 41 s. The phi1e to
+phi2 gap is 3.8 ns, so the worst decision leaves 1.2 ns before the
+selects are enabled.
+
+10 Power-down records
+---------------------
+
+The power-down and wake-up benches were run at the five corners with
+``signoff sim signoff/inicasc.toml powerdown wake startup --corner C
+--samples 0`` on commit 51b6cd9, before the next stage's phi2e was added to
+their decks. The figures are below. The CI run of the README repeats
+pd_current, wake_up and startup on the final decks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Corner
+     - pd current (uA)
+     - ibias pin in pd (mV)
+     - wake-up (ns)
+     - avdd current in operation (mA)
+     - startup CM error (mV)
+     - startup supply current (mA)
+   * - typical
+     - 0.0081
+     - 18.0
+     - 296.9
+     - 0.827
+     - 1.65
+     - 0.849
+   * - slow_hot
+     - 0.0103
+     - 24.9
+     - 396.9
+     - 0.814
+     - 6.77
+     - 0.836
+   * - slow_cold
+     - 0.0057
+     - 15.5
+     - 296.9
+     - 0.822
+     - 11.44
+     - 0.843
+   * - fast_cold
+     - 0.0065
+     - 12.5
+     - 196.9
+     - 0.845
+     - 8.59
+     - 0.867
+   * - fast_hot
+     - 0.0235
+     - 21.4
+     - 296.9
+     - 0.819
+     - 3.58
+     - 0.841
+
+Residues are within 1 LSB from the second conversion after pd falls. The
+supply current overshoots to 1.0 to 1.6 mA for about one period after pd
+falls, and that sets the wake-up time at every corner but fast_cold. With
+the planted fault (tests/faults/bias_startup_held_off.patch, the start-up
+pull-up's gate tied to its source) the bias settles in a wrong state that
+draws 1.56 mA at typical and 0.98 mA at slow_hot, with residues 14 to
+160 LSB off, and the wake-up run fails because its last conversion is still
+off. The power-down devices move no bias line by more than 0.09 mV in
+operation, and the stage at typical reads the same function, gain error,
+output common mode, power and settling to four figures before and after
+them.
