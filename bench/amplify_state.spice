@@ -32,6 +32,9 @@ rinn     inn_src  inn      50
 * weak DC servo around the differential output, so the operating point is
 * that of a closed loop. The servo is gone above a few hertz, and the run is
 * void where a summing node ends more than 5 mV from vcmi.
+* Newton can stall far from that point on a singular node of the extracted
+* core, so the summing nodes and outputs start near their levels.
+.nodeset v(sump)=1.08 v(sumn)=1.08 v(outp)=1.6 v(outn)=1.6
 esump    sumbias_p 0    vol='v(vcmi) + 0.005 * (v(outp) - v(outn))'
 esumn    sumbias_n 0    vol='v(vcmi) - 0.005 * (v(outp) - v(outn))'
 lsump    sumbias_p sump 1g

@@ -60,10 +60,11 @@ xload    outp outn vsum vcm vcm vcm vcm phi1 phi2 phi2e avdd_bench avss nextstag
 cdh      dh       avss     20f
 cdl      dl       avss     20f
 
-* Every node gets 1e13 ohm to ground, because in power-down at -40 C some
-* nodes of the core touch only off devices and Newton finds the matrix
-* singular. That is under 0.4 pA a node.
-.option method=gear reltol=1e-4 rshunt=1e13
+* Every node gets 1e12 ohm to ground, because in power-down at -40 C some
+* nodes of the core and of the pcas2 stack touch only off devices and Newton
+* finds the matrix singular. That is under 4 pA a node. 1e13 ohm no longer
+* converged at fast_cold once the pcas2 stack gained its follower.
+.option method=gear reltol=1e-4 rshunt=1e12
 .control
 set num_threads=1
 

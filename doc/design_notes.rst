@@ -215,6 +215,28 @@ named.
        1.1 mA and four residues against the ideal stage, and fails the run
        otherwise. The wake-up bench catches that fault at every corner,
        while a supply ramp starts the bias even without the pull-up.
+   * - Wake-up bench operating point failed again at fast_cold
+     - Once the pcas2 stack gained its follower and own-well diode, more
+       nodes float in power-down, and 1e13 ohm to ground no longer made the
+       matrix solvable.
+     - 1e12 ohm (under 4 pA a node) in bench/wake.sp. The five corners read
+       the same wake-up times with it.
+   * - The start-up fault went uncaught in the first CI run
+     - A stage that never woke made the wake-up post script stop without a
+       figure, and a run without a figure is no catch.
+     - A stage still off in the last conversion of the run gives the time
+       from pd falling to the end of the run, 1.2 us, as a lower bound of
+       its wake-up, and the row fails on that figure.
+   * - The missing-Cf fault left the model bench without a figure
+     - With one Cf unit gone the dac_gain operating point failed Newton and
+       every stepping method on a singular node of the extracted core, and
+       the summing-node check voided the run.
+     - A transient operating point was tried and does not serve, because
+       the 1 GH bias inductors hold their current through the ramp and the
+       summing nodes end 0.36 V off vcmi. The static states now set
+       nodesets on the summing nodes (1.08 V) and the outputs (1.6 V)
+       (bench/amplify_state.spice), and Newton converges with the fault.
+       The AC figures are unchanged where it converged before.
    * - Self-checking model bench failed every level with unknown codes
      - Icarus 13 reads $isunknown of a concatenation of automatic task
        arguments as unknown.

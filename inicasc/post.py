@@ -348,8 +348,11 @@ def wake():
         errors.append(error)
         currents.append(period_current)
 
-    wake_up = powerdown.wake_up_s(fall, reads, stops, errors, currents, reference, reference_start,
-                                  CONVERSION_MAX_LSB, WAKE_CURRENT_TOLERANCE)
+    wake_up, awake = powerdown.wake_up_s(fall, reads, stops, errors, currents, reference,
+                                         reference_start, CONVERSION_MAX_LSB, WAKE_CURRENT_TOLERANCE)
+    if not awake:
+        print("the last conversion of the run is still off, so the stage did not wake "
+              "within the run and t_wake_ns is only a lower bound")
     emit("t_wake_ns", wake_up * 1e9)
     emit("i_avdd_ma", reference * 1e3)
 

@@ -88,10 +88,13 @@ def first_of_good_run(good):
 def wake_up_s(fall, reads, stops, errors_lsb, currents, reference, reference_start,
               max_error_lsb=1.0, tolerance=0.05):
     """Time from pd falling to the read instant of the first conversion from
-    which on every residue error and period current is as in operation.
+    which on every residue error and period current is as in operation, and
+    whether the stage woke within the run.
 
     The reference current is the mean from reference_start to the end of the
-    run, so the steady conversions must begin before that.
+    run, so the steady conversions must begin before that. A stage still off
+    in the last conversion gives the time to the end of that conversion's
+    period, a lower bound of its wake-up.
     """
     fall = number(fall, "fall")
     reads = values(reads, "reads")
@@ -112,10 +115,12 @@ def wake_up_s(fall, reads, stops, errors_lsb, currents, reference, reference_sta
 
     after = reads > fall
     good = (errors_lsb[after] <= max_error_lsb) & (np.abs(currents[after] / reference - 1) <= tolerance)
+    if len(good) and not good[-1]:
+        return float(stops[after][-1] - fall), False
     index = first_of_good_run(good)
     read = reads[after][index]
     if stops[after][index] > reference_start:
         raise MeasurementError(f"the stage is first steady in the conversion read at {read * 1e9:.1f} ns, "
                                f"inside the reference stretch from {reference_start * 1e9:.1f} ns, "
                                f"so the run ends too early to judge it")
-    return float(read - fall)
+    return float(read - fall), True

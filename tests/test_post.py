@@ -502,8 +502,10 @@ def test_wake_never(wake_case, capsys):
         row[names.index("i(vsupply)")] = -0.02e-3
     write_table(wake_case / "wake.dat", {name: np.array([row[index] for row in rows])
                                           for index, name in enumerate(names)})
-    assert post.main(["wake"]) == 1
-    assert "did not wake" in capsys.readouterr().err
+    # the figure is the lower bound from pd falling to the end of the run
+    end = float(rows[-1][names.index("time")])
+    found = figures(capsys, "wake")
+    assert found["t_wake_ns"] == pytest.approx(end * 1e9 - 100.15, rel=1e-6)
 
 
 def test_wake_short_run(wake_case, capsys):

@@ -139,7 +139,7 @@ def test_wake_known_answer():
     errors = [500, 80, 0.5, 0.2, 0.1, 0.1, 0.1, 0.1]
     currents = [0.05e-3, 0.7e-3, 0.78e-3, 0.8e-3, 0.8e-3, 0.8e-3, 0.8e-3, 0.8e-3]
     # the third conversion after pd falls, read at 300 + 97 ns
-    assert powerdown.wake_up_s(*conversions(errors, currents)) == pytest.approx(297e-9, rel=1e-9)
+    assert powerdown.wake_up_s(*conversions(errors, currents)) == (pytest.approx(297e-9, rel=1e-9), True)
 
 
 @pytest.mark.parametrize("late_current", [0.8e-3 * 1.06, 0.8e-3 * 0.94])
@@ -147,28 +147,35 @@ def test_wake_current_outside_tolerance(late_current):
     errors = [0.1] * 8
     currents = [0.8e-3] * 8
     currents[2] = late_current
-    assert powerdown.wake_up_s(*conversions(errors, currents)) == pytest.approx(397e-9, rel=1e-9)
+    assert powerdown.wake_up_s(*conversions(errors, currents)) == (pytest.approx(397e-9, rel=1e-9), True)
     currents[2] = 0.8e-3 * 1.04
-    assert powerdown.wake_up_s(*conversions(errors, currents)) == pytest.approx(97e-9, rel=1e-9)
+    assert powerdown.wake_up_s(*conversions(errors, currents)) == (pytest.approx(97e-9, rel=1e-9), True)
 
 
 def test_wake_residue_relapse():
     # a single bad residue after a good stretch moves the wake-up past it
     errors = [0.1, 0.1, 1.2, 0.1, 0.1, 0.1, 0.1, 0.1]
-    assert powerdown.wake_up_s(*conversions(errors, [I_RUN] * 8)) == pytest.approx(397e-9, rel=1e-9)
+    assert powerdown.wake_up_s(*conversions(errors, [I_RUN] * 8)) == (pytest.approx(397e-9, rel=1e-9), True)
 
 
 def test_wake_ignores_conversions_before_the_edge():
     errors = [900, 900, 0.1, 0.1, 0.1, 0.1, 0.1, 0.1]
     fall, reads, stops, errors, currents, reference, reference_start = conversions(errors, [I_RUN] * 8)
     assert powerdown.wake_up_s(250e-9, reads, stops, errors, currents, reference,
-                               reference_start) == pytest.approx(397e-9 - 250e-9, rel=1e-9)
+                               reference_start) == (pytest.approx(397e-9 - 250e-9, rel=1e-9), True)
 
 
 def test_wake_never():
-    # a dead stage repeats one wrong residue at a low current
-    with pytest.raises(MeasurementError, match="did not wake"):
-        powerdown.wake_up_s(*conversions([40.0] * 8, [0.03e-3] * 8))
+    # a dead stage repeats one wrong residue at a low current, so the figure is
+    # the lower bound to the end of the last period, 900 ns less the fall
+    assert powerdown.wake_up_s(*conversions([40.0] * 8, [0.03e-3] * 8)) == (
+        pytest.approx(800e-9, rel=1e-9), False)
+
+
+def test_wake_relapse_at_the_end():
+    errors = [0.1] * 7 + [3.0]
+    assert powerdown.wake_up_s(*conversions(errors, [I_RUN] * 8)) == (
+        pytest.approx(800e-9, rel=1e-9), False)
 
 
 def test_wake_inside_reference():
