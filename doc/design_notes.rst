@@ -1198,7 +1198,9 @@ the bench inductor read 97.9 dB in phi2 at typical. The 20 to 23 dB figure
 is therefore the CMFB's share of the common-mode loop in phi2 and not the
 gain that divides a bias imbalance, which the phi1 figure gives. The output
 common mode of each amplify phase starts from its phi1 value, where the CMFB
-alone holds it with about 98 dB.
+alone holds it. After the pcas2 change of section 8 the phi1 gain reads 88.1
+to 94.9 dB and the phi2 gain 18.7 to 25.5 dB over the five corners (loop_cm
+in the CI run of the README).
 
 The CMFB load mirror is a self-cascode (spice/cmfb.spice). Its lower devices
 share the sense gate with their cascodes and run in triode, about 0.2 V
