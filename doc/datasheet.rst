@@ -442,7 +442,10 @@ supply, temperature and passive ranges, on the design of commit 1474c6d,
 with the commands below (``make crossings`` runs all of them into
 build/crossings). The threshold bench holds the sub-ADC alone and is
 schematic. Every other bench simulates the extracted core with the other
-blocks as schematics. No mismatch sample was run.
+blocks as schematics. No mismatch sample was run. The crossing fast_hot_low
+(ff, 3.0 V, 85 C, bcs) has since become the corner fast_hot of every row and
+runs in CI. The other three crossings were not run again after the pcas2,
+power-down and phi2e changes.
 
 .. code-block:: sh
 
@@ -674,7 +677,8 @@ The worst total, 137.6 uV at fast_cold, is well inside the specification's
 
 model/stage.sv is a real-number SystemVerilog model of the stage for system
 simulation. At each rising clock it decides the code D from the input and
-its two thresholds, and returns the residue at the end of phi2. The target
+its two thresholds, and returns the residue at the read instant of the
+next stage, AMPLIFY_NS (46.4 ns) after phi2 rises. The target
 residue is
 
 .. code-block:: text
@@ -684,15 +688,15 @@ residue is
 
 where n is a Gaussian sample of the input-referred noise. From the start of
 phi2 the output waits DELAY_NS, slews at SLEW_V_PER_NS while the linear
-response would ask for more, and then settles with the time constant
-1 / (2 pi LOOP_UGF_MHZ). The outputs are shorted whenever phi2 is low, so
+response would ask for more, and then settles with LINEAR_TAU_NS, the time
+constant of the tail of the transistor step. The outputs are shorted whenever phi2 is low, so
 every step starts from zero. The noise figure is an estimate from .noise.
 
 Every parameter is taken from a block deck at the corner of the run, with
 the extracted core, by the model bench (``python3 -m inicasc.model``).
 doc/design_notes.rst (section 5) gives the reading of each. The amplify
 loop loads the OTA below its pole, so the open-loop gain is read from the
-loop gain and lies below the 87.85 dB of the OTA alone (ota_gain). The values at
+loop gain and lies below the 87.51 dB of the OTA alone (ota_gain). The values at
 typical, from the model bench in the run of section 5, are given below.
 
 .. list-table::
@@ -704,7 +708,7 @@ typical, from the model bench in the run of section 5, are given below.
      - Unit
      - Source deck
    * - OPEN_LOOP_GAIN_DB
-     - 84.53
+     - 84.30
      - dB
      - loop_dm.sp, loop gain at 1 kHz over FEEDBACK_FACTOR
    * - FEEDBACK_FACTOR
@@ -715,10 +719,10 @@ typical, from the model bench in the run of section 5, are given below.
      - 1.00000
      -
      - dac_gain.sp, with the loop gain of loop_dm.sp
-   * - LOOP_UGF_MHZ
-     - 88.3
-     - MHz
-     - loop_dm.sp
+   * - LINEAR_TAU_NS
+     - 2.184
+     - ns
+     - settle.sp, fitted to the error from 2 % to 0.1 %, slower polarity
    * - SLEW_V_PER_NS
      - 0.185
      - V/ns
@@ -732,7 +736,7 @@ typical, from the model bench in the run of section 5, are given below.
      - mV
      - threshold.sp, nominal devices
    * - NOISE_UV
-     - 120.9
+     - 120.8
      - uV
      - noise.sp at 27 C (estimate)
    * - OFFSET_MV
@@ -757,20 +761,30 @@ section 5).
      - 0.125
      - mV
      - at most 1
+   * - Settling time of the model's 1 V step against the transistors'
+       (model_settling, a row of this project), typical / slow_hot
+     - 0.52 / 0.08
+     - %
+     - at most 10
    * - Residue gain-of-two error of the model (model_gain_error, a row of
        this project)
-     - 0.0146
+     - 0.0150
      - %
      - at most 0.15
-   * - Settling of a 1 V step to 0.05 %, model / transistors
-     - 15.6 / 18.2
+   * - Settling of a 1 V step to 0.05 %, model / transistors, typical
+     - 18.14 / 18.24
+     - ns
+     -
+   * - The same at slow_hot
+     - 24.54 / 24.56
      - ns
      -
 
-The model is settled at the end of phi2, so the agreement rests on its
-static terms. Its 1 V step settles faster than the transistors', because the
-transistor step has a slower tail after 10 ns that a single pole does not
-hold.
+The model is settled at the read instant, so the agreement rests on its
+static terms, and model_settling compares the steps themselves. The loop's
+unity-gain frequency (88.3 MHz at typical) would give a time constant of
+1.80 ns, while the tail of the transistor step falls with 2.18 ns, so the
+model takes the measured one.
 
 A 10-bit pipeline of seven 1.5-bit stage models and a 3-bit flash, with
 digital correction, is driven by a coherent sine of 409 cycles in 4096
@@ -793,11 +807,11 @@ plotted in section 5.
      - dB
      - at least 57 (stretch)
    * - SFDR
-     - 82.5
+     - 82.7
      - dB
      -
    * - ENOB
-     - 9.86
+     - 9.87
      - bits
      -
 
