@@ -149,9 +149,10 @@ difference-pair block of spice/cmfb.spice, whose parts are given below.
        above NTAIL's, so they are 1 um narrower than NTAIL density to offset
        DIBL.
    * - Load
-     - self-biased cascode PMOS diode on the sense side (4 / 0.5 / 2 under
-       16 / 0.5 / 4), mirrored 3:2 onto the reference side (6 / 0.5 / 3
-       under 24 / 0.5 / 6), diode level shift xshift 4 / 0.6 / 1
+     - self-cascode PMOS diode on the sense side (4 / 0.5 / 2 under
+       16 / 0.5 / 4, the lower device in triode), mirrored 3:2 onto the
+       reference side (6 / 0.5 / 3 under 24 / 0.5 / 6), diode level shift
+       xshift 4 / 0.6 / 1
      - Equal mirror drain voltages hold the 3:2 ratio, and the shift puts
        the reference drains within 30 mV of the sense node, so both pair
        halves see the same drain voltage.
