@@ -287,10 +287,13 @@ figures.
 
 .. include:: characteristics.rst
 
-The figures were made by ``make check`` on a clean clone of commit 3ce3145,
+The figures were made by ``make check`` on a clean clone of commit e682f2e,
 which runs ``signoff run`` on signoff/inicasc.toml and signoff/ota_core.toml.
-Both configurations end SIGNOFF PASS. The one open item of the pending list
-(section 13) is a device-stress figure outside CI.
+Both configurations end SIGNOFF PASS. The open items of the pending list
+(section 13) are the device-stress figures, the full-swing headroom aim and
+the blocks not drawn yet. The rows marked as the project's own hold the
+decision time, the gain at full swing, the power-down current, the wake-up
+time and the model's gain error and settling.
 
 The settling of the residue, the amplify-phase loop gain and the CMFB loop
 gain are plotted below. Each plot prints the command, corner, netlist and
@@ -318,13 +321,14 @@ parts are given in section 9.
 
 .. list-table::
    :header-rows: 1
-   :widths: 36 14 12 12 12 14
+   :widths: 30 12 12 12 12 12 10
 
    * - Figure (bench, netlist)
      - typical
      - slow_hot
      - slow_cold
      - fast_cold
+     - fast_hot
      - Unit
    * - CMFB share of the tail current (share, schematic, ``make share`` on
        commit 1474c6d)
@@ -332,6 +336,7 @@ parts are given in section 9.
      - 0.307
      - 0.317
      - 0.322
+     - not run
      -
    * - Differential output at the start of phi2, worse polarity (settle,
        extracted)
@@ -339,38 +344,74 @@ parts are given in section 9.
      - 61.8
      - 60.1
      - 21.0
+     - 40.9
      - mV
    * - Amplify-phase loop unity-gain frequency (loop_dm, extracted)
      - 88.3
      - 79.4
-     - 98.5
+     - 98.6
      - 103.2
+     - 81.1
      - MHz
    * - CMFB phase margin in phi1 / phi2 (loop_cm, extracted)
-     - 54.1 / 79.5
-     - 56.4 / 82.2
-     - 60.5 / 84.8
-     - 51.4 / 77.4
+     - 54.2 / 79.6
+     - 56.5 / 82.2
+     - 60.5 / 84.9
+     - 51.6 / 77.6
+     - 46.5 / 75.6
      - deg
    * - CMFB unity-gain frequency in phi1 / phi2 (loop_cm, extracted)
-     - 64.3 / 29.8
+     - 64.1 / 29.7
      - 52.5 / 24.7
-     - 57.5 / 26.3
-     - 79.0 / 36.4
+     - 57.4 / 26.2
+     - 78.8 / 36.3
+     - 70.2 / 33.5
      - MHz
+   * - CMFB low-frequency loop gain in phi1 / phi2 (loop_cm, extracted)
+     - 92.7 / 22.6
+     - 88.1 / 22.8
+     - 92.9 / 18.7
+     - 94.9 / 22.1
+     - 88.4 / 25.5
+     - dB
+   * - Open-loop gain at +1 V / -1 V differential output (ota_gain,
+       extracted)
+     - 85.0 / 85.0
+     - 77.4 / 77.4
+     - 88.2 / 88.2
+     - 87.4 / 87.4
+     - 76.8 / 76.8
+     - dB
    * - Signed output common-mode offset, mean over the input levels
        (stage, extracted)
-     - -4.2
-     - +7.6
-     - +11.4
-     - -14.8
+     - -4.6
+     - +7.2
+     - +11.0
+     - -15.2
+     - -4.8
      - mV
    * - Supply power at the avdd pin (stage, extracted)
-     - 2.71
-     - 2.43
-     - 2.45
-     - 3.02
+     - 2.78
+     - 2.49
+     - 2.51
+     - 3.09
+     - 2.50
      - mW
+   * - Select delay from phi2 rising (decision, schematic)
+     - 0.86
+     - 1.20
+     - 0.85
+     - 0.62
+     - 1.01
+     - ns
+
+In phi2 the output common mode also returns to the OTA inputs through Cf,
+so the CMFB's own share of the loop gain is about 20 dB there, while the
+phi1 figure gives the gain that divides a bias imbalance
+(doc/design_notes.rst, section 7). The decision time itself is the row
+decision_time. The code pins settle within 2.64 ns of phi1e falling at
+1 mV of overdrive, which leaves 1.2 ns before phi2 rises at the worst
+corner.
 
 The pipeline_sndr row takes its figure from the model of section 10, and its
 spectrum is plotted below.
@@ -380,11 +421,12 @@ spectrum is plotted below.
    Output spectrum of the 10-bit pipeline of stage models, pipeline bench
    (model).
 
-The following were not run in that run: the noise bench at slow_cold (the
-row takes noise at 85 C, where slow_cold is slow_hot), mismatch samples of
-the stage at corners other than typical, the model and pipeline benches at
-corners other than typical, and every bench at the crossings of the ranges
-(run once outside CI, section 7).
+The following were not run in that run: the noise bench at slow_cold and
+fast_hot (the row takes noise at 85 C at the three corners it names),
+mismatch samples of the stage and the decision bench at corners other than
+typical, the model bench at corners other than typical and slow_hot, the
+pipeline bench at corners other than typical, and the crossings of the
+ranges (run outside CI, section 7).
 
 6 Mismatch
 ----------
@@ -404,13 +446,18 @@ threshold row at each of the four corners, on the sub-ADC alone
      - Sigma
      - Worst sample
    * - Signed output common-mode offset (typical, extracted)
-     - -4.8 mV
-     - 11.0 mV
-     - 28.36 mV of error at sample 6 (limit 50 mV)
+     - -5.1 mV
+     - 11.3 mV
+     - 28.82 mV of error at sample 6 (limit 50 mV)
    * - Residue offset, referred to the input (typical, extracted)
-     - 0.30 mV
-     - 1.97 mV
-     - 4.64 mV at the largest
+     - 0.28 mV
+     - 1.99 mV
+     - 4.52 mV at the largest
+   * - Decision time of the code pins at 1 mV overdrive (typical,
+       schematic)
+     - 1.907 ns
+     - 0.012 ns
+     - 1.925 ns at sample 7 (limit 3.0 ns)
    * - Upper comparator threshold (typical, schematic)
      - +246.2 mV
      - 12.0 mV
@@ -885,7 +932,7 @@ wake_up at the five corners) and from one crossing run.
      - Value
      - Run
    * - avdd current with pd high, worst of the five corners
-     - PD_WORST
+     - 0.024 uA at fast_hot
      - the CI run of section 5
    * - avdd current with pd high at ff, 3.6 V, 85 C, bcs passives
      - 0.026 uA
@@ -895,7 +942,7 @@ wake_up at the five corners) and from one crossing run.
      - 19.3 mV
      - the same run
    * - Wake-up from pd falling, worst of the five corners
-     - WAKE_WORST
+     - 396 ns at slow_hot
      - the CI run of section 5
 
 The power-down bench (bench/powerdown.sp) runs the stage for two periods,

@@ -22,52 +22,70 @@ The datasheet, doc/datasheet.rst, gives the stage's pins, conditions, timing and
 
 The OTA and CMFB core (ota_core) is drawn by layout/ota_core.py and passes the kit's KLayout DRC deck with zero errors, the LVS of `signoff run` (Magic and Netgen) and the kit's KLayout LVS deck (`make lvs`). The project's own rule script (`make rules`) finds no LU.b or wide-metal spacing violation. The core measures 57.9 x 208.0 um (ota_core.area_um2 = 12035, reported and not binding).
 
-Every transistor row of signoff/inicasc.toml simulates the extracted core (Magic, capacitance only) with the bias, MDAC, comparators and decoder as schematics. The column Netlist says so: "extracted core" means ota_core from its layout and the other blocks from their SPICE netlists, and "model" means model/stage.sv in Icarus with its parameters taken from block benches at the same corner. The figures below were made by `.ci/run` on a clean clone of commit 3ce3145 (`make check`, with `signoff run signoff/inicasc.toml` and `signoff run signoff/ota_core.toml`). The transistor rows read the same as in the clean-clone runs of the earlier commits 900e33c and b6fc808, and only the model rows moved, when the model's open-loop gain was taken from the amplify loop. Both configurations end SIGNOFF PASS. Figures are in the unit of their limit, and the worst corner is given where the row covers several. The threshold row holds 20 fixed-seed mismatch samples at each corner, and output_cm_mismatch 20 at typical.
+Every transistor row of signoff/inicasc.toml simulates the extracted core (Magic, capacitance only) with the bias, MDAC, comparators and decoder as schematics. The column Netlist says so: "extracted core" means ota_core from its layout and the other blocks from their SPICE netlists, and "model" means model/stage.sv in Icarus with its parameters taken from block benches at the same corner. The figures below were made by `.ci/run` on a clean clone of commit e682f2e (`make check`, with `signoff run signoff/inicasc.toml` and `signoff run signoff/ota_core.toml`), which took 49 min 0 s on 8 cores (exit 0), against the 30 minutes aimed at. Both configurations end SIGNOFF PASS. Every row without named corners runs at five corners: typical, slow_hot, slow_cold, fast_cold and fast_hot (ff, 3.0 V, 85 C, bcs passives). Figures are in the unit of their limit, and the worst corner is given where the row covers several. The threshold row holds 20 fixed-seed mismatch samples at each of its four corners, and output_cm_mismatch and decision_time_mismatch 20 at typical. Rows marked "own row" are the project's, in signoff/inicasc.toml. Every residue figure is read 0.1 ns before the next stage's phi2e falls, the instant at which the next stage holds the residue (doc/datasheet.rst, section 4).
 
 | Row | Figure | Limit | Typical | Worst corner | Netlist | State |
 |---|---|---|---|---|---|---|
-| settling (ota_core.toml) | settle.t_settle_ns | at most 40 ns | 18.25 | 24.84 at slow_hot | extracted core | met |
-| function_typical | stage.residue_error_lsb | at most 1 LSB | 0.0671 | 0.0671 at typical | extracted core | met |
-| function | stage.residue_error_lsb | at most 1 LSB | 0.0671 | 0.0981 at fast_cold | extracted core | met |
-| settling | settle.t_settle_ns | at most 40 ns | 18.25 | 24.84 at slow_hot | extracted core | met |
+| settling (ota_core.toml) | settle.t_settle_ns | at most 40 ns | 18.24 | 24.56 at slow_hot | extracted core | met |
+| function_typical | stage.residue_error_lsb | at most 1 LSB | 0.0681 | 0.0681 at typical | extracted core | met |
+| function | stage.residue_error_lsb | at most 1 LSB | 0.0681 | 0.0989 at fast_cold | extracted core | met |
+| settling | settle.t_settle_ns | at most 40 ns | 18.24 | 24.56 at slow_hot | extracted core | met |
 | phase_margin | loop_dm.pm_deg | at least 60 deg | 92.07 | 89.40 at fast_cold | extracted core | met |
-| cmfb_phase_margin | loop_cm.pm_deg | at least 45 deg | 54.06 | 51.43 at fast_cold | extracted core | met |
-| gain_error | stage.gain_error_pct | at most 0.15 % | 0.0210 | 0.0276 at fast_cold | extracted core | met |
-| output_cm | stage.cm_error_mv | at most 50 mV | 6.28 | 16.89 at fast_cold | extracted core | met |
-| output_cm_mismatch | stage.cm_error_mv | at most 50 mV | 28.36 (20 samples) | 28.36 at sample 6 | extracted core | met |
+| cmfb_phase_margin | loop_cm.pm_deg | at least 45 deg | 54.21 | 46.51 at fast_hot | extracted core | met |
+| gain_error | stage.gain_error_pct | at most 0.15 % | 0.0215 | 0.0320 at fast_hot | extracted core | met |
+| output_cm | stage.cm_error_mv | at most 50 mV | 6.69 | 17.32 at fast_cold | extracted core | met |
+| output_cm_mismatch | stage.cm_error_mv | at most 50 mV | 28.82 (20 samples) | 28.82 at sample 6 | extracted core | met |
 | threshold | threshold.error_mv | at most 100 mV | 35.40 (20 samples) | 35.89 at slow_hot sample 19 | schematic (sub-ADC alone) | met |
-| noise | noise.vn_in_uv | at most 250 uV | 133.0 | 137.6 at fast_cold, 85 C | extracted core | met (estimate) |
-| power | stage.power_mw | at most 4 mW | 2.711 | 2.711 at typical | extracted core | met |
-| startup | startup.cm_error_mv | at most 50 mV | 1.39 | 11.58 at slow_cold | extracted core | met |
+| noise | noise.vn_in_uv | at most 250 uV | 132.95 | 137.53 at fast_cold, 85 C | extracted core | met (estimate) |
+| power | stage.power_mw | at most 4 mW | 2.777 | 2.777 at typical | extracted core | met |
+| startup | startup.cm_error_mv | at most 50 mV | 1.89 | 11.18 at slow_cold | extracted core | met |
 | model_agreement | model.residue_error_mv | at most 1 mV | 0.125 | 0.125 at typical | model against extracted core | met |
-| model_gain_error (own row) | model.gain_error_pct | at most 0.15 % | 0.0146 | 0.0146 at typical | model | met |
+| model_gain_error (own row) | model.gain_error_pct | at most 0.15 % | 0.0150 | 0.0150 at typical | model | met |
+| model_settling (own row) | model.settling_error_pct | at most 10 % | 0.52 | 0.52 at typical (0.08 at slow_hot) | model against extracted core | met |
+| decision_time (own row) | decision.t_decide_ns | at most 3.0 ns | 1.910 | 2.643 at slow_hot | schematic (sub-ADC alone) | met |
+| decision_time_mismatch (own row) | decision.t_decide_ns | at most 3.0 ns | 1.925 (20 samples) | 1.925 at sample 7 | schematic (sub-ADC alone) | met |
+| dc_gain_swing (own row) | ota_gain.gain_swing_db | at least 73 dB | 84.96 | 76.80 at fast_hot | extracted core | met |
+| pd_current (own row) | powerdown.i_avdd_ua | at most 1 uA | 0.0090 | 0.0243 at fast_hot | extracted core | met |
+| wake_up (own row) | wake.t_wake_ns | at most 1000 ns | 296.2 | 396.2 at slow_hot | extracted core | met |
 | pipeline_sndr | pipeline.sndr_db | at least 57 dB (stretch) | 61.15 | 61.15 at typical | model | met (stretch) |
-| dc_gain | ota_gain.gain_db | at least 80 dB (stretch) | 87.85 | 86.32 at slow_hot | extracted core | met (stretch) |
+| dc_gain | ota_gain.gain_db | at least 80 dB (stretch) | 87.51 | 81.90 at fast_hot | extracted core | met (stretch) |
 
-The model bench prints the stage model's parameters, each from a block bench at typical: open-loop gain 84.53 dB as the amplify loop loads the OTA (loop_dm, against 87.85 dB for the OTA alone in ota_gain), feedback factor 0.4051 and loop unity-gain frequency 88.3 MHz (loop_dm), Cs/Cf 1.000 (dac_gain), slew rate 0.185 V/ns and delay 0.30 ns (settle), thresholds +246.3 and -246.3 mV (threshold, nominal devices), input-referred noise 120.9 uV at 27 C (noise, estimate) and a residue offset of 0.0000 mV (the stage's own nominal run at 0 V). The model settles a 1 V step to 0.05 % in 15.6 ns against 18.2 ns on the transistors. The pipeline of seven 1.5-bit stage models and a 3-bit flash reads an SFDR of 82.5 dB and an ENOB of 9.86 bits at 0.9985 MHz and -0.5 dBFS. `make linearity` (outside CI, on commit 3ce3145, a code-density run of 2^20 samples with the parameters of the pipeline bench at typical) gives a DNL of -0.044 to +0.034 LSB and an INL of -0.060 to +0.059 LSB with no missing code.
+The model bench prints the stage model's parameters, each from a block bench at typical: open-loop gain 84.30 dB as the amplify loop loads the OTA (loop_dm, against 87.51 dB for the OTA alone in ota_gain), feedback factor 0.4051 (loop_dm), Cs/Cf 1.000 (dac_gain), slew rate 0.185 V/ns, delay 0.30 ns and a tail time constant of 2.18 ns (settle, where the loop's unity-gain frequency of 88.3 MHz would give 1.80 ns), thresholds +246.3 and -246.3 mV (threshold, nominal devices), input-referred noise 120.8 uV at 27 C (noise, estimate) and a residue offset of 0.0000 mV (the stage's own nominal run at 0 V). The model settles a 1 V step to 0.05 % in 18.14 ns against 18.24 ns on the transistors at typical, and in 24.54 ns against 24.56 ns at slow_hot. The pipeline of seven 1.5-bit stage models and a 3-bit flash reads an SFDR of 82.7 dB and an ENOB of 9.87 bits at 0.9985 MHz and -0.5 dBFS. `make linearity` (outside CI, on commit 3ce3145, a code-density run of 2^20 samples with the parameters of the pipeline bench at typical) gives a DNL of -0.044 to +0.034 LSB and an INL of -0.060 to +0.059 LSB with no missing code.
 
-The review findings need some figures that no row holds. They are printed by the same benches in the same run and are given below by corner, on the extracted core. The CMFB share is read from device currents, so it comes from the schematic (`make share`, run once on commit 1474c6d).
+The review findings need some figures that no row holds. They are printed by the same benches in the same run and are given below by corner, on the extracted core, apart from the CMFB share, which is read from device currents on the schematic (`make share`, run once on commit 1474c6d, four corners).
 
-| Figure | typical | slow_hot | slow_cold | fast_cold |
-|---|---|---|---|---|
-| CMFB share of the tail current, schematic (`make share`) | 0.313 | 0.307 | 0.317 | 0.322 |
-| differential output at the start of phi2, worse polarity (settle) | 36.3 mV | 61.8 mV | 60.1 mV | 21.0 mV |
-| amplify-phase loop unity-gain frequency (loop_dm) | 88.3 MHz | 79.4 MHz | 98.5 MHz | 103.2 MHz |
-| CMFB margin in phi1 / phi2 (loop_cm) | 54.1 / 79.5 deg | 56.4 / 82.2 deg | 60.5 / 84.8 deg | 51.4 / 77.4 deg |
-| CMFB unity-gain frequency in phi1 / phi2 (loop_cm) | 64.3 / 29.8 MHz | 52.5 / 24.7 MHz | 57.5 / 26.3 MHz | 79.0 / 36.4 MHz |
-| sampled / amplify-phase noise at 85 C, input-referred (noise) | 97.9 / 90.0 uV | 93.7 / 91.1 uV | not run | 102.8 / 91.4 uV |
-| signed output common-mode offset, mean over the levels (stage) | -4.2 mV | +7.6 mV | +11.4 mV | -14.8 mV |
-| supply power at the avdd pin (stage) | 2.71 mW | 2.43 mW | 2.45 mW | 3.02 mW |
+| Figure | typical | slow_hot | slow_cold | fast_cold | fast_hot |
+|---|---|---|---|---|---|
+| CMFB share of the tail current, schematic (`make share`) | 0.313 | 0.307 | 0.317 | 0.322 | not run |
+| differential output at the start of phi2, worse polarity (settle) | 36.3 mV | 61.8 mV | 60.1 mV | 21.0 mV | 40.9 mV |
+| amplify-phase loop unity-gain frequency (loop_dm) | 88.3 MHz | 79.4 MHz | 98.6 MHz | 103.2 MHz | 81.1 MHz |
+| CMFB margin in phi1 / phi2 (loop_cm) | 54.2 / 79.6 deg | 56.5 / 82.2 deg | 60.5 / 84.9 deg | 51.6 / 77.6 deg | 46.5 / 75.6 deg |
+| CMFB unity-gain frequency in phi1 / phi2 (loop_cm) | 64.1 / 29.7 MHz | 52.5 / 24.7 MHz | 57.4 / 26.2 MHz | 78.8 / 36.3 MHz | 70.2 / 33.5 MHz |
+| CMFB low-frequency loop gain in phi1 / phi2 (loop_cm) | 92.7 / 22.6 dB | 88.1 / 22.8 dB | 92.9 / 18.7 dB | 94.9 / 22.1 dB | 88.4 / 25.5 dB |
+| open-loop gain at +1 V / -1 V differential output (ota_gain) | 84.96 / 84.96 dB | 77.40 / 77.40 dB | 88.15 / 88.15 dB | 87.39 / 87.39 dB | 76.80 / 76.81 dB |
+| sampled / amplify-phase noise at 85 C, input-referred (noise) | 97.9 / 89.9 uV | 93.7 / 91.0 uV | not run | 102.8 / 91.3 uV | not run |
+| signed output common-mode offset, mean over the levels (stage) | -4.6 mV | +7.2 mV | +11.0 mV | -15.2 mV | -4.8 mV |
+| supply power at the avdd pin (stage) | 2.78 mW | 2.49 mW | 2.51 mW | 3.09 mW | 2.50 mW |
+| select delay from phi2 rising (decision) | 0.86 ns | 1.20 ns | 0.85 ns | 0.62 ns | 1.01 ns |
+| ibias pin voltage in power-down (powerdown) | 18.0 mV | 24.9 mV | 15.5 mV | 12.5 mV | 21.4 mV |
 
-Over the 20 mismatch samples at typical the signed output common-mode offset has a mean of -4.8 mV and a sigma of 11.0 mV, and the residue offset, referred to the input, a mean of 0.30 mV and a sigma of 1.97 mV (extracted core, from the samples of the same run). The design budget of 9 mV for that sigma is not met, and doc/design_notes.rst (section 2) gives the ranking of contributors and the attempts.
+Over the 20 mismatch samples at typical the signed output common-mode offset has a mean of -5.1 mV and a sigma of 11.3 mV, and the residue offset, referred to the input, a mean of 0.28 mV and a sigma of 1.99 mV (extracted core, from the samples of the same run). The design budget of 9 mV for that sigma is not met, and doc/design_notes.rst (section 2) gives the ranking of contributors and the attempts. In phi2 the output common mode also returns to the OTA inputs through Cf, so the CMFB's own share of the loop gain reads about 20 dB there, while the phi1 figure gives the gain that divides a bias imbalance (doc/design_notes.rst, section 7).
 
-Noise is an estimate from .noise, since ngspice devices are silent in a transient. The transient benches keep ngspice's transient fallback for the operating point (a 30 us run with a 2 us supply ramp) for a corner where Newton fails.
+Noise is an estimate from .noise, since ngspice devices are silent in a transient. The transient benches keep ngspice's transient fallback for the operating point (a 30 us run with a 2 us supply ramp) for a corner where Newton fails. The static AC states start Newton from nodesets on the summing nodes and outputs, because a transient fallback leaves the 1 GH bias inductors off their DC state.
 
-The code pins follow the comparator decisions, so dh dl reads 11, 01 and 00 for D = +1, 0 and -1. The stage bench reads both pins at every level, so a wrong or invalid code fails the function rows. They are held from the decision until the next one and are not gated by phi2. A one-off deck at slow_hot with 10 mV overdrive puts the decision 1.01 to 1.53 ns and the code pins 1.58 to 1.99 ns after phi1e falls.
+The next stage samples on its own early phase phi2e, 1 ns before phi2 falls, so the residue that it holds is frozen while this stage's loop is still closed (review U1). `make held` (commit 65e83dd) shows the held residue within 0.21 mV of the output at the read instant for +/-1 V at slow_hot and fast_cold (doc/design_notes.rst, section 6). The following stage must open its summing switch at least 1 ns before phi2 falls.
 
-The crossings of the ranges and the device stress were run once outside CI on commit 1474c6d (`make crossings`, `make stress`), and doc/design_notes.rst (sections 3 and 4) holds their figures. Every row holds at the four crossings, the stretch DC gain included (82.04 dB at ff, 3.0 V, 85 C with bcs passives, after the ncas1 and ncas2 references were made to follow the tail). The CMFB margin is lowest there (46.4 deg against 45). At fast_cold no device above 3.3 V is shorter than its rated length, and 19 comparator and decoder devices see 3.702 to 3.723 V for under 1 ns at clock edges, against the 3.70 V aimed at. That item stays in signoff/pending (stress_overshoot) after four recorded attempts, with its best figure.
+The code pins follow the comparator decisions, so dh dl reads 11, 01 and 00 for D = +1, 0 and -1. The stage bench reads both pins at every level, so a wrong or invalid code fails the function rows. They are held from the decision until the next one and are not gated by phi2. The decision bench (bench/decision.sp) finds each comparator's own threshold in the run and drives it with 1 mV of overdrive on both sides after a period of the opposite decision. The code pins settle within 2.64 ns of phi1e falling at slow_hot, the worst corner, against the 3.8 ns before phi2 rises.
 
-Four planted faults are caught by `signoff run`: a PBIAS replica of the bias typed 46 um instead of 64 um (output_cm), the decoder's code pins swapped (function_typical), one Cf unit left off the P side of the MDAC (model_gain_error, a figure of the model: Cs/Cf reads 1.154 and the model's gain error 7.66 %), and the input labels of the two half-cells swapped in the layout script (LVS of ota_core.toml).
+pcas2 now follows pcas1 through a follower, a diode and an rppd drop (review U2). The open-loop gain at +/-1 V differential output holds 76.8 dB or more (dc_gain_swing). The aim of 50 mV above Vdsat for every stack device at +/-1 V output is not met: `make headroom` (commit 95c587c) gives a least stack margin of 39, -35, 51, 37 and 18 mV at the five corners after three recorded attempts on pcas2, and the item stays in signoff/pending (headroom_swing) with what would close it (doc/design_notes.rst, section 8).
+
+A high level on pd powers the stage down with the clocks stopped in the sampling state. The avdd current then reads 0.024 uA at most over the five corners and 0.026 uA at ff, 3.6 V, 85 C (crossing run on commit 18d93e2). The ibias current keeps flowing into its pin and is shunted to avss. From pd falling with the clocks running, the stage converts within 1 LSB at its operating current within 396 ns (doc/datasheet.rst, section 12). A power-down with the clocks running is not supported.
+
+The crossings of the ranges were run once outside CI on commit 1474c6d (`make crossings`), and doc/design_notes.rst (section 3) holds their figures. Their crossing ff, 3.0 V, 85 C is now the corner fast_hot of every row, and the other three were not run again after this round of changes. The device stress was run on the extracted core on commit 95c587c at fast_cold and at ff, 3.6 V, 85 C (`make stress`). At the specification's 3.6 V every gate that swings rail to rail exceeds the VGS maximum of 3.3 V that the SG13G2 process specification (HV-NMOS and HV-PMOS tables) gives: 124 devices are above 3.3 V, with a highest peak of 3.723 V at fast_cold and 3.719 V at ff, 3.6 V, 85 C. None of them is below its rated length, and the OTA core stays below 2.65 V. The exceedance is out of reach within the specification's supply range and is listed in signoff/pending (stress_rating). 19 comparator and decoder devices peak above the 3.70 V aimed at for the switching overshoot (stress_overshoot, four recorded attempts).
+
+Five planted faults are caught by `signoff run`: a PBIAS replica of the bias typed 46 um instead of 64 um (output_cm), the decoder's code pins swapped (function_typical), one Cf unit left off the P side of the MDAC (model_gain_error, a figure of the model: Cs/Cf reads 1.154 and the model's gain error 7.66 %), the start-up pull-up of the bias held off (wake_up: the stage is still off at the end of the run, so the figure is its lower bound of 1199.9 ns), and the input labels of the two half-cells swapped in the layout script (LVS of ota_core.toml).
+
+The MDAC, comparator, bias and decoder are not drawn yet, and signoff/pending lists each of them.
 
 ## 2 Commands
 
