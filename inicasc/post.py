@@ -38,7 +38,7 @@ HELD_LATE = 97.4e-9
 STARTUP_SAMPLE = 4996.4e-9
 STARTUP_CHECKS = 4
 
-# The started stage draws 0.84 to 0.85 mA from the start-up supply, ibias and
+# The started stage draws 0.84 to 0.87 mA from the start-up supply, ibias and
 # the load's clock drivers included. A bias held in a wrong state drew 0.98 to
 # 1.56 mA in the wake-up bench, so the band catches a gross error and the
 # residues catch the rest.
