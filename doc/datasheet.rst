@@ -289,7 +289,8 @@ figures.
 
 The figures were made by ``make check`` on a clean clone of commit e682f2e,
 which runs ``signoff run`` on signoff/inicasc.toml and signoff/ota_core.toml.
-Both configurations end SIGNOFF PASS. The open items of the pending list
+The same run on a clean clone of d93bfcb, after documents only, gave the same
+value for every row. Both configurations end SIGNOFF PASS. The open items of the pending list
 (section 13) are the device-stress figures, the full-swing headroom aim and
 the blocks not drawn yet. The rows marked as the project's own hold the
 decision time, the gain at full swing, the power-down current, the wake-up

@@ -22,7 +22,7 @@ The datasheet, doc/datasheet.rst, gives the stage's pins, conditions, timing and
 
 The OTA and CMFB core (ota_core) is drawn by layout/ota_core.py and passes the kit's KLayout DRC deck with zero errors, the LVS of `signoff run` (Magic and Netgen) and the kit's KLayout LVS deck (`make lvs`). The project's own rule script (`make rules`) finds no LU.b or wide-metal spacing violation. The core measures 57.9 x 208.0 um (ota_core.area_um2 = 12035, reported and not binding).
 
-Every transistor row of signoff/inicasc.toml simulates the extracted core (Magic, capacitance only) with the bias, MDAC, comparators and decoder as schematics. The column Netlist says so: "extracted core" means ota_core from its layout and the other blocks from their SPICE netlists, and "model" means model/stage.sv in Icarus with its parameters taken from block benches at the same corner. The figures below were made by `.ci/run` on a clean clone of commit e682f2e (`make check`, with `signoff run signoff/inicasc.toml` and `signoff run signoff/ota_core.toml`), which took 49 min 0 s on 8 cores (exit 0), against the 30 minutes aimed at. Both configurations end SIGNOFF PASS. Every row without named corners runs at five corners: typical, slow_hot, slow_cold, fast_cold and fast_hot (ff, 3.0 V, 85 C, bcs passives). Figures are in the unit of their limit, and the worst corner is given where the row covers several. The threshold row holds 20 fixed-seed mismatch samples at each of its four corners, and output_cm_mismatch and decision_time_mismatch 20 at typical. Rows marked "own row" are the project's, in signoff/inicasc.toml. Every residue figure is read 0.1 ns before the next stage's phi2e falls, the instant at which the next stage holds the residue (doc/datasheet.rst, section 4).
+Every transistor row of signoff/inicasc.toml simulates the extracted core (Magic, capacitance only) with the bias, MDAC, comparators and decoder as schematics. The column Netlist says so: "extracted core" means ota_core from its layout and the other blocks from their SPICE netlists, and "model" means model/stage.sv in Icarus with its parameters taken from block benches at the same corner. The figures below were made by `.ci/run` on a clean clone of commit e682f2e (`make check`, with `signoff run signoff/inicasc.toml` and `signoff run signoff/ota_core.toml`), which took 49 min 0 s on 8 cores (exit 0) while other runs shared the machine. `.ci/run` on a clean clone of d93bfcb (documents and one comment after e682f2e) gave the same value for every row, a characteristics table identical to doc/characteristics.rst, and took 28 min 26 s alone on 8 cores (exit 0), against the 30 minutes aimed at. Both configurations end SIGNOFF PASS. Every row without named corners runs at five corners: typical, slow_hot, slow_cold, fast_cold and fast_hot (ff, 3.0 V, 85 C, bcs passives). Figures are in the unit of their limit, and the worst corner is given where the row covers several. The threshold row holds 20 fixed-seed mismatch samples at each of its four corners, and output_cm_mismatch and decision_time_mismatch 20 at typical. Rows marked "own row" are the project's, in signoff/inicasc.toml. Every residue figure is read 0.1 ns before the next stage's phi2e falls, the instant at which the next stage holds the residue (doc/datasheet.rst, section 4).
 
 | Row | Figure | Limit | Typical | Worst corner | Netlist | State |
 |---|---|---|---|---|---|---|
