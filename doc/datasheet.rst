@@ -955,9 +955,14 @@ lets pd fall at 100 ns and then converts nine input levels in turn from all
 three codes. The wake-up time runs from pd falling to the read of the first
 conversion after which every conversion lies within 1 LSB of the ideal
 residue and draws its period's avdd current within 5 % of its value in
-operation (the mean over the last two periods of the run). After pd falls
-the supply current overshoots to 1.0 to 1.6 mA for about one period, and
-that overshoot, not the residue, sets the wake-up time at most corners.
+operation (the mean over the last two periods of the run). In the CI run
+of 16b8816 the first period after pd falls draws 0.38 to 0.59 mA and the second is
+still off by 7 to 100 %: 1.03 to 1.67 mA at four corners against about
+0.84 mA, and 0.81 mA against 0.87 mA at fast_cold. The supply current
+sets the wake-up time at every corner. At slow_hot the residue of the
+second period is also 1.6 LSB off and the third period still draws 15 %
+over, so the stage wakes one period later there (doc/design_notes.rst,
+section 10).
 
 13 Pending rows
 ---------------

@@ -1524,9 +1524,51 @@ pd_current, wake_up and startup on the final decks.
      - 3.58
      - 0.841
 
-Residues are within 1 LSB from the second conversion after pd falls. The
-supply current overshoots to 1.0 to 1.6 mA for about one period after pd
-falls, and that sets the wake-up time at every corner but fast_cold. With
+In that run residues were within 1 LSB from the second conversion after pd
+falls, and the supply current overshot to 1.0 to 1.6 mA for about one
+period, which set the wake-up time at every corner but fast_cold.
+
+On the final decks (CI run of 16b8816, post.log of wake at each corner) the
+periods after pd falls read as below, each against the mean of the last two
+periods of the run (0.835 to 0.866 mA). pd falls at 100.15 ns, so the
+first conversion after it is read 96.25 ns later, the second 196.25 ns and
+the third 296.25 ns later.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 14
+
+   * - Corner
+     - first period: current, residue error
+     - second period: current, residue error
+     - wake-up (ns)
+   * - typical
+     - 0.491 mA, 0.34 LSB
+     - 1.027 mA, 0.04 LSB
+     - 296.2
+   * - slow_hot
+     - 0.426 mA, 13.6 LSB
+     - 1.673 mA, 1.57 LSB
+     - 396.2
+   * - slow_cold
+     - 0.378 mA, 50.0 LSB
+     - 1.159 mA, 0.24 LSB
+     - 296.2
+   * - fast_cold
+     - 0.573 mA, 0.84 LSB
+     - 0.807 mA, 0.02 LSB
+     - 296.2
+   * - fast_hot
+     - 0.588 mA, 0.03 LSB
+     - 1.074 mA, 0.09 LSB
+     - 296.2
+
+The supply current sets the wake-up time at every corner. At fast_cold the
+second period is 6.8 % under its value in operation rather than over it,
+and at slow_hot its residue is also 1.6 LSB off. From the third conversion
+on every period is within 5 % and 1 LSB at four corners. At slow_hot the
+third period still draws 0.963 mA, 15 % over, so the stage wakes at the
+fourth conversion. With
 the planted fault (tests/faults/bias_startup_held_off.patch, the start-up
 pull-up's gate tied to its source) the bias settles in a wrong state that
 draws 1.56 mA at typical and 0.98 mA at slow_hot, with residues 14 to

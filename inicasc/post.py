@@ -38,8 +38,9 @@ HELD_LATE = 97.4e-9
 STARTUP_SAMPLE = 4996.4e-9
 STARTUP_CHECKS = 4
 
-# The started stage draws 0.84 to 0.87 mA from the start-up supply, ibias and
-# the load's clock drivers included. A bias held in a wrong state drew 0.98 to
+# The started stage draws 0.86 to 0.89 mA from the start-up supply over the
+# five corners (CI run of 16b8816), ibias and the load's clock drivers
+# included. A bias held in a wrong state drew 0.98 to
 # 1.56 mA in the wake-up bench, so the band catches a gross error and the
 # residues catch the rest.
 STARTED_CURRENT = (0.6e-3, 1.1e-3)

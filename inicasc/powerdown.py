@@ -48,17 +48,9 @@ def mean_current_ua(t, i, start, stop):
 
 def read_code(dh, dl, vdd):
     """Sub-ADC code of the pins, None where a pin sits between the logic levels."""
-    dh = number(dh, "dh")
-    dl = number(dl, "dl")
-    vdd = positive(vdd, "vdd")
-    levels = []
-    for volts in (dh, dl):
-        if volts > residue.LOGIC_HIGH * vdd:
-            levels.append(True)
-        elif volts < residue.LOGIC_LOW * vdd:
-            levels.append(False)
-        else:
-            return None
+    levels = [residue.pin_level(volts, vdd) for volts in (dh, dl)]
+    if None in levels:
+        return None
     return residue.pin_code(*levels)
 
 

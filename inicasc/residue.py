@@ -48,14 +48,22 @@ def pin_code(dh, dl):
     return PIN_CODES[(_bit(dh, "dh"), _bit(dl, "dl"))]
 
 
-def logic_level(volts, vdd):
-    """Logic level of a pin voltage, with no decision in the middle band."""
+def pin_level(volts, vdd):
+    """Logic level of a pin voltage, None in the middle band."""
     volts = number(volts, "volts")
     vdd = positive(vdd, "vdd")
     if volts > LOGIC_HIGH * vdd:
         return True
     if volts < LOGIC_LOW * vdd:
         return False
+    return None
+
+
+def logic_level(volts, vdd):
+    """Logic level of a pin voltage, with no decision in the middle band."""
+    level = pin_level(volts, vdd)
+    if level is not None:
+        return level
     raise MeasurementError(f"pin at {volts:.3f} V is undecided (between {LOGIC_LOW * vdd:.3f} V "
                            f"and {LOGIC_HIGH * vdd:.3f} V)")
 

@@ -69,6 +69,18 @@ def test_logic_level():
         residue.logic_level(3.0, 0)
 
 
+def test_pin_level():
+    assert residue.pin_level(3.0, VDD) is True
+    assert residue.pin_level(0.2, VDD) is False
+    assert residue.pin_level(1.65, VDD) is None
+    assert residue.pin_level(0.7 * VDD, VDD) is None
+    assert residue.pin_level(0.3 * VDD, VDD) is None
+    with pytest.raises(MeasurementError):
+        residue.pin_level(3.0, 0)
+    with pytest.raises(MeasurementError):
+        residue.pin_level(None, VDD)
+
+
 # -- residue -------------------------------------------------------------------
 
 def test_case_codes(levels):
