@@ -8,9 +8,14 @@ PDK_ROOT ?= /opt/pdk
 KIT      := $(PDK_ROOT)/ihp-sg13g2
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
-GDS      := build/gds/ota_core.gds
+DRAWN    := ota_core mdac bias
 
-.PHONY: all stage layout lvs rules plot plots share held headroom cm-rank crossings stress linearity test model-check check pending clean
+# schematic files of each drawn cell, children first
+LVS_FILES_ota_core := spice/ota.spice spice/cmfb.spice spice/ota_core.spice
+LVS_FILES_mdac     := spice/mdac.spice
+LVS_FILES_bias     := spice/bias.spice
+
+.PHONY: all stage layout lvs rules plot FORCE plots share held headroom cm-rank crossings stress linearity test model-check check pending clean
 
 all: layout stage
 
@@ -18,32 +23,41 @@ stage: layout
 	$(SIGNOFF) sim signoff/inicasc.toml stage --corner typical --samples 0
 
 #------------------------------------------------------------------------------
-# drawn core
+# drawn cells
 #------------------------------------------------------------------------------
-# layout is phony, so a patched copy of the script always draws again
-layout:
-	KLAYOUT_PATH=$(KIT)/libs.tech/klayout klayout -zz -r layout/ota_core.py
+# Each drawn cell has its own targets (layout-mdac, lvs-mdac, rules-mdac,
+# plot-mdac), so a fault's build redraws only its own cell. The layout
+# targets are forced, so a patched copy of a script always draws again.
+layout: $(DRAWN:%=layout-%)
+lvs:    $(DRAWN:%=lvs-%)
+rules:  $(DRAWN:%=rules-%)
+plot:   $(DRAWN:%=plot-%)
+
+layout-%: FORCE
+	KLAYOUT_PATH=$(KIT)/libs.tech/klayout klayout -zz -r layout/$*.py
 
 # The kit's reader takes M, R and C lines only and stops on $ comments, so the
-# core netlist is flattened into that form first. run_lvs.py exits 0 on a
+# cell's netlist is flattened into that form first. run_lvs.py exits 0 on a
 # mismatch, so its log is read.
-lvs: layout
-	rm -rf build/lvs && mkdir -p build/lvs
-	cat spice/ota.spice spice/cmfb.spice spice/ota_core.spice | sed -e 's/\$$.*//' -e '/^\.include/d' \
+lvs-%: layout-%
+	rm -rf build/lvs/$* && mkdir -p build/lvs/$*
+	cat $(LVS_FILES_$*) | sed -e 's/\$$.*//' -e '/^\.include/d' \
 	    -e 's/^x\(.* sg13_hv_[np]mos \)/M\1/' -e 's/^x\(.* rppd \)/R\1/' -e 's/^x\(.* cap_cmim \)/C\1/' \
-	    > build/lvs/ota_core.cdl
-	$(KPYTHON) $(KIT)/libs.tech/klayout/tech/lvs/run_lvs.py --layout=$(GDS) \
-	    --netlist=build/lvs/ota_core.cdl --topcell=ota_core --run_dir=build/lvs > build/lvs/run.log 2>&1 \
-	    || { tail -20 build/lvs/run.log; exit 1; }
-	@grep -q "Netlists match" build/lvs/ota_core.log \
-	    && echo "lvs: the kit's KLayout deck matches ota_core" \
-	    || { echo "lvs: the kit's KLayout deck does not match ota_core (build/lvs/ota_core.log)"; exit 1; }
+	    > build/lvs/$*/$*.cdl
+	$(KPYTHON) $(KIT)/libs.tech/klayout/tech/lvs/run_lvs.py --layout=build/gds/$*.gds \
+	    --netlist=build/lvs/$*/$*.cdl --topcell=$* --run_dir=build/lvs/$* > build/lvs/$*/run.log 2>&1 \
+	    || { tail -20 build/lvs/$*/run.log; exit 1; }
+	@grep -q "Netlists match" build/lvs/$*/$*.log \
+	    && echo "lvs: the kit's KLayout deck matches $*" \
+	    || { echo "lvs: the kit's KLayout deck does not match $* (build/lvs/$*/$*.log)"; exit 1; }
 
-rules: layout
-	$(KPYTHON) layout/rules.py $(GDS) --top ota_core
+rules-%: layout-%
+	$(KPYTHON) layout/rules.py build/gds/$*.gds --top $*
 
-plot: layout
-	$(KPYTHON) layout/plot_layout.py
+plot-%: layout-%
+	$(KPYTHON) layout/plot_layout.py $*
+
+FORCE:
 
 #------------------------------------------------------------------------------
 # records outside CI

@@ -1,16 +1,20 @@
 #------------------------------------------------------------------------------
-# plot_layout.py   PNG of the drawn OTA and CMFB core
+# plot_layout.py   PNG of one drawn cell
 #------------------------------------------------------------------------------
-# Run from the project root with $PYTHON_EXE, after layout/ota_core.py.
+# Run from the project root with $PYTHON_EXE after the cell's layout script,
+# as plot_layout.py CELL.
 import os
 import sys
 
 import klayout.db as db
 import klayout.lay as lay
 
+if len(sys.argv) != 2:
+    sys.exit("usage: plot_layout.py CELL")
+CELL = sys.argv[1]
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-GDS = os.path.join(ROOT, "build", "gds", "ota_core.gds")
-PNG = os.path.join(ROOT, "doc", "ota_core_layout.png")
+GDS = os.path.join(ROOT, "build", "gds", f"{CELL}.gds")
+PNG = os.path.join(ROOT, "doc", f"{CELL}_layout.png")
 WIDTH = 1000
 
 #  name          layer      fill       pattern
@@ -30,13 +34,14 @@ STYLE = [
 view = lay.LayoutView()
 view.load_layout(GDS, True)
 
-# The core is tall and narrow, so it is shown turned by 90 degrees.
+# A tall cell is shown turned by 90 degrees.
 layout = view.active_cellview().layout()
-core = layout.cell("ota_core")
-if core is None:
-    sys.exit(f"plot_layout: {GDS} holds no cell ota_core")
-turned = layout.create_cell("ota_core_turned")
-turned.insert(db.CellInstArray(core.cell_index(), db.Trans(db.Trans.R90, 0, 0)))
+top = layout.cell(CELL)
+if top is None:
+    sys.exit(f"plot_layout: {GDS} holds no cell {CELL}")
+tall = top.dbbox().height() > top.dbbox().width()
+turned = layout.create_cell(f"{CELL}_shown")
+turned.insert(db.CellInstArray(top.cell_index(), db.Trans(db.Trans.R90 if tall else db.Trans.R0, 0, 0)))
 view.active_cellview().cell = turned
 view.max_hier()
 

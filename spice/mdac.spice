@@ -96,17 +96,4 @@ xrefpn   cs_n   downb   refp   avdd  sg13_hv_pmos w=40u  l=0.5u ng=4  $ matched 
 xshortn  outp   phi2b   outn   avss  sg13_hv_nmos w=16u  l=0.6u ng=2  $ 0.3 to 0.5 kohm with xshortp, far below the OTA output resistance
 xshortp  outp   phi2    outn   avdd  sg13_hv_pmos w=32u  l=0.5u ng=4  $ twice the NMOS width for the weaker PMOS
 
-*------------------------------------------------------------------------------
-* Wire load estimates
-*------------------------------------------------------------------------------
-csump    sump   avss    20f
-csumn    sumn   avss    20f
-ccsp     cs_p   avss    15f
-ccfp     cf_p   avss    15f
-ccsn     cs_n   avss    15f
-ccfn     cf_n   avss    15f
-cphi1b   phi1b  avss    10f
-cphi1eb  phi1eb avss    5f
-cphi2b   phi2b  avss    10f
-
 .ends mdac
