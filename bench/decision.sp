@@ -2,12 +2,15 @@
 .include $ROOT/spice/strongarm.spice
 .include $ROOT/spice/decoder.spice
 .include $ROOT/spice/subadc.spice
+.include $ROOT/bench/routes_subadc.spice
 
 *------------------------------------------------------------------------------
 * supply, ladder taps and input
 *------------------------------------------------------------------------------
 vsupply  supply  0      {vdd}
 rsupply  supply  avdd   0.5
+vdsupply dsupply 0      {dvdd}
+rdsupply dsupply dvdd   0.5
 vground  avss    0      0
 
 * ladder taps as their Thevenin equivalents
@@ -41,7 +44,7 @@ rphi2    phi2_src phi2  50
 *------------------------------------------------------------------------------
 * sub-ADC and loads
 *------------------------------------------------------------------------------
-xsubadc  inp inn thp thn phi1e phi2 up upb mid midb down downb dh dl avdd avss subadc
+xsubadc  inp inn thp thn phi1e phi2 up upb mid midb down downb dh dl dvdd avdd avss subadc
 
 * MDAC switch gates
 cup      up      0      0.2p
@@ -51,9 +54,8 @@ cmidb    midb    0      0.2p
 cdown    down    0      0.2p
 cdownb   downb   0      0.2p
 
-* code logic downstream, estimate
-cdh      dh      0      50f
-cdl      dl      0      50f
+* code pins into the back end
+.include $ROOT/bench/codeload.spice
 
 .csparam supply_level = {vdd}
 .option method=gear reltol=1e-4
@@ -66,7 +68,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 shell rm -f decision.txt decision_*.dat
-save v(phi1e) v(phi2) v(dh) v(dl) v(up) v(upb) v(mid) v(midb) v(down) v(downb)
+save v(phi1e) v(phi2) v(xsubadc.qh) v(xsubadc.ql) v(dh) v(dl) v(up) v(upb) v(mid) v(midb) v(down) v(downb)
 let failed = 0
 
 * own thresholds
@@ -96,9 +98,9 @@ repeat 2
     alter @vinn[pulse] = [ $&negative $&negative 70n 1n 1n 1u 2u ]
     tran 0.5n 20n
     if side = 0
-      let code = v(dh)[length(v(dh)) - 1] / supply_level
+      let code = v(xsubadc.qh)[length(v(xsubadc.qh)) - 1] / supply_level
     else
-      let code = v(dl)[length(v(dl)) - 1] / supply_level
+      let code = v(xsubadc.ql)[length(v(xsubadc.ql)) - 1] / supply_level
     end
     if code > 0.7
       let upper = level
@@ -157,8 +159,8 @@ if failed = 0
     let final_negative = 1.6 - final / 2
     alter @vinp[pulse] = [ $&first_positive $&final_positive 70n 1n 1n 1u 2u ]
     alter @vinn[pulse] = [ $&first_negative $&final_negative 70n 1n 1n 1u 2u ]
-    tran 0.1n 125n 100n 0.5n
-    wrdata $datafile v(phi1e) v(phi2) v(dh) v(dl) v(up) v(upb) v(mid) v(midb) v(down) v(downb)
+    tran 0.1n 135n 100n 0.5n
+    wrdata $datafile v(phi1e) v(phi2) v(xsubadc.qh) v(xsubadc.ql) v(dh) v(dl) v(up) v(upb) v(mid) v(midb) v(down) v(downb)
     destroy all
     let case = case + 1
   end

@@ -5,6 +5,8 @@
 .include $ROOT/bench/nextstage.spice
 .include $ROOT/bench/supplies.spice
 .include $ROOT/bench/amplify_state.spice
+.include $ROOT/bench/routes_core.spice
+.include $ROOT/bench/routes_array.spice
 
 *------------------------------------------------------------------------------
 * stage blocks

@@ -2,6 +2,7 @@
 .include $ROOT/spice/ota_core.spice
 .include $ROOT/spice/bias.spice
 .include $ROOT/bench/supplies.spice
+.include $ROOT/bench/routes_core.spice
 
 *------------------------------------------------------------------------------
 * amplifier, inputs on vcmi

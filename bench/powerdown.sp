@@ -45,14 +45,14 @@ rinn     inn_src  inn      50
 *------------------------------------------------------------------------------
 * stage and next-stage load
 *------------------------------------------------------------------------------
-xdut     inp inn outp outn refp vcm refn thp thn ibias phi1 phi1e phi2 pd_pin dh dl avdd avss stage
+xdut     inp inn outp outn refp vcm refn thp thn ibias phi1 phi1e phi2 pd_pin dh dl dvdd avdd avss stage
 
 vvsum    vsum_src 0        1.1
 rvsum    vsum_src vsum     10
 xload    outp outn vsum vcm vcm vcm vcm phi1 phi2 phi2e avdd_bench avss nextstage
 
-cdh      dh       avss     20f
-cdl      dl       avss     20f
+* code pins into the back end
+.include $ROOT/bench/codeload.spice
 
 .option method=gear reltol=1e-4
 .control
@@ -67,8 +67,8 @@ set wr_vecnames
 * The step may grow to 10 ns, since nothing switches in power-down. At
 * typical the current still falls for microseconds as the leakage settles,
 * so its mean from 2 us on is an upper bound of the settled value.
-save v(pd_pin) v(avdd) i(vsupply) v(ibias)
+save v(pd_pin) v(avdd) i(vsupply) i(vdsupply) v(ibias)
 tran 0.1n 4u 0 10n
-wrdata powerdown.dat v(pd_pin) v(avdd) i(vsupply) v(ibias)
+wrdata powerdown.dat v(pd_pin) v(avdd) i(vsupply) i(vdsupply) v(ibias)
 .endc
 .end

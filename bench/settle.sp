@@ -43,15 +43,14 @@ rplaten  platen_src platen 10
 *------------------------------------------------------------------------------
 * stage and next-stage load
 *------------------------------------------------------------------------------
-xdut     inp inn outp outn refp vcm refn thp thn ibias phi1 phi1e phi2 pd dh dl avdd avss stage
+xdut     inp inn outp outn refp vcm refn thp thn ibias phi1 phi1e phi2 pd dh dl dvdd avdd avss stage
 
 vvsum    vsum_src 0        1.1
 rvsum    vsum_src vsum     10
 xload    outp outn vsum platep platen platep platen phi1 phi2 phi2e avdd_bench avss nextstage
 
-* code pins into a logic input each
-cdh      dh       avss     20f
-cdl      dl       avss     20f
+* code pins into the back end
+.include $ROOT/bench/codeload.spice
 
 .option method=gear reltol=1e-4
 .control

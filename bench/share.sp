@@ -21,8 +21,8 @@ optran 1 1 1 10n 30u 2u
 
 set wr_singlescale
 set wr_vecnames
-save v(inp) v(inn) v(vcm) v(outp) v(outn) v(dh) v(dl) v(avdd) i(vsupply) @n.xdut.xcore.xota.xcmfb1a.nsg13_hv_nmos[ids] @n.xdut.xcore.xota.xcmfb2a.nsg13_hv_nmos[ids] @n.xdut.xcore.xota.xntaila.nsg13_hv_nmos[ids]
+save v(inp) v(inn) v(vcm) v(outp) v(outn) v(dh) v(dl) v(avdd) i(vsupply) v(dvdd) i(vdsupply) @n.xdut.xcore.xota.xcmfb1a.nsg13_hv_nmos[ids] @n.xdut.xcore.xota.xcmfb2a.nsg13_hv_nmos[ids] @n.xdut.xcore.xota.xntaila.nsg13_hv_nmos[ids]
 tran 0.1n 1100n
-wrdata share.dat v(inp) v(inn) v(vcm) v(outp) v(outn) v(dh) v(dl) v(avdd) i(vsupply) @n.xdut.xcore.xota.xcmfb1a.nsg13_hv_nmos[ids] @n.xdut.xcore.xota.xcmfb2a.nsg13_hv_nmos[ids] @n.xdut.xcore.xota.xntaila.nsg13_hv_nmos[ids]
+wrdata share.dat v(inp) v(inn) v(vcm) v(outp) v(outn) v(dh) v(dl) v(avdd) i(vsupply) v(dvdd) i(vdsupply) @n.xdut.xcore.xota.xcmfb1a.nsg13_hv_nmos[ids] @n.xdut.xcore.xota.xcmfb2a.nsg13_hv_nmos[ids] @n.xdut.xcore.xota.xntaila.nsg13_hv_nmos[ids]
 .endc
 .end

@@ -19,8 +19,8 @@ optran 1 1 1 10n 30u 2u
 
 set wr_singlescale
 set wr_vecnames
-save v(inp) v(inn) v(vcm) v(outp) v(outn) v(dh) v(dl) v(avdd) i(vsupply)
+save v(inp) v(inn) v(vcm) v(outp) v(outn) v(dh) v(dl) v(avdd) i(vsupply) v(dvdd) i(vdsupply)
 tran 0.1n 1100n
-wrdata stage.dat v(inp) v(inn) v(vcm) v(outp) v(outn) v(dh) v(dl) v(avdd) i(vsupply)
+wrdata stage.dat v(inp) v(inn) v(vcm) v(outp) v(outn) v(dh) v(dl) v(avdd) i(vsupply) v(dvdd) i(vdsupply)
 .endc
 .end

@@ -13,6 +13,8 @@
 *------------------------------------------------------------------------------
 vsupply  supply   0        pwl(0 0  1u {vdd})
 rsupply  supply   avdd     0.5
+vdsupply dsupply  0        pwl(0 0  1u {dvdd})
+rdsupply dsupply  dvdd     0.5
 vground  avss     0        0
 
 vvcm     vcm_src  0        pwl(0 0  1u 1.6)
@@ -69,11 +71,11 @@ rphi2e   phi2e_src  phi2e  50
 *------------------------------------------------------------------------------
 * stage and next-stage load
 *------------------------------------------------------------------------------
-xdut     inp inn outp outn refp vcm refn thp thn ibias phi1 phi1e phi2 pd dh dl avdd avss stage
+xdut     inp inn outp outn refp vcm refn thp thn ibias phi1 phi1e phi2 pd dh dl dvdd avdd avss stage
 xload    outp outn vsum vcm vcm vcm vcm phi1 phi2 phi2e avdd avss nextstage
 
-cdh      dh       avss     20f
-cdl      dl       avss     20f
+* code pins into the back end
+.include $ROOT/bench/codeload.spice
 
 .option method=gear reltol=1e-4
 .control

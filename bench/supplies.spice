@@ -1,10 +1,13 @@
 *------------------------------------------------------------------------------
 * supplies.spice   bench supply, references, threshold taps and ibias
 *------------------------------------------------------------------------------
-* Only the IP draws from vsupply, so v(avdd) x i(vsupply) is the stage's own
-* power. ibias and the next-stage load have sources of their own.
+* Only the IP draws from vsupply and vdsupply, so their two powers add up to
+* the stage's own. ibias, the next-stage load and the code-pin logic have
+* sources of their own.
 vsupply  supply   0        {vdd}
 rsupply  supply   avdd     0.5
+vdsupply dsupply  0        {dvdd}
+rdsupply dsupply  dvdd     0.5
 vground  avss     0        0
 vbench   avdd_bench 0      {vdd}
 

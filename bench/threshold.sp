@@ -2,12 +2,15 @@
 .include $ROOT/spice/strongarm.spice
 .include $ROOT/spice/decoder.spice
 .include $ROOT/spice/subadc.spice
+.include $ROOT/bench/routes_subadc.spice
 
 *------------------------------------------------------------------------------
 * supply, ladder taps and input
 *------------------------------------------------------------------------------
 vsupply  supply  0      {vdd}
 rsupply  supply  avdd   0.5
+vdsupply dsupply 0      {dvdd}
+rdsupply dsupply dvdd   0.5
 vground  avss    0      0
 
 * ladder taps as their Thevenin equivalents
@@ -38,7 +41,7 @@ rphi2    phi2_src phi2  50
 *------------------------------------------------------------------------------
 * sub-ADC and loads
 *------------------------------------------------------------------------------
-xsubadc  inp inn thp thn phi1e phi2 up upb mid midb down downb dh dl avdd avss subadc
+xsubadc  inp inn thp thn phi1e phi2 up upb mid midb down downb dh dl dvdd avdd avss subadc
 
 * MDAC switch gates
 cup      up      0      0.2p
@@ -48,11 +51,10 @@ cmidb    midb    0      0.2p
 cdown    down    0      0.2p
 cdownb   downb   0      0.2p
 
-* code logic downstream, estimate
-cdh      dh      0      50f
-cdl      dl      0      50f
+* code pins into the back end
+.include $ROOT/bench/codeload.spice
 
-.csparam supply_level = {vdd}
+.csparam code_level = {dvdd}
 .option method=gear reltol=1e-4
 
 *------------------------------------------------------------------------------
@@ -84,9 +86,9 @@ repeat 2
     alter vinn dc = $&negative
     tran 0.5n 95n
     if side = 0
-      let code = v(dh)[length(v(dh)) - 1] / supply_level
+      let code = v(dh)[length(v(dh)) - 1] / code_level
     else
-      let code = v(dl)[length(v(dl)) - 1] / supply_level
+      let code = v(dl)[length(v(dl)) - 1] / code_level
     end
     if code > 0.7
       let upper = level

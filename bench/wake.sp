@@ -51,14 +51,14 @@ rinn     inn_src  inn      50
 *------------------------------------------------------------------------------
 * stage and next-stage load
 *------------------------------------------------------------------------------
-xdut     inp inn outp outn refp vcm refn thp thn ibias phi1 phi1e phi2 pd_pin dh dl avdd avss stage
+xdut     inp inn outp outn refp vcm refn thp thn ibias phi1 phi1e phi2 pd_pin dh dl dvdd avdd avss stage
 
 vvsum    vsum_src 0        1.1
 rvsum    vsum_src vsum     10
 xload    outp outn vsum vcm vcm vcm vcm phi1 phi2 phi2e avdd_bench avss nextstage
 
-cdh      dh       avss     20f
-cdl      dl       avss     20f
+* code pins into the back end
+.include $ROOT/bench/codeload.spice
 
 * Every node gets 1e12 ohm to ground, because in power-down at -40 C some
 * nodes of the core and of the pcas2 stack touch only off devices and Newton

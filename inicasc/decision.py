@@ -8,14 +8,17 @@ from inicasc import MeasurementError
 from inicasc.checks import axis_and_signal, not_negative, number, positive
 from inicasc.residue import pin_code
 
-# Band around a rail, as a fraction of vdd, that counts as settled
+# Band around a rail, as a fraction of the pin's supply, that counts as settled
 RAIL_BAND = 0.1
 
-CODE_PINS = ("dh", "dl")
-SELECTS   = ("up", "upb", "mid", "midb", "down", "downb")
+# Latch outputs inside the sub-ADC, on avdd, which the selects use, and the
+# code pins, on dvdd
+DECISION_PINS = ("xsubadc.qh", "xsubadc.ql")
+CODE_PINS     = ("dh", "dl")
+SELECTS       = ("up", "upb", "mid", "midb", "down", "downb")
 
-# Code pins (dh, dl) before and after the decision at 1 mV, by threshold and
-# side of it
+# Levels of (qh, ql) and of (dh, dl) before and after the decision at 1 mV,
+# by threshold and side of it
 CASES = {
     "high_plus":  ((0, 1), (1, 1)),
     "high_minus": ((1, 1), (0, 1)),
@@ -72,11 +75,29 @@ def rail_settling_ns(t, v, start, high, vdd, name="pin"):
     return float(max(crossing - start, 0.0) * 1e9)
 
 
-def case_times(table, case, vdd):
-    """Code-pin time from phi1e falling and select time from phi2 rising, in ns."""
+def held_at(table, pins, case, when, levels, supply):
+    """Fail where a pin is off the rail of its level at the time given."""
+    band = RAIL_BAND * supply
+    for pin, level in zip(pins, levels):
+        held = float(np.interp(when, table["time"], table[f"v({pin})"]))
+        if abs(held - level * supply) > band:
+            raise MeasurementError(f"{case}: {pin} is at {held:.3f} V as phi1e falls, not at "
+                                   f"the rail of the previous decision")
+
+
+def settled_ns(table, pins, case, start, levels, supply):
+    """Time after start at which the last of the pins settles at its level, in ns."""
+    return max(rail_settling_ns(table["time"], table[f"v({pin})"], start, level, supply,
+                                f"{case}: {pin}")
+               for pin, level in zip(pins, levels))
+
+
+def case_times(table, case, vdd, dvdd):
+    """Decision and code-pin times from phi1e falling and select time from phi2 rising, in ns."""
     if case not in CASES:
         raise MeasurementError(f"unknown case {case!r}, expected one of {', '.join(CASES)}")
     vdd = positive(vdd, "vdd")
+    dvdd = positive(dvdd, "dvdd")
     t = table["time"]
     before, after = CASES[case]
 
@@ -88,16 +109,12 @@ def case_times(table, case, vdd):
                                f"phi1e falls at {phi1e_falls * 1e9:.3f} ns")
 
     # previous decision held at phi1e
-    band = RAIL_BAND * vdd
-    for pin, level in zip(CODE_PINS, before):
-        held = float(np.interp(phi1e_falls, t, table[f"v({pin})"]))
-        if abs(held - level * vdd) > band:
-            raise MeasurementError(f"{case}: {pin} is at {held:.3f} V as phi1e falls, not at "
-                                   f"the rail of the previous decision")
+    held_at(table, DECISION_PINS, case, phi1e_falls, before, vdd)
+    held_at(table, CODE_PINS, case, phi1e_falls, before, dvdd)
 
-    # code pins
-    decide = max(rail_settling_ns(t, table[f"v({pin})"], phi1e_falls, level, vdd, f"{case}: {pin}")
-                 for pin, level in zip(CODE_PINS, after))
+    # latch outputs and code pins
+    decide = settled_ns(table, DECISION_PINS, case, phi1e_falls, after, vdd)
+    code = settled_ns(table, CODE_PINS, case, phi1e_falls, after, dvdd)
 
     # selects
     selected = SELECTED[pin_code(*after)]
@@ -107,7 +124,7 @@ def case_times(table, case, vdd):
         asserted = (name.removesuffix("b") == selected) != complement
         select = max(select, rail_settling_ns(t, table[f"v({name})"], phi2_rises, asserted, vdd,
                                               f"{case}: {name}"))
-    return decide, select
+    return decide, code, select
 
 
 def worst_ns(times):

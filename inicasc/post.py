@@ -76,6 +76,13 @@ def corner_vdd():
     return float(text)
 
 
+def corner_dvdd():
+    text = os.environ.get("SIGNOFF_DVDD")
+    if text is None:
+        raise MeasurementError("SIGNOFF_DVDD is not set")
+    return float(text)
+
+
 def corner_temp():
     text = os.environ.get("SIGNOFF_TEMP")
     if text is None:
@@ -112,7 +119,7 @@ def check_summing_nodes(path):
 def stage_levels(table):
     """Input level, residue, code and output common mode at the end of each phi2."""
     t = table["time"]
-    vdd = corner_vdd()
+    dvdd = corner_dvdd()
     periods = int(round(t[-1] / PERIOD))
     if periods < 2:
         raise MeasurementError(f"the run holds {periods} periods, at least 2 needed")
@@ -124,8 +131,8 @@ def stage_levels(table):
         end = start + PHI2_SAMPLE
         vres.append(value_at(t, differential(table), end))
         vcm_out.append(value_at(t, common_mode(table), end))
-        dh = residue.logic_level(value_at(t, table["v(dh)"], end), vdd)
-        dl = residue.logic_level(value_at(t, table["v(dl)"], end), vdd)
+        dh = residue.logic_level(value_at(t, table["v(dh)"], end), dvdd)
+        dl = residue.logic_level(value_at(t, table["v(dl)"], end), dvdd)
         codes.append(residue.pin_code(dh, dl))
         ends.append(end)
     return vin, vres, codes, vcm_out, ends
@@ -144,8 +151,11 @@ def stage():
     emit("offset_mv", residue.offset_mv(vin, vres, codes))
     emit("cm_error_mv", residue.cm_error_mv(vcm_out, target))
     emit("cm_offset_mv", residue.cm_offset_mv(vcm_out, target))
-    emit("power_mw", power.mean_power_mw(t, table["v(avdd)"], -table["i(vsupply)"],
-                                               PERIOD, PERIOD))
+    avdd_mw = power.mean_power_mw(t, table["v(avdd)"], -table["i(vsupply)"], PERIOD, PERIOD)
+    dvdd_mw = power.mean_power_mw(t, table["v(dvdd)"], -table["i(vdsupply)"], PERIOD, PERIOD)
+    emit("power_avdd_mw", avdd_mw)
+    emit("power_dvdd_mw", dvdd_mw)
+    emit("power_mw", avdd_mw + dvdd_mw)
 
 
 def share():
@@ -266,17 +276,17 @@ def noise_bench():
     emit("vn_in_uv", noise.total_uv(sampled_uv, amplify_uv))
 
 
-def conversion(table, start, vdd):
+def conversion(table, start, dvdd):
     """Input, residue and its error in LSB of the conversion in the period from start."""
     t = table["time"]
     read = start + PHI2_SAMPLE
     vin = value_at(t, table["v(inp)"] - table["v(inn)"], start + INPUT_SAMPLE)
     vres = value_at(t, differential(table), read)
-    code = powerdown.read_code(value_at(t, table["v(dh)"], read), value_at(t, table["v(dl)"], read), vdd)
+    code = powerdown.read_code(value_at(t, table["v(dh)"], read), value_at(t, table["v(dl)"], read), dvdd)
     return vin, vres, code, powerdown.conversion_error_lsb(vin, vres, code)
 
 
-def check_started(table, vdd):
+def check_started(table, dvdd):
     """Fail the run where the supply current or the last residues show a dead stage."""
     t = table["time"]
     last = int(round(t[-1] / PERIOD))
@@ -288,7 +298,7 @@ def check_started(table, vdd):
                                f"{STARTUP_CHECKS} periods, outside {low * 1e3:g} to {high * 1e3:g} mA, "
                                f"so the stage did not start")
     for k in range(last - STARTUP_CHECKS, last):
-        vin, vres, code, error = conversion(table, k * PERIOD, vdd)
+        vin, vres, code, error = conversion(table, k * PERIOD, dvdd)
         print(f"level {vin:+.4f} V  residue {vres:+.5f} V  code {code}  error {error:.3f} LSB")
         if error > CONVERSION_MAX_LSB:
             raise MeasurementError(f"the residue at {vin:+.3f} V is {error:.1f} LSB off, "
@@ -299,7 +309,7 @@ def check_started(table, vdd):
 def startup():
     table = wrdata.read(run_dir() / "startup.dat")
     t = table["time"]
-    check_started(table, corner_vdd())
+    check_started(table, corner_dvdd())
     vcm_out = value_at(t, common_mode(table), STARTUP_SAMPLE)
     target = value_at(t, table["v(vcm)"], STARTUP_SAMPLE)
     emit("cm_error_mv", residue.cm_error_mv([vcm_out], target))
@@ -318,14 +328,15 @@ def powerdown_bench():
     rise = powerdown.edge(t, table["v(pd_pin)"], corner_vdd() / 2, rising=True)
     start = rise + PD_SETTLE
     emit("i_avdd_ua", powerdown.mean_current_ua(t, -table["i(vsupply)"], start, t[-1]))
+    # leakage of the code-pin drivers alone, which may read at either sign
+    emit("i_dvdd_ua", mean_between(t, -table["i(vdsupply)"], start, t[-1]) * 1e6)
     emit("v_ibias_mv", mean_between(t, table["v(ibias)"], start, t[-1]) * 1e3)
 
 
 def wake():
     table = wrdata.read(run_dir() / "wake.dat")
     t = table["time"]
-    vdd = corner_vdd()
-    fall = powerdown.edge(t, table["v(pd_pin)"], vdd / 2, rising=False)
+    fall = powerdown.edge(t, table["v(pd_pin)"], corner_vdd() / 2, rising=False)
     current = -table["i(vsupply)"]
 
     periods = int(round(t[-1] / PERIOD))
@@ -340,7 +351,7 @@ def wake():
         start = k * PERIOD
         if start + PHI2_SAMPLE <= fall:
             continue
-        vin, vres, code, error = conversion(table, start, vdd)
+        vin, vres, code, error = conversion(table, start, corner_dvdd())
         period_current = mean_between(t, current, start, start + PERIOD)
         print(f"{(start + PHI2_SAMPLE) * 1e9:7.1f} ns  level {vin:+.4f} V  residue {vres:+.5f} V  "
               f"code {code}  error {error:9.3f} LSB  current {period_current * 1e3:.4f} mA")
@@ -428,20 +439,22 @@ def threshold_bench():
 
 def decision_bench():
     folder = run_dir()
-    vdd = corner_vdd()
+    vdd, dvdd = corner_vdd(), corner_dvdd()
     found = threshold.read(folder / "decision.txt")
     for name, (level, nominal) in found.items():
         print(f"{name}: own threshold {level * 1e3:+.2f} mV against {nominal * 1e3:+.1f} mV")
 
-    decide, select = [], []
+    decide, code, select = [], [], []
     for case in decision.CASES:
         table = wrdata.read(folder / f"decision_{case}.dat")
-        code_time, select_time = decision.case_times(table, case, vdd)
-        print(f"{case}: code pins {code_time:.3f} ns after phi1e, selects {select_time:.3f} ns "
-              f"after phi2")
-        decide.append(code_time)
+        decide_time, code_time, select_time = decision.case_times(table, case, vdd, dvdd)
+        print(f"{case}: decision {decide_time:.3f} ns and code pins {code_time:.3f} ns after "
+              f"phi1e, selects {select_time:.3f} ns after phi2")
+        decide.append(decide_time)
+        code.append(code_time)
         select.append(select_time)
     emit("t_decide_ns", decision.worst_ns(decide))
+    emit("t_code_ns", decision.worst_ns(code))
     emit("t_select_ns", decision.worst_ns(select))
 
 

@@ -1,7 +1,7 @@
 *------------------------------------------------------------------------------
 * decoder.spice   Sub-ADC decoder, select drivers and comparator clock
 *------------------------------------------------------------------------------
-.subckt decoder qh ql phi1e phi2 clk up upb mid midb down downb dh dl avdd avss
+.subckt decoder qh ql phi1e phi2 clk up upb mid midb down downb dh dl dvdd avdd avss
 
 * comparator clock
 xclkp   clk     phi1e   avdd    avdd  sg13_hv_pmos w=8u   l=0.5u ng=2  $ two tails and eight precharge gates, about 40 fF
@@ -71,12 +71,16 @@ xdownbp2 downb  down_int avdd   avdd  sg13_hv_pmos w=16u  l=0.5u ng=4  $ same lo
 xdownbn2 downb  down_int avss   avss  sg13_hv_nmos w=8u   l=0.6u ng=2  $ same load as up
 
 * code outputs
-xdhp    dh      qhb     avdd    avdd  sg13_hv_pmos w=5u   l=0.5u ng=1  $ widened to win back the time of the slower latch
-xdhn    dh      qhb     avss    avss  sg13_hv_nmos w=3u   l=0.6u ng=1  $ widened to win back the time of the slower latch
-xdlap   dl      qhb     avdd    avdd  sg13_hv_pmos w=4u   l=0.5u ng=1  $ 50 fF in well under 1 ns
-xdlbp   dl      qlb     avdd    avdd  sg13_hv_pmos w=4u   l=0.5u ng=1  $ 50 fF in well under 1 ns
+* dh and dl swing on dvdd for the 1.2 V back end, which has no level shifter.
+* The gates take avdd levels, so a PMOS whose gate is high sits with its
+* gate above its dvdd source and is held off, and no shifter stage is needed.
+* The pins have until the back end samples them, 28.5 ns after phi1e falls.
+xdhp    dh      qhb     dvdd    dvdd  sg13_hv_pmos w=5u   l=0.5u ng=1  $ 1.08 V of gate drive at slow corners, a standard-cell input and its route in about 1 ns
+xdhn    dh      qhb     avss    avss  sg13_hv_nmos w=3u   l=0.6u ng=1  $ full avdd on the gate, strong
+xdlap   dl      qhb     dvdd    dvdd  sg13_hv_pmos w=4u   l=0.5u ng=1  $ as xdhp
+xdlbp   dl      qlb     dvdd    dvdd  sg13_hv_pmos w=4u   l=0.5u ng=1  $ as xdhp
 * The qlb device sits at the output end. With the qhb device there, its
-* channel coupled each dl edge into qhb and lifted it 0.17 V above avdd.
+* channel coupled each dl edge into qhb.
 xdlbn   dl      qlb     dl_s1   avss  sg13_hv_nmos w=4u   l=0.6u ng=1  $ series pair, twice the inverter width
 xdlan   dl_s1   qhb     avss    avss  sg13_hv_nmos w=4u   l=0.6u ng=1  $ series pair, twice the inverter width
 xdlk    dl_s1   qh      avss    avss  sg13_hv_nmos w=4u   l=0.6u ng=1  $ wide, drains the stack charge as it turns off, so dl stays at avss

@@ -1,7 +1,9 @@
 *------------------------------------------------------------------------------
 * subadc.spice   1.5-bit sub-ADC, two comparators and decoder
 *------------------------------------------------------------------------------
-.subckt subadc inp inn thp thn phi1e phi2 up upb mid midb down downb dh dl avdd avss
+.include wires.spice
+
+.subckt subadc inp inn thp thn phi1e phi2 up upb mid midb down downb dh dl dvdd avdd avss
 
 * comparators
 xhigh   inp inn thp thn clk qh qhb avdd avss strongarm
@@ -12,11 +14,11 @@ xcthp   thp  avss  cap_cmim w=26u l=26u  $ 1 pF holds the 1 kohm tap against kic
 xcthn   thn  avss  cap_cmim w=26u l=26u  $ matched to xcthp
 
 * decoder
-xdecode qh ql phi1e phi2 clk up upb mid midb down downb dh dl avdd avss decoder
+xdecode qh ql phi1e phi2 clk up upb mid midb down downb dh dl dvdd avdd avss decoder
 
-* wire load estimates
-cclk    clk  avss  10f
-cqh     qh   avss  3f
-cql     ql   avss  3f
+* routes between comparators and decoder
+cwclk   clk  avss  {wire_latch}  $ 40 um Metal2, decoder to both comparators
+cwqh    qh   avss  {wire_latch}  $ 40 um Metal2, comparator to decoder
+cwql    ql   avss  {wire_latch}  $ 40 um Metal2, as qh
 
 .ends subadc

@@ -10,12 +10,14 @@ import pytest
 from inicasc import MeasurementError
 from inicasc import decision, wrdata
 
-VDD = 3.3
+VDD  = 3.3
+DVDD = 1.2
 
 # Answers of decision_high_plus.txt, in ns
 PHI1E_FALLS = 106.35
 PHI2_RISES  = 110.15
-DH_SETTLED  = 108.4
+QH_SETTLED  = 108.4
+DH_SETTLED  = 109.8
 UPB_SETTLED = 111.65
 
 
@@ -25,13 +27,14 @@ def high_plus(table):
 
 
 def variant(base, changes):
-    """A copy of a table with some columns redrawn from (ns, fraction of vdd) corners."""
+    """A copy of a table with some columns redrawn from (ns, fraction of supply) corners."""
     t_ns = base["time"] * 1e9
     columns = []
     for name in base.names:
         if name in changes:
             times, levels = zip(*changes[name])
-            columns.append(VDD * np.interp(t_ns, times, levels))
+            supply = DVDD if name in ("v(dh)", "v(dl)") else VDD
+            columns.append(supply * np.interp(t_ns, times, levels))
         else:
             columns.append(base[name].copy())
     return wrdata.Table("variant", base.names, columns)
@@ -97,19 +100,42 @@ def test_rail_settling_start_outside(start):
 # -- cases ---------------------------------------------------------------------
 
 def test_case_known_answer(high_plus):
-    decide, select = decision.case_times(high_plus, "high_plus", VDD)
-    assert decide == pytest.approx(DH_SETTLED - PHI1E_FALLS, abs=1e-6)
+    decide, code, select = decision.case_times(high_plus, "high_plus", VDD, DVDD)
+    assert decide == pytest.approx(QH_SETTLED - PHI1E_FALLS, abs=1e-6)
+    assert code == pytest.approx(DH_SETTLED - PHI1E_FALLS, abs=1e-6)
     assert select == pytest.approx(UPB_SETTLED - PHI2_RISES, abs=1e-6)
 
 
-# dl leaves the band after dh has settled, or before it
-@pytest.mark.parametrize("dl, expected", [
+# ql leaves the band after qh has settled, or before it
+@pytest.mark.parametrize("ql, expected", [
     ([(100, 1), (108.8, 1), (109.0, 0.5), (109.5, 1), (125, 1)], 109.4 - PHI1E_FALLS),
-    ([(100, 1), (106.8, 1), (107.0, 0.5), (107.5, 1), (125, 1)], DH_SETTLED - PHI1E_FALLS),
+    ([(100, 1), (106.8, 1), (107.0, 0.5), (107.5, 1), (125, 1)], QH_SETTLED - PHI1E_FALLS),
+])
+def test_case_later_decision(high_plus, ql, expected):
+    decide, code, _ = decision.case_times(variant(high_plus, {"v(xsubadc.ql)": ql}), "high_plus",
+                                          VDD, DVDD)
+    assert decide == pytest.approx(expected, abs=1e-6)
+    assert code == pytest.approx(DH_SETTLED - PHI1E_FALLS, abs=1e-6)
+
+
+# dl leaves the band of dvdd after dh has settled, or before it
+@pytest.mark.parametrize("dl, expected", [
+    ([(100, 1), (110.8, 1), (111.0, 0.5), (111.5, 1), (125, 1)], 111.4 - PHI1E_FALLS),
+    ([(100, 1), (108.8, 1), (109.0, 0.5), (109.5, 1), (125, 1)], DH_SETTLED - PHI1E_FALLS),
 ])
 def test_case_later_code_pin(high_plus, dl, expected):
-    decide, _ = decision.case_times(variant(high_plus, {"v(dl)": dl}), "high_plus", VDD)
-    assert decide == pytest.approx(expected, abs=1e-6)
+    decide, code, _ = decision.case_times(variant(high_plus, {"v(dl)": dl}), "high_plus", VDD, DVDD)
+    assert code == pytest.approx(expected, abs=1e-6)
+    assert decide == pytest.approx(QH_SETTLED - PHI1E_FALLS, abs=1e-6)
+
+
+# A code pin at full dvdd is settled, and one that reaches only 80 % of it
+# is not, so the pins are read against dvdd and not against vdd.
+def test_case_code_pins_on_dvdd(high_plus):
+    _, code, _ = decision.case_times(high_plus, "high_plus", VDD, DVDD)
+    assert code > 0
+    with pytest.raises(MeasurementError, match="dl is at 1.200 V as phi1e falls"):
+        decision.case_times(high_plus, "high_plus", VDD, DVDD / 0.8)
 
 
 # up settles after upb, or before it
@@ -118,30 +144,32 @@ def test_case_later_code_pin(high_plus, dl, expected):
     ([(100, 0), (110.5, 0), (111.0, 1), (125, 1)], UPB_SETTLED - PHI2_RISES),
 ])
 def test_case_later_select(high_plus, up, expected):
-    _, select = decision.case_times(variant(high_plus, {"v(up)": up}), "high_plus", VDD)
+    _, _, select = decision.case_times(variant(high_plus, {"v(up)": up}), "high_plus", VDD, DVDD)
     assert select == pytest.approx(expected, abs=1e-6)
 
 
 @pytest.mark.parametrize("changes, message", [
-    ({"v(dh)": [(100, 0), (107.5, 0), (108.5, 0.8), (125, 0.8)]}, "dh ends at 2.640 V"),
-    ({"v(dh)": [(100, 0), (125, 0)]}, "dh ends at 0.000 V"),
-    ({"v(dh)": [(100, 1), (125, 1)]}, "dh is at 3.300 V as phi1e falls"),
+    ({"v(xsubadc.qh)": [(100, 0), (107.5, 0), (108.5, 0.8), (125, 0.8)]}, "qh ends at 2.640 V"),
+    ({"v(xsubadc.qh)": [(100, 0), (125, 0)]}, "qh ends at 0.000 V"),
+    ({"v(xsubadc.qh)": [(100, 1), (125, 1)]}, "qh is at 3.300 V as phi1e falls"),
+    ({"v(dh)": [(100, 0), (108.0, 0), (110.0, 0.8), (125, 0.8)]}, "dh ends at 0.960 V"),
+    ({"v(dh)": [(100, 1), (125, 1)]}, "dh is at 1.200 V as phi1e falls"),
     ({"v(upb)": [(100, 1), (125, 1)]}, "upb ends at 3.300 V"),
     ({"v(mid)": [(100, 0), (110.5, 0), (111.5, 1), (125, 1)]}, "mid ends at 3.300 V"),
 ])
 def test_case_wrong_or_unsettled(high_plus, changes, message):
     with pytest.raises(MeasurementError, match=message):
-        decision.case_times(variant(high_plus, changes), "high_plus", VDD)
+        decision.case_times(variant(high_plus, changes), "high_plus", VDD, DVDD)
 
 
 @pytest.mark.parametrize("name, message", [
-    ("high_minus", "dh is at 0.000 V as phi1e falls"),
-    ("low_plus",   "dl is at 3.300 V as phi1e falls"),
-    ("low_minus",  "dh ends at 3.300 V"),
+    ("high_minus", "qh is at 0.000 V as phi1e falls"),
+    ("low_plus",   "ql is at 3.300 V as phi1e falls"),
+    ("low_minus",  "qh ends at 3.300 V"),
 ])
 def test_case_read_as_another(high_plus, name, message):
     with pytest.raises(MeasurementError, match=message):
-        decision.case_times(high_plus, name, VDD)
+        decision.case_times(high_plus, name, VDD, DVDD)
 
 
 @pytest.mark.parametrize("changes, message", [
@@ -150,13 +178,13 @@ def test_case_read_as_another(high_plus, name, message):
 ])
 def test_case_clock_edges(high_plus, changes, message):
     with pytest.raises(MeasurementError, match=message):
-        decision.case_times(variant(high_plus, changes), "high_plus", VDD)
+        decision.case_times(variant(high_plus, changes), "high_plus", VDD, DVDD)
 
 
-@pytest.mark.parametrize("missing", ["v(dl)", "v(downb)", "v(phi2)"])
+@pytest.mark.parametrize("missing", ["v(xsubadc.ql)", "v(dl)", "v(downb)", "v(phi2)"])
 def test_case_missing_vector(high_plus, missing):
     with pytest.raises(MeasurementError, match="no vector"):
-        decision.case_times(without(high_plus, missing), "high_plus", VDD)
+        decision.case_times(without(high_plus, missing), "high_plus", VDD, DVDD)
 
 
 def test_case_rejects_nan(high_plus):
@@ -166,17 +194,18 @@ def test_case_rejects_nan(high_plus):
                          [broken if name == "v(dh)" else high_plus[name].copy()
                           for name in high_plus.names])
     with pytest.raises(MeasurementError, match="nan"):
-        decision.case_times(table, "high_plus", VDD)
+        decision.case_times(table, "high_plus", VDD, DVDD)
 
 
-@pytest.mark.parametrize("name, vdd, message", [
-    ("high", VDD, "unknown case"),
-    ("high_plus", 0.0, "vdd must be positive"),
-    ("high_plus", "3.3", "vdd must be a number"),
+@pytest.mark.parametrize("name, vdd, dvdd, message", [
+    ("high", VDD, DVDD, "unknown case"),
+    ("high_plus", 0.0, DVDD, "vdd must be positive"),
+    ("high_plus", "3.3", DVDD, "vdd must be a number"),
+    ("high_plus", VDD, -1.2, "dvdd must be positive"),
 ])
-def test_case_rejects_arguments(high_plus, name, vdd, message):
+def test_case_rejects_arguments(high_plus, name, vdd, dvdd, message):
     with pytest.raises(MeasurementError, match=message):
-        decision.case_times(high_plus, name, vdd)
+        decision.case_times(high_plus, name, vdd, dvdd)
 
 
 # -- worst case ----------------------------------------------------------------

@@ -15,8 +15,9 @@ from inicasc.residue import pin_code
 CASES = Path(__file__).resolve().parent / "cases"
 
 VDD    = 3.3
+DVDD   = 1.2
 LEVELS = [-1.0, -0.6, -0.1, 0.1, 0.6, 1.0]
-CODES  = {+1: (VDD, VDD), 0: (0.0, VDD), -1: (0.0, 0.0)}
+CODES  = {+1: (DVDD, DVDD), 0: (0.0, DVDD), -1: (0.0, 0.0)}
 
 
 def write_table(path, columns):
@@ -46,6 +47,8 @@ def stage_columns(offset=0.0, gain=2.0, swap_pins=False, cm=0.0):
     columns["v(dh)"], columns["v(dl)"] = (pins[:, 1], pins[:, 0]) if swap_pins else (pins[:, 0], pins[:, 1])
     columns["v(avdd)"] = np.full_like(t, VDD)
     columns["i(vsupply)"] = np.full_like(t, -1e-3)
+    columns["v(dvdd)"] = np.full_like(t, DVDD)
+    columns["i(vdsupply)"] = np.full_like(t, -10e-6)
     return columns
 
 
@@ -62,6 +65,7 @@ def share_columns(cmfb1, cmfb2, ntail):
 def run(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    monkeypatch.setenv("SIGNOFF_DVDD", str(DVDD))
     monkeypatch.setenv("SIGNOFF_TEMP", "85")
     return tmp_path
 
@@ -84,7 +88,9 @@ def test_stage_ideal(run, capsys):
     assert found["residue_error_lsb"] == pytest.approx(0, abs=1e-6)
     assert found["gain_error_pct"] == pytest.approx(0, abs=1e-6)
     assert found["cm_error_mv"] == pytest.approx(0, abs=1e-6)
-    assert found["power_mw"] == pytest.approx(3.3, rel=1e-6)
+    assert found["power_avdd_mw"] == pytest.approx(3.3, rel=1e-6)
+    assert found["power_dvdd_mw"] == pytest.approx(0.012, rel=1e-6)
+    assert found["power_mw"] == pytest.approx(3.312, rel=1e-6)
     assert found["offset_mv"] == pytest.approx(0, abs=1e-6)
     assert found["cm_offset_mv"] == pytest.approx(0, abs=1e-6)
     assert "cmfb_share_min" not in found
@@ -120,10 +126,29 @@ def test_stage_missing(run, capsys):
     assert "no such file" in capsys.readouterr().err
 
 
-def test_stage_needs_vdd(run, capsys, monkeypatch):
+def test_stage_needs_dvdd(run, capsys, monkeypatch):
     write_table(run / "stage.dat", stage_columns())
-    monkeypatch.delenv("SIGNOFF_VDD")
+    monkeypatch.delenv("SIGNOFF_DVDD")
     assert post.main(["stage"]) == 1
+    assert "SIGNOFF_DVDD" in capsys.readouterr().err
+
+
+# Code pins at avdd levels read as high against a 1.2 V supply, so only the
+# middle band catches them: a pin held at half of dvdd is undecided.
+def test_stage_pin_between_levels(run, capsys):
+    columns = stage_columns()
+    columns["v(dl)"] = np.full_like(columns["time"], DVDD / 2)
+    write_table(run / "stage.dat", columns)
+    assert post.main(["stage"]) == 1
+    assert "undecided" in capsys.readouterr().err
+
+
+def test_stage_without_dvdd_current(run, capsys):
+    columns = stage_columns()
+    del columns["i(vdsupply)"]
+    write_table(run / "stage.dat", columns)
+    assert post.main(["stage"]) == 1
+    assert "i(vdsupply)" in capsys.readouterr().err
 
 
 # -- CMFB share ----------------------------------------------------------------
@@ -168,14 +193,16 @@ def test_settle_worse_polarity(run, capsys, taus):
 
 # -- decision ------------------------------------------------------------------
 
-# Pin edge starts in ns after 106.35 ns, where phi1e falls, and select edge
-# starts after 110.15 ns, where phi2 rises. Every edge is a 1 ns ramp.
-PIN_STARTS    = {"high_plus": 1.0, "high_minus": 2.0, "low_plus": 1.5, "low_minus": 0.5}
+# Latch and code-pin edge starts in ns after 106.35 ns, where phi1e falls,
+# and select edge starts after 110.15 ns, where phi2 rises. Every edge is a
+# 1 ns ramp, the code pins' on dvdd.
+LATCH_STARTS  = {"high_plus": 1.0, "high_minus": 2.0, "low_plus": 1.5, "low_minus": 0.5}
+CODE_STARTS   = {"high_plus": 3.0, "high_minus": 2.5, "low_plus": 4.0, "low_minus": 3.5}
 SELECT_STARTS = {"high_plus": 0.4, "high_minus": 0.2, "low_plus": 0.7, "low_minus": 0.3}
 
 
-def ramp(t_ns, start, first, last, length=1.0):
-    return VDD * np.interp(t_ns, [start, start + length], [first, last])
+def ramp(t_ns, start, first, last, length=1.0, supply=VDD):
+    return supply * np.interp(t_ns, [start, start + length], [first, last])
 
 
 def decision_columns(case):
@@ -184,8 +211,10 @@ def decision_columns(case):
                "v(phi1e)": ramp(t_ns, 106.2, 1, 0, length=0.3),
                "v(phi2)": ramp(t_ns, 110.0, 0, 1, length=0.3)}
     before, after = decision.CASES[case]
+    for pin, first, last in zip(decision.DECISION_PINS, before, after):
+        columns[f"v({pin})"] = ramp(t_ns, 106.35 + LATCH_STARTS[case], first, last)
     for pin, first, last in zip(decision.CODE_PINS, before, after):
-        columns[f"v({pin})"] = ramp(t_ns, 106.35 + PIN_STARTS[case], first, last)
+        columns[f"v({pin})"] = ramp(t_ns, 106.35 + CODE_STARTS[case], first, last, supply=DVDD)
     selected = decision.SELECTED[pin_code(*after)]
     for name in decision.SELECTS:
         complement = name.endswith("b")
@@ -207,6 +236,7 @@ def decision_run(run):
 def test_decision(decision_run, capsys):
     found = figures(capsys, "decision")
     assert found["t_decide_ns"] == pytest.approx(2.0 + 0.9, abs=1e-6)
+    assert found["t_code_ns"] == pytest.approx(4.0 + 0.9, abs=1e-6)
     assert found["t_select_ns"] == pytest.approx(0.7 + 0.9, abs=1e-6)
 
 
@@ -454,13 +484,15 @@ def powerdown_columns(leak=40e-9, rise=250e-9):
     pd = np.interp(t, [0, rise, rise + 0.3e-9, 4e-6], [0, 0, VDD, VDD])
     current = np.where(t < rise + 100e-9, 0.8e-3, leak)
     return {"time": t, "v(pd_pin)": pd, "v(avdd)": np.full_like(t, VDD),
-            "i(vsupply)": -current, "v(ibias)": np.where(t < rise, 0.9, 0.018)}
+            "i(vsupply)": -current, "i(vdsupply)": np.full_like(t, -2e-9),
+            "v(ibias)": np.where(t < rise, 0.9, 0.018)}
 
 
 def test_powerdown(run, capsys):
     write_table(run / "powerdown.dat", powerdown_columns())
     found = figures(capsys, "powerdown")
     assert found["i_avdd_ua"] == pytest.approx(0.04, rel=1e-6)
+    assert found["i_dvdd_ua"] == pytest.approx(0.002, rel=1e-6)
     assert found["v_ibias_mv"] == pytest.approx(18, rel=1e-6)
 
 

@@ -34,18 +34,23 @@ SLOPE     = 1e-18
 
 # supply
 VDD       = 3.3
+DVDD      = 1.2
 R_SUPPLY  = 0.5
 I_LOW     = 1e-3
 I_HIGH    = 10e-3
 PERIOD    = 100e-9
 
-# decision timing, times in ns
+# decision timing, times in ns, code pins on dvdd and the rest on vdd
 DECISION_GRID = 0.5
+CODE_EDGES = {
+    "v(dh)":    [(100, 0), (108.0, 0), (110.0, 1), (125, 1)],
+    "v(dl)":    [(100, 1), (108.3, 1), (108.5, 0.92), (108.7, 1), (125, 1)],
+}
 DECISION_EDGES = {
     "v(phi1e)": [(100, 1), (106.2, 1), (106.5, 0), (125, 0)],
     "v(phi2)":  [(100, 0), (110.0, 0), (110.3, 1), (125, 1)],
-    "v(dh)":    [(100, 0), (107.5, 0), (108.5, 1), (125, 1)],
-    "v(dl)":    [(100, 1), (107.8, 1), (108.0, 0.92), (108.2, 1), (125, 1)],
+    "v(xsubadc.qh)": [(100, 0), (107.5, 0), (108.5, 1), (125, 1)],
+    "v(xsubadc.ql)": [(100, 1), (107.8, 1), (108.0, 0.92), (108.2, 1), (125, 1)],
     "v(up)":    [(100, 0), (110.5, 0), (111.5, 1), (125, 1)],
     "v(upb)":   [(100, 1), (110.75, 1), (111.75, 0), (125, 0)],
     "v(mid)":   [(100, 0), (125, 0)],
@@ -223,14 +228,16 @@ def residue():
 # -- decision timing -----------------------------------------------------------
 
 def decision():
-    corners = {time for edges in DECISION_EDGES.values() for time, _ in edges}
+    edges = {**DECISION_EDGES, **CODE_EDGES}
+    corners = {time for pin in edges.values() for time, _ in pin}
     grid = np.arange(100, 125 + DECISION_GRID / 2, DECISION_GRID)
     t = np.union1d(np.round(grid, 6), sorted(corners))
-    columns = [VDD * pwl(t, edges) for edges in DECISION_EDGES.values()]
+    columns = [(DVDD if name in CODE_EDGES else VDD) * pwl(t, pin) for name, pin in edges.items()]
     write("decision_high_plus.txt",
-          "phi1e 50 % at 106.35 ns, dh at 90 % at 108.4 ns, dl dipping "
-          "to 92 %, phi2 50 % at 110.15 ns, up at 90 % at 111.4 ns, upb at 10 % at 111.65 ns",
-          ["time", *DECISION_EDGES], [t * 1e-9, *columns])
+          "phi1e 50 % at 106.35 ns, qh at 90 % at 108.4 ns, ql dipping to 92 %, dh at 90 % "
+          "of dvdd at 109.8 ns, dl dipping to 92 %, phi2 50 % at 110.15 ns, up at 90 % at "
+          "111.4 ns, upb at 10 % at 111.65 ns",
+          ["time", *edges], [t * 1e-9, *columns])
 
 # -- headroom ------------------------------------------------------------------
 
@@ -263,7 +270,7 @@ def wake_conversion(k):
     code = 1 if level > 0.25 else (-1 if level < -0.25 else 0)
     if k <= 3:
         return DEAD_RESIDUE, (0.0, 0.0), DEAD_CURRENT
-    pins = (VDD if code > 0 else 0.0, VDD if code >= 0 else 0.0)
+    pins = (DVDD if code > 0 else 0.0, DVDD if code >= 0 else 0.0)
     current = LOW_CURRENT if k == 4 else RUN_CURRENT
     # one LSB on the residue is half an LSB at the input, within the limit
     offset = 2.0 / 1024 if k == 6 else 0.0
