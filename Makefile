@@ -8,6 +8,9 @@ PDK_ROOT ?= /opt/pdk
 KIT      := $(PDK_ROOT)/ihp-sg13g2
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
+JOBS     ?= 8
+MAIN_CONFIG := signoff/inicasc.toml
+MAIN_JOBS   := $(shell echo $$(( $(JOBS) - $(words $(CONFIGS)) + 1 )))
 DRAWN    := ota_core mdac bias
 
 # schematic files of each drawn cell, children first
@@ -118,12 +121,23 @@ model-check:
 	iverilog -g2012 -o build/model/stage_tb.vvp model/stage.sv model/stage_tb.sv
 	vvp -n build/model/stage_tb.vvp
 
+# The configurations run at once, each in its own folder, under one limit
+# of JOBS cores: one for each block configuration and the rest for
+# inicasc.toml, which holds most of the runs. Their logs are printed in turn.
 check: test model-check lvs rules
-	@set -e; for config in $(CONFIGS); do \
-		echo "== signoff run $$config"; \
-		$(SIGNOFF) run $$config; \
-	done
-	@$(MAKE) --no-print-directory pending
+	@mkdir -p build/signoff
+	@set -u; pids=""; \
+	for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		if [ $$config = $(MAIN_CONFIG) ]; then jobs=$(MAIN_JOBS); else jobs=1; fi; \
+		$(SIGNOFF) run -j $$jobs $$config > build/signoff/$$name.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do \
+		echo "== signoff run $$config"; cat build/signoff/$$(basename $$config .toml).log; \
+	done; \
+	$(MAKE) --no-print-directory pending; \
+	exit $$status
 
 pending:
 	@echo "== signoff/pending"

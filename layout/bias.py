@@ -253,7 +253,8 @@ def transistor(sheet, name, x, y, units=1):
 
     The source strap runs below the active area, the drain strap across it
     and the gate strap above the poly bar. Returns the right end of the
-    straps and the stubs (x, strap bottom, net) that climb to the channel.
+    straps, the top of the poly bar and the stubs (x, strap bottom, net)
+    that climb to the channel.
     """
     model, width, length, fingers, drain, gate, source, bulk = DEVICES[name]
     width, fingers = width / units, fingers // units
@@ -310,7 +311,7 @@ def resistor(sheet, name, x, y):
         sheet.via("V1", middle_x, middle_y)
         sheet.wire("M2", net, middle_x - 0.25, middle_y - 0.3, middle_x + 0.25, middle_y + 0.3)
         stubs.append((middle_x, middle_y - 0.3, net))
-    return heads[-1][2], stubs
+    return stubs
 
 
 #------------------------------------------------------------------------------
@@ -351,11 +352,9 @@ def device_row(sheet, kind, names, y):
 
 
 def resistor_row(sheet, names, y):
-    stubs, right = [], 0.0
+    stubs = []
     for index, name in enumerate(names):
-        end, resistor_stubs = resistor(sheet, name, 0.6 + PITCH * index, y + 1.6 * index)
-        stubs += resistor_stubs
-        right = max(right, end)
+        stubs += resistor(sheet, name, 0.6 + PITCH * index, y + 1.6 * index)
     return stubs, y + 1.6 * len(names)
 
 

@@ -75,7 +75,7 @@ xdownbn2 downb  down_int avss   avss  sg13_hv_nmos w=8u   l=0.6u ng=2  $ same lo
 * The gates take avdd levels, so a PMOS whose gate is high sits with its
 * gate above its dvdd source and is held off, and no shifter stage is needed.
 * The pins have until the back end samples them, 28.5 ns after phi1e falls.
-xdhp    dh      qhb     dvdd    dvdd  sg13_hv_pmos w=5u   l=0.5u ng=1  $ 1.08 V of gate drive at slow corners, a standard-cell input and its route in about 1 ns
+xdhp    dh      qhb     dvdd    dvdd  sg13_hv_pmos w=5u   l=0.5u ng=1  $ 1.08 V of gate drive at slow corners, wide so the pin follows qh within 2 ns
 xdhn    dh      qhb     avss    avss  sg13_hv_nmos w=3u   l=0.6u ng=1  $ full avdd on the gate, strong
 xdlap   dl      qhb     dvdd    dvdd  sg13_hv_pmos w=4u   l=0.5u ng=1  $ as xdhp
 xdlbp   dl      qlb     dvdd    dvdd  sg13_hv_pmos w=4u   l=0.5u ng=1  $ as xdhp
