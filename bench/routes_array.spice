@@ -1,7 +1,7 @@
 *------------------------------------------------------------------------------
 * routes_array.spice   routes of the MDAC's nets, as in the stage
 *------------------------------------------------------------------------------
-.include $ROOT/spice/wires.spice
+.include ../spice/wires.spice
 cwsump   sump   avss  {wire_sum}
 cwsumn   sumn   avss  {wire_sum}
 cwoutp   outp   avss  {wire_out}

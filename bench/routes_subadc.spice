@@ -1,7 +1,7 @@
 *------------------------------------------------------------------------------
 * routes_subadc.spice   routes of the sub-ADC's nets, as in the stage
 *------------------------------------------------------------------------------
-.include $ROOT/spice/wires.spice
+.include ../spice/wires.spice
 cwinp    inp    avss  {wire_in}
 cwinn    inn    avss  {wire_in}
 cwthp    thp    avss  {wire_th}

@@ -29,4 +29,4 @@ rvsum    vsum_src vsum     10
 xload    outp outn vsum vcm vcm vcm vcm phi1 phi2 phi2e avdd_bench avss nextstage
 
 * code pins into the back end
-.include $ROOT/bench/codeload.spice
+.include codeload.spice

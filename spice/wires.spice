@@ -12,20 +12,23 @@
 .param wire_m4     = 0.207f
 
 * amplifier
-.param wire_sum    = {60 * wire_m3}     $ MDAC top plates to the OTA inputs, each side
-.param wire_out    = {200 * wire_m3}    $ OTA outputs across the MDAC to the output pins
-.param wire_bias   = {50 * wire_m3}     $ each bias line, bias to the core's bias bus
-.param wire_vcmi   = {150 * wire_m3}    $ bias past the core to the summing switches
-.param wire_vcm    = {200 * wire_m3}    $ vcm pin to the core and the MDAC
+.param wire_sum    = {35 * wire_m3}     $ MDAC top plates to the OTA inputs, each side
+.param wire_out    = {190 * wire_m3}    $ OTA output to the MDAC and its bottom pin, both equal
+.param wire_bias   = {200 * wire_m3}    $ each bias line, around the core to its bias bus
+.param wire_vcmi   = {350 * wire_m3}    $ bias around the core to the summing switches
+.param wire_vcm    = {290 * wire_m3}    $ bottom pin to the MDAC and the CMFB of the core
 
-* signal and reference pins
-.param wire_in     = {200 * wire_m3}    $ input pins to the MDAC and both comparators
-.param wire_ref    = {100 * wire_m3}    $ refp and refn pins to the MDAC
-.param wire_th     = {60 * wire_m3}     $ threshold pins to the comparators
-.param wire_ibias  = {60 * wire_m3}     $ ibias and pd pins to the bias
+* analog pins on the bottom edge
+.param wire_in     = {160 * wire_m3}    $ input pins to the MDAC and both comparators
+.param wire_ref    = {110 * wire_m3}    $ refp and refn pins to the MDAC
+.param wire_th     = {110 * wire_m3}    $ threshold pins to the comparators
+.param wire_ibias  = {55 * wire_m3}     $ ibias pin to the bias
 
-* clocks, selects and codes
-.param wire_clock  = {250 * wire_m4}    $ phi1, phi1e and phi2 pins along the MDAC and sub-ADC
-.param wire_select = {120 * wire_m2}    $ each select, decoder to both MDAC halves
-.param wire_code   = {60 * wire_m2}     $ dh and dl, decoder to the code pins
-.param wire_latch  = {40 * wire_m2}     $ comparator clock and outputs inside the sub-ADC
+* clocks, pd and code pins on the top edge
+.param wire_clock  = {160 * wire_m4}    $ phi1, phi1e and phi2 pins to the MDAC and sub-ADC
+.param wire_pd     = {230 * wire_m4}    $ pd pin past the bias to its pin
+.param wire_code   = {60 * wire_m2}     $ dh and dl, decoder to their pins
+
+* inside the sub-ADC side
+.param wire_select = {50 * wire_m2}     $ each select, decoder to the MDAC's switch side
+.param wire_latch  = {40 * wire_m2}     $ comparator clock and outputs, decoder to comparators
