@@ -52,8 +52,9 @@ below.
 
 The ports of the subcircuit stage (spice/stage.spice) are listed below with
 the levels and source impedances that the stage bench (bench/stage.sp)
-applies. Every pin is in the avdd
-domain.
+applies. Every pin is in the avdd domain except the code pins dh and dl, which
+swing on dvdd for a back end of the kit's 1.2 V standard cells. The clocks and
+pd take avdd levels.
 
 .. list-table::
    :header-rows: 1
@@ -113,9 +114,15 @@ domain.
      - 50 ohm
    * - dh, dl
      - output
-     - logic
-     - avss to avdd, code 11, 01 and 00 for D = +1, 0 and -1
-     - 20 fF each
+     - logic, dvdd
+     - avss to dvdd, code 11, 01 and 00 for D = +1, 0 and -1, within 20 ns
+       of phi1e falling (section 4)
+     - one sg13g2_inv_1 input each on a 1.2 V logic supply
+   * - dvdd
+     - supply
+     - supply
+     - 1.08 V to 1.32 V (1.2 V typical), feeds only the code-pin drivers
+     - 0.5 ohm
    * - avdd
      - supply
      - supply
@@ -145,6 +152,11 @@ The stage is specified over the conditions below.
      - 3.0
      - 3.3
      - 3.6
+     - V
+   * - Code-pin supply dvdd
+     - 1.08
+     - 1.2
+     - 1.32
      - V
    * - Temperature
      - -40
@@ -190,36 +202,42 @@ PMOS stack headroom are least.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 15 15 15 35
+   :widths: 20 13 13 13 13 28
 
    * - Corner
      - Process
      - avdd
+     - dvdd
      - Temperature
      - Passives
    * - typical
      - tt
      - 3.3 V
+     - 1.2 V
      - 27 C
      - nominal
    * - slow_hot
      - ss
      - 3.0 V
+     - 1.08 V
      - 85 C
      - wcs
    * - slow_cold
      - ss
      - 3.0 V
+     - 1.08 V
      - -40 C
      - wcs
    * - fast_cold
      - ff
      - 3.6 V
+     - 1.32 V
      - -40 C
      - bcs
    * - fast_hot
      - ff
      - 3.0 V
+     - 1.32 V
      - 85 C
      - bcs
 
@@ -262,8 +280,12 @@ stage's summing switch. Their edges within one period are given below.
 
 These edges leave 2.5 ns from the fall of phi1 to the rise of phi2 and 1.9 ns
 from the fall of phi2 to the rise of phi1. The sample is taken as phi1e falls,
-and the comparators then evaluate. The codes on dh and dl are held until the
-next decision and are not gated by phi2 (section 5 gives the decision time).
+and the comparators then evaluate. Their outputs qh and ql must settle before
+phi2 rises 3.8 ns later, since the selects follow them (decision_time). The
+codes on dh and dl follow the comparator outputs through drivers on dvdd,
+are held until the next decision and are not gated by phi2. They settle
+within 20 ns of phi1e falling (code_delay), and the back end samples them
+28.5 ns after phi1e falls.
 
 The following stage must open its summing switch at least 1 ns before phi2
 falls. When phi2 falls, the feedback switch opens and the output short closes,
@@ -874,35 +896,179 @@ missing code (model).
 11 Layout and area
 ------------------
 
-The OTA and CMFB core (ota_core) is drawn by layout/ota_core.py from one
-half-cell placed at R0 and MX, with the kit's PCells. ``make layout`` writes
-build/gds/ota_core.gds, which is not kept in the repository. Its state is
-given below.
+Three blocks are drawn with the kit's PCells, each by a short klayout.db
+script that draws its cell into a given layout: the OTA and CMFB core
+(layout/ota_core.py, one half-cell placed at R0 and MX), the capacitor array
+with its switches (layout/mdac.py) and the bias generator (layout/bias.py).
+``make layout`` writes their GDS files under build/gds, which are not kept in
+the repository, and every row of signoff/inicasc.toml simulates their
+extractions (Magic, capacitance only). The comparators and the decoder are
+still simulated from their schematics. The drawn cells are given below, with
+areas reported and binding nothing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 20 16 48
+
+   * - Cell
+     - Size
+     - Area
+     - Arrangement
+   * - ota_core
+     - 57.9 x 208.0 um
+     - 12035 um2
+     - NTAIL, CMFB1, INPUT, CMFB2, NCAS1, NCAS2, PCAS2, PCAS1 and PBIAS
+       outward from the tail line, one CMFB pair beside them, mirrored
+   * - mdac
+     - 113.3 x 106.6 um
+     - 12081 um2
+     - each side a 4 x 6 grid of 125 fF units, its four Cs and four Cf
+       units in common centroid (S F F S over F S S F) inside a ring of 16
+       dummies, the N array the mirror of the P array, summing-node plate
+       on TopMetal1 with its pin on the east edge, switches on the west
+   * - bias
+     - 79.1 x 115.0 um
+     - 9096 um2
+     - NTAIL replicas interdigitated about the reference xreftl and PBIAS
+       replicas about xn1srcb, each mirror in one orientation, rppd
+       resistors straight, decoupling capacitors in one column, bias lines
+       on the top edge
+
+Every drawn cell passes the checks below.
 
 .. list-table::
    :header-rows: 1
    :widths: 35 65
 
-   * - Item
+   * - Check
      - State
-   * - Size
-     - 57.9 x 208.0 um, 12035 um2 (reported, not binding)
    * - DRC
-     - zero errors with the kit's KLayout DRC deck
+     - zero errors with the kit's KLayout DRC deck (``signoff run`` on
+       signoff/ota_core.toml, signoff/mdac.toml and signoff/bias.toml)
    * - LVS
      - match with Magic and Netgen in ``signoff run``, and with the kit's
        KLayout LVS deck (``make lvs``)
    * - Latch-up and wide-metal rules
      - no LU.b or wide-metal spacing violation (``make rules``,
        layout/rules.py)
-   * - Extraction
-     - Magic, capacitance only
-   * - Other blocks
-     - bias, MDAC, comparators and decoder are not drawn
+   * - Coupling of the summing node (mdac)
+     - 7.717 fF to the Cs plates against 7.725 fF to the Cf plates on each
+       side, a ratio error of 0.002 % (extraction of the drawn array)
 
-The drawn core is shown below.
+The drawn cells are shown below (``make plot``). A tall cell is turned by 90
+degrees.
 
 .. image:: ota_core_layout.png
+
+.. image:: mdac_layout.png
+
+.. image:: bias_layout.png
+
+11.1 Floorplan and routes between blocks
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each block is extracted alone, so the routes between blocks are estimated
+from the floorplan below until the stage is drawn as one. The blocks lie in
+a row along the stage's axis, the MDAC mirrored about it so that each
+summing node meets its OTA input.
+
+::
+
+                  top edge: phi1, phi1e, phi2, pd, dh, dl
+    +-------------+---------------------+-----------+----------------+
+    | subadc      | mdac (MX)           | ota_core  | bias           |
+    |             | switches   arrays   |           |                |
+    | comparators |            sumn ----+-> inp   | lines on its   |
+    | decoder     | - - - - - - axis - -|- - - - - | top edge, led  |
+    | reservoirs  |            sump ----+-> inn   | round the core |
+    +-------------+---------------------+-----------+----------------+
+                  bottom edge: inp, inn, refp, vcm, refn, thp, thn,
+                               ibias, outp, outn
+                  avdd, dvdd and avss as stripes
+
+The route capacitance per um was measured by layout/wire_cap.py, which has
+Magic extract a straight 100 um route, 0.5 um wide, between two avss lines
+0.5 um away on either side, over bare substrate. It reads 0.192 fF/um on
+Metal2, 0.175 fF/um on Metal3 and 0.207 fF/um on Metal4. The estimates are
+kept once, in spice/wires.spice, and are placed on each net by
+spice/stage.spice and spice/subadc.spice and, in the decks that instantiate
+the blocks themselves, by bench/routes_core.spice, bench/routes_array.spice
+and bench/routes_subadc.spice.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 12 12 34
+
+   * - Net
+     - Length
+     - Layer
+     - Capacitance
+     - Route
+   * - sump, sumn
+     - 35 um
+     - Metal3
+     - 6.1 fF
+     - MDAC top plate to OTA input, each side
+   * - outp, outn
+     - 190 um
+     - Metal3
+     - 33.2 fF
+     - OTA output to the MDAC and its bottom pin, equal on both sides
+   * - ntail, ncas1, ncas2, pcas2, pcas1, pbias
+     - 200 um
+     - Metal3
+     - 35.0 fF
+     - bias around the core to its bias bus, each
+   * - vcmi
+     - 350 um
+     - Metal3
+     - 61.2 fF
+     - bias around the core to the summing switches
+   * - vcm
+     - 290 um
+     - Metal3
+     - 50.8 fF
+     - pin to the MDAC and the CMFB
+   * - inp, inn
+     - 160 um
+     - Metal3
+     - 28.0 fF
+     - pins to the MDAC and both comparators
+   * - refp, refn, thp, thn
+     - 110 um
+     - Metal3
+     - 19.2 fF
+     - pins to the MDAC or the comparators
+   * - ibias
+     - 55 um
+     - Metal3
+     - 9.6 fF
+     - pin to the bias
+   * - pd
+     - 230 um
+     - Metal4
+     - 47.6 fF
+     - top pin past the bias to its pin
+   * - phi1, phi1e, phi2
+     - 160 um
+     - Metal4
+     - 33.1 fF
+     - top pins to the MDAC and the sub-ADC
+   * - up, upb, mid, midb, down, downb
+     - 50 um
+     - Metal2
+     - 9.6 fF
+     - decoder to the MDAC's switch side, each
+   * - dh, dl
+     - 60 um
+     - Metal2
+     - 11.5 fF
+     - decoder to the top pins
+   * - clk, qh, ql (inside subadc)
+     - 40 um
+     - Metal2
+     - 7.7 fF
+     - decoder and comparators
 
 12 Power-down
 -------------

@@ -253,6 +253,42 @@ named.
      - Gentler reset edges, small capacitors on the latch nodes, shorter
        keepers and held decoder stacks (section 4). 3.723 V remains, against
        3.70 V.
+   * - Model bench stopped on every block deck after the route includes
+       were added
+     - The model writes its own decks and replaces $ROOT only in their own
+       lines, while bench/routes_*.spice and bench/stage_clocks.spice named
+       $ROOT in their own includes, which ngspice then read from an unset
+       environment variable.
+     - The included files name their includes relative to their own folder.
+   * - MDAC: a bottom-plate Metal4 line 0.03 um from the cf channel track
+     - The bottom-plate lines of row 1 were placed before the channel tracks
+       and overlapped them (the layout script's own short check).
+     - The lines were moved above the channel.
+   * - MDAC: three axis-device stubs unconnected (first LVS mismatch)
+     - One stub hung past a 0.5 um gate strap, leaving 0.29 um of overlap,
+       under the 0.30 um that a via needs.
+     - Each device records its strap extents, and stubs are placed within
+       them.
+   * - MDAC: a Metal3 notch between two outp stubs 0.15 um apart
+     - The stub placement kept clear of other nets only.
+     - Stubs keep clear of all Metal3.
+   * - MDAC: no room for the axis clock stubs
+     - The slot stubs filled the channel.
+     - The axis band has six Metal4 clock tracks of its own, joined at the
+       west clock lanes.
+   * - MDAC: sump to Cs 7.16 fF against sump to Cf 6.43 fF in the first
+       extraction
+     - The summing lane and track ran beside the Cs bottom plates only.
+     - The lane and track were placed between Cs and Cf, the bottom-plate
+       lines were mirrored about the centre gap, and the lane was extended
+       over the Cs track. 7.717 against 7.725 fF (0.002 % of ratio error).
+   * - Bias: layout script stopped with a type error
+     - db.Trans.R90 is a transformation, not a rotation code.
+     - The rotation is given as db.Trans(rotation, x, y).
+   * - Bias: no free height for a capacitor strip
+     - The search counted every Metal4 track as blocking across the whole
+       cell width.
+     - Only tracks that reach into the strip's own x range are counted.
 
 2 Output common mode over mismatch
 ----------------------------------
@@ -1577,3 +1613,55 @@ off. The power-down devices move no bias line by more than 0.09 mV in
 operation, and the stage at typical reads the same function, gain error,
 output common mode, power and settling to four figures before and after
 them.
+
+11 Drawn MDAC and bias, routes between blocks and code pins
+-----------------------------------------------------------
+
+The MDAC and the bias are drawn by layout/mdac.py and layout/bias.py and
+simulated from their extractions in every row of signoff/inicasc.toml. The
+routes between blocks are estimated from the floorplan of the datasheet
+(section 11.1) and sit once in spice/wires.spice. The MDAC's own wire-load
+estimates left its schematic, since its extraction holds them.
+
+The CMFB margin at fast_hot, the thinnest margin of the design, was recorded
+with loop_cm at each step (``signoff sim signoff/inicasc.toml loop_cm
+--corner fast_hot``). The route estimates add capacitance to avss on the
+outputs and summing nodes, which the margin gains from, as a held-out run
+with 40 fF more on each output had shown.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - Netlist
+     - phi1 margin
+     - phi2 margin
+     - CMFB unity gain (phi1)
+   * - landed stage: extracted core, MDAC schematic with its own 20 fF
+       summing-node estimate, no route estimates
+     - 46.51 deg
+     - 75.6 deg
+     - 70.2 MHz
+   * - route estimates in place, MDAC and bias from their schematics
+     - 48.03 deg
+     - 75.79 deg
+     - 67.6 MHz
+   * - MDAC extracted
+     - 48.26 deg
+     - 76.00 deg
+     - 67.4 MHz
+   * - MDAC and bias extracted
+     - 48.38 deg
+     - 76.00 deg
+     - 67.2 MHz
+
+The code pins dh and dl are driven on dvdd by the decoder's last gates,
+whose PMOS sources sit on dvdd and whose gates take avdd levels, so a PMOS
+with its gate high is held off by the 1.7 to 2.3 V that its gate stands
+above its source, and no separate shifter stage is needed. Each pin drives
+one sg13g2_inv_1 input on the back end's 1.2 V supply and 60 um of route.
+The comparator outputs qh and ql settle 1.47 ns after phi1e falls at
+typical and the code pins 2.47 ns after it, and 1.47 and 3.25 ns at
+slow_cold (``signoff sim``, decision bench, before the MDAC and bias were
+drawn, which the decision bench does not include). dvdd draws 0.11 uW at
+typical and 0.04 nA in power-down.

@@ -337,3 +337,78 @@ table gives each case with its severity, fix and covering test or run.
        the full check kept in signoff/inicasc.toml. This belongs to the
        drawing of the remaining blocks, which is not built yet.
      - the CI time in the README.
+
+5 Review of the plan for the macro and the back end
+---------------------------------------------------
+
+The landed stage was read and run again, and the plan for the stage as one
+macro, the wiring between blocks, the code pins and the digital back end was
+worked through against the netlists, the clock decks and the model pipeline.
+Items W1 to W5 come from that reading. W1 and W3 are built with the drawn
+MDAC and bias, and W2, W4 and W5 belong to later work. The table gives each
+case with its severity, fix and covering test or run, the planned ones marked
+as such.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - Once the leaves are drawn and extracted alone, the routes between
+       them (summing nodes, outputs, selects, comparator clock and latch
+       outputs, clocks, code pins, bias lines and vcmi) are in no netlist.
+       40 fF more on each output and 20 fF more on each summing node moved
+       the CMFB margin at fast_hot from 46.5 to 48.2 deg.
+     - serious
+     - spice/stage.spice and spice/subadc.spice carry one capacitor per
+       inter-block net, sized from a floorplan of the drawn cells with the
+       capacitance per um of its layer measured by layout/wire_cap.py
+       (Magic, a 100 um route between avss lines). The values sit once in
+       spice/wires.spice, and the decks that instantiate the blocks take
+       them on their own nets from bench/routes_core.spice,
+       bench/routes_array.spice and bench/routes_subadc.spice.
+     - every row of signoff/inicasc.toml, and the CMFB margin at fast_hot
+       recorded before and after each extraction (doc/design_notes.rst,
+       section 11).
+   * - W2
+     - The model pipeline clocks every stage on one edge, so a back end
+       timed from it would pair codes of different samples, while the
+       transistor stages alternate half periods.
+     - serious
+     - The model pipeline follows the half-period schedule and the back end
+       delays each stage's code to match.
+     - planned: dec.failures on a ramp and a sine in the back end's own
+       configuration.
+   * - W3
+     - The code pins swing to avdd and would drive the kit's 1.2 V
+       standard cells with 3.0 to 3.6 V, and the kit has no level shifter.
+     - serious
+     - The stage gains dvdd, and the code-pin drivers of the decoder sit on
+       dvdd with their gates at avdd levels. Every bench loads each pin
+       with an sg13g2_inv_1 input on a 1.2 V logic supply, and the power row
+       adds the dvdd power.
+     - code_delay (within 20 ns of phi1e falling, every corner),
+       decision_time on the comparator outputs qh and ql, and
+       ``make stress``.
+   * - W4
+     - A stage layout that reads the leaf GDS files into one layout merges
+       their same-named PCell cells, and the threshold reservoirs of subadc
+       sit in no leaf.
+     - serious
+     - Each leaf script exposes a function that draws its cell into a given
+       layout (layout/mdac.py and layout/bias.py do), and the stage script
+       will call them and place the reservoirs itself.
+     - planned: LVS of the whole stage.
+   * - W5
+     - A fault build that redraws one leaf leaves a stage layout stale.
+     - serious
+     - Per-cell layout targets now (``make layout-bias`` and
+       ``make layout-mdac`` in the faults' builds), and a stage GDS that
+       depends on every leaf script later.
+     - the faults check of signoff/inicasc.toml for the leaves; planned for
+       the stage.

@@ -270,3 +270,47 @@ template below.
      - labels on Metal3 in the top cell, the inputs on their Metal2 gate
        straps
      - The inputs have no lane of their own.
+
+7 Capacitor array and bias layouts
+----------------------------------
+
+The reference draws the amplifier alone, so the layouts of the capacitor
+array (layout/mdac.py) and the bias (layout/bias.py) are the project's own.
+They keep the reference's approach of a short script over the kit's PCells
+with tables of devices and nets, and they use the reference's template of
+Metal2 straps inside a device and Metal3 and Metal4 between devices. Each
+change from the reference's practice is given below with its reason.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 41 41
+
+   * - Cell
+     - Arrangement
+     - Reason
+   * - mdac
+     - Each side a 4 x 6 grid of 125 fF cap_cmim units, four Cs and four Cf
+       units in common centroid (S F F S over F S S F) in a ring of 16
+       dummies with both plates on avss, the N array the mirror of the P
+       array about the cell's axis.
+     - The ratio Cs/Cf sets the residue gain. The centroid and the dummy
+       ring cancel a linear gradient and make every active unit's
+       surroundings alike, and the mirror gives both sides equal routes.
+   * - mdac
+     - The summing node on one TopMetal1 plate over the active units, with
+       its pin on the east edge facing the core, the switches and clock
+       inverters in rows on the west edge over a Metal4 channel.
+     - The top plates carry the least parasitic to substrate, and the
+       summing node stays short and away from the switching bottom plates.
+   * - bias
+     - The NTAIL-density devices (l = 1 um, gates on ntail) interdigitated in
+       one row about the reference xreftl, and the PBIAS-density devices
+       (gates on pbias) about xn1srcb, each mirror in one orientation.
+     - The replica currents follow their references within the row's
+       gradient, and one orientation removes the tilt of the implants.
+   * - bias
+     - Straight rppd resistors in one row, the seven decoupling capacitors
+       in one column, the bias lines on the top edge and ibias and pd on the
+       bottom.
+     - The kit's LVS reports a bent resistor at least one width longer, and
+       the bias lines leave toward the core.

@@ -14,6 +14,9 @@ inicasc is the first-stage residue amplifier of a 10-bit, 10 MS/s pipeline ADC o
              ota -----------------------------------------> outp, outn
               ^ cmfb           ^ ntail ncas1 ncas2 pcas2 pcas1 pbias
              cmfb <--- vcm    bias <--- ibias (20 uA)   bias --> vcmi --> mdac
+
+ dh and dl leave the decoder through drivers on dvdd (1.2 V), for a back end
+ of the kit's 1.2 V standard cells.
 ```
 
 ## 1 Results
@@ -89,18 +92,19 @@ The MDAC, comparator, bias and decoder are not drawn yet, and signoff/pending li
 
 ## 2 Commands
 
-`make check` is the test command. It runs the measurement and rule tests, draws the core, runs the kit's KLayout LVS deck and the project's own rule script on it, runs `signoff run` on each configuration in signoff/, and prints signoff/pending. CI calls `.ci/run`, which installs what it needs and runs `make check`.
+`make check` is the test command. It runs the measurement and rule tests, draws every drawn cell, runs the kit's KLayout LVS deck and the project's own rule script on each, runs `signoff run` on the four configurations in signoff/ at once under one limit of 8 cores (5 for inicasc.toml and one for each block configuration, `make check JOBS=N` for another limit), prints their logs in turn and then signoff/pending. CI calls `.ci/run`, which installs what it needs and runs `make check`.
 
 | Command | Does |
 |---|---|
-| `make` | draws the core and runs the stage at typical, without mismatch |
-| `make check` | everything below marked CI, then `signoff run` on signoff/inicasc.toml and signoff/ota_core.toml |
+| `make` | draws the cells and runs the stage at typical, without mismatch |
+| `make check` | everything below marked CI, then `signoff run` on signoff/inicasc.toml, signoff/ota_core.toml, signoff/mdac.toml and signoff/bias.toml at once |
 | `make test` | the measurement, model and rule tests (CI) |
 | `make model-check` | the self-checking Icarus testbench of the stage model, model/stage_tb.sv (CI) |
-| `make layout` | draws the core into build/gds/ota_core.gds (CI) |
-| `make lvs` | the kit's KLayout LVS deck on the core against spice/ota_core.spice, failing on a mismatch (CI) |
-| `make rules` | layout/rules.py, the specification's LU.b and wide-metal spacing rules measured on the core, failing on any violation (CI) |
-| `make plot` | the layout picture doc/ota_core_layout.png |
+| `make layout` | draws ota_core, mdac and bias into build/gds/ (CI); `make layout-CELL` draws one |
+| `make lvs` | the kit's KLayout LVS deck on every drawn cell against its schematic, failing on a mismatch (CI); `make lvs-CELL` checks one |
+| `make rules` | layout/rules.py, the specification's LU.b and wide-metal spacing rules measured on every drawn cell, failing on any violation (CI); `make rules-CELL` checks one |
+| `make plot` | the layout pictures doc/CELL_layout.png; `make plot-CELL` draws one |
+| `$PYTHON_EXE layout/wire_cap.py` | the route capacitance per um of Metal2 to Metal4 between avss lines, by Magic, for spice/wires.spice |
 | `make share` | the CMFB share of the tail current at every corner, on the schematic (review R3) |
 | `make held` | the residue that the next stage holds against the output at the read instant, at slow_hot and fast_cold (review U1) |
 | `make headroom` | the saturation margin of every core and bias device at 0 V and +/-1 V differential output at the five corners, on the schematic (review U2) |
@@ -121,7 +125,7 @@ The project needs the tools below on PATH. `signoff` is the project's sign-off c
 | Python 3 with numpy | the measurement package inicasc/, run as post scripts |
 | pytest | the measurement tests |
 | KLayout with its Python module | the layout script, the kit's DRC and LVS decks, layout/rules.py and the layout picture |
-| Magic, Netgen | extraction and LVS inside `signoff run` |
+| Magic, Netgen | extraction and LVS inside `signoff run`, and Magic in layout/wire_cap.py |
 | Icarus Verilog (iverilog -g2012, vvp) | the stage model, its self-checking testbench and the pipeline of stage models |
 | matplotlib | the datasheet plots (`make plots`, outside CI) |
 | GNU make, patch | the Makefile and the planted-fault patches |
@@ -130,12 +134,12 @@ The project needs the tools below on PATH. `signoff` is the project's sign-off c
 
 | Path | Holds |
 |---|---|
-| spice/ | the stage, one block a file: ota, cmfb, bias, strongarm, decoder, mdac, and the parents ota_core (the drawn core), subadc and stage |
-| layout/ | ota_core.py (the core layout), rules.py (own rule checks) and plot_layout.py (the layout picture) |
-| bench/ | one ngspice deck a row (the sub-ADC's decision time in decision.sp, the power-down current in powerdown.sp and the wake-up in wake.sp among them), and the parts the decks share: the next-stage load (nextstage.spice), the bench supplies and references (supplies.spice), the clocks, load and input levels of the stage (stage_clocks.spice, stage_levels.spice) and the static switch states of the AC benches (amplify_state.spice); the reference-gain deck of the model (dac_gain.sp); the schematic-only CMFB share and headroom decks (share.sp, headroom.sp), the held-residue deck (held.sp), the mismatch ranking script (cm_rank.py), the crossing corners with the stress run (crossings.toml, stress.sp), and the cells and benches that both stage configurations include (benches.toml) |
+| spice/ | the stage, one block a file: ota, cmfb, bias, strongarm, decoder, mdac, the parents ota_core (the drawn core), subadc and stage, and wires.spice (the route estimates between blocks) |
+| layout/ | ota_core.py, mdac.py and bias.py (the drawn cells, each with a function that draws it into a given layout), rules.py (own rule checks), plot_layout.py (the layout pictures) and wire_cap.py (route capacitance per um, by Magic) |
+| bench/ | one ngspice deck a row (the sub-ADC's decision time in decision.sp, the power-down current in powerdown.sp and the wake-up in wake.sp among them), and the parts the decks share: the next-stage load (nextstage.spice), the bench supplies and references (supplies.spice), the standard-cell loads of the code pins (codeload.spice), the route estimates on the nets of the decks that instantiate blocks (routes_core.spice, routes_array.spice, routes_subadc.spice), the clocks, load and input levels of the stage (stage_clocks.spice, stage_levels.spice) and the static switch states of the AC benches (amplify_state.spice); the reference-gain deck of the model (dac_gain.sp); the schematic-only CMFB share and headroom decks (share.sp, headroom.sp), the held-residue deck (held.sp), the mismatch ranking script (cm_rank.py), the crossing corners with the stress run (crossings.toml, stress.sp), and the cells and benches that both stage configurations include (benches.toml) |
 | model/ | stage.sv (the real-number model of the stage), stage_tb.sv (its self-checking testbench), stage_run.sv (the model over a file of levels), pipeline.sv and pipeline_tb.sv (the 10-bit pipeline of stage models) |
 | inicasc/ | measurement package: residue, gain, common mode, power, settling, loop gain, noise, threshold, decision time, headroom, power-down and wake-up, and device stress figures, post.py for the benches, model.py (the model bench), pipeline.py and spectrum.py (the pipeline bench and its FFT figures) and linearity.py (code density) |
 | tests/ | tests of the measurement package and of layout/rules.py, their known-answer cases written by tests/cases/make_cases.py and tests/cases/make_layouts.py, listed misses in misses.txt, planted faults in faults/ |
-| signoff/ | the locked limits files, the configurations inicasc.toml (every row, kind models) and ota_core.toml (the drawn core, kind analog), and the pending list |
+| signoff/ | the locked limits files, the configurations inicasc.toml (every row, kind models), ota_core.toml, mdac.toml and bias.toml (each drawn block, kind analog), and the pending list |
 | doc/ | the datasheet (datasheet.rst, with characteristics.rst written by tables.py from a run's values), the porting report (porting.rst), the design review table, the design notes, the plots (plots.py writes doc/plots/) and the layout picture |
 | .ci/run | CI entry point |
