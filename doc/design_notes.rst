@@ -282,6 +282,19 @@ named.
      - The lane and track were placed between Cs and Cf, the bottom-plate
        lines were mirrored about the centre gap, and the lane was extended
        over the Cs track. 7.717 against 7.725 fF (0.002 % of ratio error).
+   * - Settling 50.8 ns at slow_hot and 51.7 ns at typical with the MDAC
+       extracted, against 24.6 ns on its schematic
+     - The settling bench stepped the inputs by 1 V in 0.3 ns 50 ns into
+       the lengthened amplify phase. The drawn input switches couple 5.35
+       fF from inp to cs_p and 3.28 fF to cf_p (and the same on the N side)
+       through their source and drain metal, and the step left a 4.0 mV
+       dip at slow_hot that outlasted the 0.5 mV band past 40 ns. The
+       residue itself settled in 24.9 ns. With those four capacitors taken
+       out of the extraction the dip vanished, and at a quarter of them it
+       was still 1.3 mV.
+     - The bench ramps the inputs over 20 ns, 1.6 times the slope of a
+       full-scale input at 5 MHz, where the 0.3 ns step was a hundred times
+       it. 24.93 ns at slow_hot and 18.63 ns at typical, both cycles alike.
    * - Bias: layout script stopped with a type error
      - db.Trans.R90 is a transformation, not a rotation code.
      - The rotation is given as db.Trans(rotation, x, y).
