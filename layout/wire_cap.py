@@ -81,11 +81,16 @@ def route_farads(path):
     return total
 
 
-os.makedirs(WORK, exist_ok=True)
-gds = os.path.join(WORK, "wires.gds")
-draw(gds)
-extract(gds)
-print(f"{LENGTH:g} um routes, {WIDTH:g} um wide, {SPACE:g} um from avss lines on both sides")
-for name in LAYERS:
-    farads = route_farads(os.path.join(WORK, f"wire_{name.lower()}.spice"))
-    print(f"{name}: {farads * 1e15:.2f} fF, {farads * 1e18 / LENGTH:.1f} aF/um")
+def main():
+    os.makedirs(WORK, exist_ok=True)
+    gds = os.path.join(WORK, "wires.gds")
+    draw(gds)
+    extract(gds)
+    print(f"{LENGTH:g} um routes, {WIDTH:g} um wide, {SPACE:g} um from avss lines on both sides")
+    for name in LAYERS:
+        farads = route_farads(os.path.join(WORK, f"wire_{name.lower()}.spice"))
+        print(f"{name}: {farads * 1e15:.2f} fF, {farads * 1e18 / LENGTH:.1f} aF/um")
+
+
+if __name__ == "__main__":
+    main()
