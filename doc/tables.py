@@ -15,8 +15,9 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 
-# What each bench simulates. values.csv calls every row schematic because
-# not every block is drawn, so the netlist is taken from the bench.
+# What each bench of inicasc.toml simulates. values.csv calls every row
+# schematic because not every block is drawn, so the netlist is taken from
+# the bench.
 #  bench        netlist
 NETLISTS = {
     "stage":     "extracted",
@@ -34,10 +35,10 @@ NETLISTS = {
     "pipeline":  "model",
 }
 
-# Configurations in the order of the table. The headline rows of the drawn
-# core carry its name, since ota_core repeats the settling row of inicasc.
-CONFIGS  = ("ota_core", "inicasc")
-HEADLINE = "ota_core"
+# Configurations in the order of the table. The rows of a block's own
+# configuration carry its name, and there that block alone is extracted.
+CONFIGS = ("ota_core", "mdac", "bias", "inicasc")
+MAIN    = "inicasc"
 
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 DIGITS = 4
@@ -158,7 +159,9 @@ def worst(spec, entries, corners):
     return min(entries, key=key)
 
 
-def netlist(spec):
+def netlist(spec, config=MAIN):
+    if config != MAIN:
+        return f"{config} extracted"
     bench = spec["figure"].split(".")[0]
     if bench not in NETLISTS:
         raise TableError(f"row {spec['name']}: bench {bench} is not in the NETLISTS table of tables.py")
@@ -174,7 +177,7 @@ def covered(spec, corner_tables):
     return [corner["name"] for corner in corner_tables]
 
 
-def row_cells(spec, entries, corner_tables, label):
+def row_cells(spec, entries, corner_tables, label, config=MAIN):
     """Cells of one row: name, parameter, limit, corners, worst, unit, netlist."""
     corners = [corner["name"] for corner in corner_tables]
     unit = spec.get("unit", "")
@@ -212,7 +215,7 @@ def row_cells(spec, entries, corner_tables, label):
         cells.append(f"{number(value)} at {place}")
     else:
         cells.append("not run")
-    return cells + [unit, netlist(spec)]
+    return cells + [unit, netlist(spec, config)]
 
 
 def characteristics(configs):
@@ -225,8 +228,8 @@ def characteristics(configs):
             raise TableError(f"{name}: values.csv holds rows that the configuration does not "
                              f"({', '.join(unknown)})")
         for spec in specs:
-            label = spec["name"] if name != HEADLINE else f"{spec['name']} ({name})"
-            table.append(row_cells(spec, values.get(spec["name"], []), corner_tables, label))
+            label = spec["name"] if name == MAIN else f"{spec['name']} ({name})"
+            table.append(row_cells(spec, values.get(spec["name"], []), corner_tables, label, name))
     return table
 
 
@@ -240,8 +243,10 @@ def render(run, corners, table):
     intro = (f"The electrical characteristics below were measured by {run}, at each "
              "corner that a row covers and in the unit of its limit. A sampled row gives "
              "the worst of its mismatch samples at each corner. The column Netlist names "
-             "what was simulated: the extracted core (ota_core from its layout, with the "
-             "other blocks as schematics), the sub-ADC schematic alone or the stage model. "
+             "what was simulated: extracted (ota_core, mdac and bias from their layouts, "
+             "the comparators and the decoder as schematics, and the routes between blocks "
+             "estimated), one block extracted in its own configuration with the others as "
+             "schematics, the sub-ADC schematic alone or the stage model. "
              "Not run marks a row or corner that the run did not measure, and n/a a corner "
              "that the row does not cover.")
     lines = [

@@ -87,3 +87,14 @@ def test_garbled_line_fails(line):
 def test_missing_file_fails(tmp_path):
     with pytest.raises(tables.TableError, match="cannot be read"):
         tables.read_values_file(tmp_path / "values.csv")
+
+
+# A block configuration labels its rows with its name and its one extracted
+# block, while inicasc.toml takes the netlist from the bench.
+def test_block_configuration_rows():
+    settling = "\n".join(line for line in CSV.splitlines() if not line.startswith(("phase", "thr")))
+    values = tables.read_values(settling, "values.csv")
+    rows = tables.characteristics([("mdac", CORNERS, SPECS[:1], values),
+                                   ("inicasc", CORNERS, SPECS[:1], values)])
+    assert rows[0][0] == "settling (mdac)" and rows[0][-1] == "mdac extracted"
+    assert rows[1][0] == "settling" and rows[1][-1] == "extracted"
