@@ -26,14 +26,11 @@ rphi2e   phi2e_src phi2e  50
 * input and next-stage plate levels
 *------------------------------------------------------------------------------
 * Cycle 0 samples -1 V, cycle 1 +1 V and cycle 2 -1 V, so each measured
-* residue step follows a cycle of the opposite full scale. The inputs ramp
-* over 20 ns from 100 ns into the period, while the input switches are open.
-* A 0.3 ns input step, a hundred times steeper than a full-scale input at
-* 5 MHz, coupled 4 mV through the drawn input switches into the residue
-* 50 ns into the amplify phase.
-vinp     inp_src  0  pwl(0 1.1  100n 1.1  120n 2.1  350n 2.1  370n 1.1)
+* residue step follows a cycle of the opposite full scale. Levels change
+* 100 ns into the period, while the input switches are open.
+vinp     inp_src  0  pwl(0 1.1  100n 1.1  100.3n 2.1  350n 2.1  350.3n 1.1)
 rinp     inp_src  inp      50
-vinn     inn_src  0  pwl(0 2.1  100n 2.1  120n 1.1  350n 1.1  370n 2.1)
+vinn     inn_src  0  pwl(0 2.1  100n 2.1  100.3n 1.1  350n 1.1  350.3n 2.1)
 rinn     inn_src  inn      50
 
 * In phi1 the next stage holds its plates at the opposite full-scale

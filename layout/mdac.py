@@ -81,20 +81,21 @@ AXIS_DEVICES = [
 ]
 
 SIDES = {
-    "p": {"sign": 1, "cs": "cs_p", "cf": "cf_p", "sum": "sump", "in": "inp", "out": "outp",
+    "p": {"sign": 1, "cs": "cs_p", "cf": "cf_p", "sum": "sump", "in": "inp", "out": "outp", "cross": "inn",
           "select_n": "down", "select_p": "upb"},
-    "n": {"sign": -1, "cs": "cs_n", "cf": "cf_n", "sum": "sumn", "in": "inn", "out": "outn",
+    "n": {"sign": -1, "cs": "cs_n", "cf": "cf_n", "sum": "sumn", "in": "inn", "out": "outn", "cross": "inp",
           "select_n": "up", "select_p": "downb"},
 }
 
 #------------------------------------------------------------------------------
 # Floor plan
 #------------------------------------------------------------------------------
-# channel tracks (M4), outward from the axis
+# channel tracks (M4), outward from the axis, with a row between the input
+# and the plates that holds the cs neutralizing line and an avss shield
 TRACKS = ["phi2b", "phi2", "phi1b", "phi1", "phi1eb", "phi1e", "vcmi", "mid", "midb",
-          "select_n", "select_p", "vcm", "refn", "refp", "in", "cs", "sum", "cf"]
+          "select_n", "select_p", "vcm", "refn", "refp", "in", "avss", "cs", "sum", "cf"]
 TRACK_Y = 6.6
-TRACK_PITCH = 0.9
+TRACK_PITCH = 0.85
 TRACK_WIDTH = 0.5
 OUT_Y = 5.4                             # output track along the axis band
 OUT_WIDTH = 0.8
@@ -103,14 +104,23 @@ OUT_WIDTH = 0.8
 WEST_LANES = ["avdd", "vcm", "refn", "refp", "vcmi", "mid", "midb", "phi1", "phi1b",
               "phi1e", "phi1eb", "phi2", "phi2b"]
 WEST_X = 0.7
-WEST_PITCH = 0.9
+WEST_PITCH = 0.8
 PIN_X = 0.5                             # west ends of the side's own tracks
+
+# The input switches couple each input to its own plates through their own
+# Metal1 stripes, about 1.3 fF to each plate, which no routing removes. Lines
+# of the other side's input run along the west ends of the plate tracks and
+# cancel it for a differential input step. The lengths were set on the Magic
+# extraction, leaving under 0.2 fF of own less other input on each plate.
+NEUTRAL = {"cs": 6.0, "cf": 6.3}
+NEUTRAL_GAP = 0.25                      # cf line to the cf track
 
 # switch rows
 SLOT_X = 13.0
 SLOT_GAP = 1.2
 STUB_PITCH = 0.7
 STUB = 0.3
+GUARD = 0.3                             # avss Metal1 between slots
 PTAP_Y = (23.0, 23.8)
 ROW_N = 24.6
 NWELL_Y = 36.2
@@ -292,6 +302,8 @@ class Side:
 
 
 def track_y(net):
+    if net == "cross":
+        return track_y("cf") + TRACK_WIDTH + NEUTRAL_GAP
     return OUT_Y if net == "out" else TRACK_Y + TRACK_PITCH * TRACKS.index(net)
 
 
@@ -389,6 +401,15 @@ def draw_slot(sheet, x, devices):
         for net in (device[8], device[7], device[9]):
             if net not in order:
                 order.append(net)
+
+    # The input stub is kept away from the plate stub, with the gate stubs
+    # between them, and faces the other input slot's, since every fF from the
+    # input to a plate couples the input step into the residue.
+    if "in" in order:
+        plate = devices[0][8]
+        order = [plate] + [net for net in order if net not in ("in", plate)] + ["in"]
+        if devices[0][0] == "track":
+            order.reverse()
     stubs = {net: stub_x(x, index) for index, net in enumerate(order)}
 
     drawn = []
@@ -409,8 +430,9 @@ def draw_slot(sheet, x, devices):
 
 
 def draw_switches(sheet):
-    """The slots of one side, the substrate tie under them and the well over
-    the PMOS row. Returns the east end of the slots and of the well."""
+    """The slots of one side with guards between them, the substrate tie
+    under them and the well over the PMOS row. Returns the east end of the
+    slots and of the well."""
     slots = []
     for device in SWITCHES:
         if not slots or slots[-1][0] != device[0]:
@@ -419,7 +441,12 @@ def draw_switches(sheet):
 
     x = SLOT_X
     well_east = SLOT_X
-    for _, devices in slots:
+    for index, (_, devices) in enumerate(slots):
+        # The guard stops the Metal1 coupling from one slot's edge stripe to
+        # the next, such as input to output between the track and feedback slots.
+        if index:
+            middle = x - SLOT_GAP / 2
+            sheet.wire("M1", "avss", middle - GUARD / 2, PTAP_Y[0], middle + GUARD / 2, NTAP_Y[0] - 0.6)
         east = draw_slot(sheet, x, devices)
         if any(device[3] == "pmos" for device in devices):
             well_east = east
@@ -591,7 +618,8 @@ def draw(layout):
     devices, axis_tie = draw_axis(drawing)
 
     # lanes west and east of the switches
-    west = {net: WEST_X + WEST_PITCH * index for index, net in enumerate(WEST_LANES)}
+    cross_x = {name: WEST_X + WEST_PITCH * index for index, name in enumerate(sides)}
+    west = {net: WEST_X + WEST_PITCH * (index + len(sides)) for index, net in enumerate(WEST_LANES)}
     lanes = {"cs": slots_east + 1.2}
     lanes["sum"] = lanes["cs"] + 1.8
     lanes["cf"] = lanes["sum"] + 1.8
@@ -607,6 +635,13 @@ def draw(layout):
             for sheet in sides.values():
                 sheet.reach(net, x)
     drawing.wire("M3", "avss", lanes["avss"] - 0.3, -NTAP_Y[1], lanes["avss"] + 0.3, NTAP_Y[1])
+
+    # lanes of the other side's input, across the axis
+    for name, sheet in sides.items():
+        x = cross_x[name]
+        sheet.wire("M3", "cross", x - STUB / 2, -track_y("in") - TRACK_WIDTH / 2,
+                   x + STUB / 2, track_y("cross") + TRACK_WIDTH / 2)
+        sides["n" if name == "p" else "p"].reach("in", x)
 
     # rails and tie straps
     for sheet in sides.values():
@@ -633,6 +668,19 @@ def draw(layout):
         width = OUT_WIDTH if net == "out" else TRACK_WIDTH
         y = track_y(net)
         sides[name].wire("M4", net, min(xs) - STUB / 2, y - width / 2, max(xs) + STUB / 2, y + width / 2)
+
+    # neutralizing lines, the cs one in the avss shield's row
+    for name, sheet in sides.items():
+        start = {net: min(drawing.tracks[(name, net)]) - STUB / 2 for net in ("cs", "sum", "cf")}
+        ends = {net: start[net] + NEUTRAL[net] for net in NEUTRAL}
+        if ends["cf"] > start["sum"] - 0.3:
+            raise RuntimeError("mdac: the cf neutralizing line reaches the sum stub")
+        x = cross_x[name] - STUB / 2
+        for net, row in (("cs", "avss"), ("cf", "cross")):
+            y = track_y(row)
+            sheet.wire("M4", "cross", x, y - TRACK_WIDTH / 2, ends[net], y + TRACK_WIDTH / 2)
+        y = track_y("avss")
+        sheet.wire("M4", "avss", ends["cs"] + 0.6, y - TRACK_WIDTH / 2, lanes["avss"] + 0.3, y + TRACK_WIDTH / 2)
 
     # ports
     for name, sheet in sides.items():
