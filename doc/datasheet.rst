@@ -925,7 +925,9 @@ areas reported and binding nothing.
      - each side a 4 x 6 grid of 125 fF units, its four Cs and four Cf
        units in common centroid (S F F S over F S S F) inside a ring of 16
        dummies, the N array the mirror of the P array, summing-node plate
-       on TopMetal1 with its pin on the east edge, switches on the west
+       on TopMetal1 with its pin on the east edge, switches on the west,
+       lines of the opposite input along the plate tracks that cancel the
+       input switches' own coupling to the plates
    * - bias
      - 79.1 x 115.0 um
      - 9096 um2
@@ -952,8 +954,11 @@ Every drawn cell passes the checks below.
      - no LU.b or wide-metal spacing violation (``make rules``,
        layout/rules.py)
    * - Coupling of the summing node (mdac)
-     - 7.717 fF to the Cs plates against 7.725 fF to the Cf plates on each
+     - 7.810 fF to the Cs plates against 7.822 fF to the Cf plates on each
        side, a ratio error of 0.002 % (extraction of the drawn array)
+   * - Coupling of the inputs to the plates (mdac)
+     - 0.17 fF to cs and 0.10 fF to cf and the output, own input less the
+       opposite one, on each side (extraction of the drawn array)
 
 The drawn cells are shown below (``make plot``). A tall cell is turned by 90
 degrees.

@@ -284,17 +284,34 @@ named.
        over the Cs track. 7.717 against 7.725 fF (0.002 % of ratio error).
    * - Settling 50.8 ns at slow_hot and 51.7 ns at typical with the MDAC
        extracted, against 24.6 ns on its schematic
-     - The settling bench stepped the inputs by 1 V in 0.3 ns 50 ns into
-       the lengthened amplify phase. The drawn input switches couple 5.35
-       fF from inp to cs_p and 3.28 fF to cf_p (and the same on the N side)
-       through their source and drain metal, and the step left a 4.0 mV
-       dip at slow_hot that outlasted the 0.5 mV band past 40 ns. The
-       residue itself settled in 24.9 ns. With those four capacitors taken
-       out of the extraction the dip vanished, and at a quarter of them it
-       was still 1.3 mV.
-     - The bench ramps the inputs over 20 ns, 1.6 times the slope of a
-       full-scale input at 5 MHz, where the 0.3 ns step was a hundred times
-       it. 24.93 ns at slow_hot and 18.63 ns at typical, both cycles alike.
+     - The settling bench steps the inputs by 1 V in 0.3 ns 50 ns into the
+       lengthened amplify phase, while the input switches are open. The
+       drawn array coupled 5.35 fF from inp to cs_p and 3.28 fF to cf_p
+       (and the same on the N side) through the input switches' source and
+       drain metal and the routes beside the plate tracks, and the step
+       left a 4.0 mV dip at slow_hot that outlasted the 0.5 mV band past
+       40 ns. With those four capacitors taken out of the extraction the
+       dip vanished, and at a quarter of them it was still 1.3 mV.
+     - Routing alone (gates between the input and plate stubs, avss guards
+       between slots, an avss shield in the channel) reached 3.1 fF a side
+       and still left 1.60 mV. Each switch's own Metal1 keeps about 1.3 fF,
+       so lines carrying the opposite input run along the west ends of the
+       cs and cf tracks, and the differential coupling is now 0.17 fF to cs
+       and 0.10 fF to cf and out. The dip is 0.041 mV, and settling 24.97 ns
+       at slow_hot. A 20 % mismatch of that cancellation in silicon would
+       bring back about 0.3 mV for the bench's step, which is a hundred
+       times steeper than a full-scale input at 5 MHz.
+   * - MDAC: the cf track ran into the cs plate line
+     - An extra track at 0.9 um pitch pushed the cf track over (the layout
+       script's short check).
+     - The track pitch went to 0.85 um.
+   * - MDAC: a plate stub beside the next slot's input stub (0.87 fF)
+     - Every slot was ordered outer stub, gates, plate stub.
+     - Only the input slots are reordered.
+   * - MDAC: the first cross lanes were unequal (cs 1.503 against 1.547 fF,
+       inn to phi2b 1.3 fF)
+     - They lay east of the west lanes, next to the clock lanes.
+     - They were moved to the west edge.
    * - Bias: layout script stopped with a type error
      - db.Trans.R90 is a transformation, not a rotation code.
      - The rotation is given as db.Trans(rotation, x, y).

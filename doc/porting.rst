@@ -302,6 +302,12 @@ change from the reference's practice is given below with its reason.
        inverters in rows on the west edge over a Metal4 channel.
      - The top plates carry the least parasitic to substrate, and the
        summing node stays short and away from the switching bottom plates.
+   * - mdac
+     - Lines of the opposite input along the west ends of the cs and cf
+       tracks, and avss guards between the switch slots.
+     - The off input switches couple each input to its plates through their
+       own metal. The opposite input cancels that in the differential
+       residue.
    * - bias
      - The NTAIL-density devices (l = 1 um, gates on ntail) interdigitated in
        one row about the reference xreftl, and the PBIAS-density devices
