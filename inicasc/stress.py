@@ -18,9 +18,12 @@ from inicasc.checks import read_text
 RATED_V = 3.3
 RATED_L = {"nmos": 0.6e-6, "pmos": 0.5e-6}
 
-# Kit subcircuits, MOS by type, and the others that carry no MOS
+# Kit subcircuits, MOS by type, and the others that carry no MOS. The thin
+# oxide devices belong to the standard-cell loads of the code pins, outside
+# the IP, and the hv rating does not cover them.
 MOS_CELLS  = {"sg13_hv_nmos": "nmos", "sg13_hv_pmos": "pmos"}
 KIT_CELLS  = {"cap_cmim", "rppd"}
+THIN_CELLS = {"sg13_lv_nmos", "sg13_lv_pmos"}
 GROUND     = {"0", "gnd"}
 
 # Stress bench
@@ -242,6 +245,11 @@ def devices(path, under=None):
                     raise MeasurementError(f"{where}: {name} gives no l")
                 found.append(Device(full, cell, *nets, spice_number(parameters["l"], where)))
             elif cell in KIT_CELLS:
+                continue
+            elif cell in THIN_CELLS:
+                if under is not None and full.startswith(under + "."):
+                    raise MeasurementError(f"{where}: {name} is a thin-oxide device inside the "
+                                           f"IP, which the {RATED_V:g} V rating does not cover")
                 continue
             elif cell in subcircuits:
                 child = subcircuits[cell]

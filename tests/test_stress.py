@@ -80,6 +80,36 @@ def test_devices_under_the_ip(folder):
     assert sorted(names) == sorted(EXPECTED)
 
 
+THIN_CELL = """
+.subckt thin_inverter a y vdd vss
+xp       y      a      vdd    vdd    sg13_lv_pmos w=1.12u l=0.13u ng=1
+xn       y      a      vss    vss    sg13_lv_nmos w=0.74u l=0.13u ng=1
+.ends thin_inverter
+"""
+
+
+# A thin-oxide standard cell loads a pin outside the IP, and is passed over
+# there, while one inside the IP fails, since the hv rating does not hold.
+def test_thin_cell_outside_the_ip(folder):
+    with open(folder / "stress_cells.spice", "a") as cells:
+        cells.write(THIN_CELL)
+    run = folder / "run.sp"
+    run.write_text(run.read_text().replace("xload    out    nl     avdd   0      inverter",
+                                           "xload    out    nl     avdd   0      thin_inverter"))
+    names = [device.name for device in stress.devices(run, under="xdut")]
+    assert sorted(names) == sorted(EXPECTED)
+
+
+def test_thin_cell_inside_the_ip(folder):
+    with open(folder / "stress_cells.spice", "a") as cells:
+        cells.write(THIN_CELL)
+    run = folder / "run.sp"
+    run.write_text(run.read_text().replace("xdut     in     out    avdd   0      buffer",
+                                           "xdut     in     out    avdd   0      thin_inverter"))
+    with pytest.raises(MeasurementError, match="thin-oxide device inside the IP"):
+        stress.devices(run, under="xdut")
+
+
 @pytest.mark.parametrize("text, unit", [("0.45u", 0.45e-6), ("1meg", 1e6), ("2", 2.0),
                                         ("4e-7", 4e-7), ("5mil", 127e-6)])
 def test_spice_number(text, unit):
