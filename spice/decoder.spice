@@ -8,10 +8,10 @@ xclkp   clk     phi1e   avdd    avdd  sg13_hv_pmos w=8u   l=0.5u ng=2  $ two tai
 xclkn   clk     phi1e   avss    avss  sg13_hv_nmos w=4u   l=0.6u ng=2  $ fall close to the rise
 
 * decision complements
-xqhbp   qhb     qh      avdd    avdd  sg13_hv_pmos w=6u   l=0.5u ng=1  $ drives about 25 um of gates for dh and dl
-xqhbn   qhb     qh      avss    avss  sg13_hv_nmos w=3u   l=0.6u ng=1  $ drives about 25 um of gates for dh and dl
+xqhbp   qhb     qh      avdd    avdd  sg13_hv_pmos w=6u   l=0.5u ng=1  $ drives about 20 um of select and code gates
+xqhbn   qhb     qh      avss    avss  sg13_hv_nmos w=3u   l=0.6u ng=1  $ drives about 20 um of select and code gates
 xqlbp   qlb     ql      avdd    avdd  sg13_hv_pmos w=6u   l=0.5u ng=1  $ matched to xqhbp
-xqlbn   qlb     ql      avss    avss  sg13_hv_nmos w=1u   l=0.6u ng=1  $ slow fall, so dl dips less below avss
+xqlbn   qlb     ql      avss    avss  sg13_hv_nmos w=1u   l=0.6u ng=1  $ slow fall, so the dl logic node dips less below avss
 
 * phi2 complement for the stack pull-downs
 xp2bp   phi2b   phi2    avdd    avdd  sg13_hv_pmos w=2u   l=0.5u ng=1  $ six small gates
@@ -70,20 +70,33 @@ xdownn  down    downb_int avss  avss  sg13_hv_nmos w=8u   l=0.6u ng=2  $ same lo
 xdownbp2 downb  down_int avdd   avdd  sg13_hv_pmos w=16u  l=0.5u ng=4  $ same load as up
 xdownbn2 downb  down_int avss   avss  sg13_hv_nmos w=8u   l=0.6u ng=2  $ same load as up
 
-* code outputs
-* dh and dl swing on dvdd for the 1.2 V back end, which has no level shifter.
-* The gates take avdd levels, so a PMOS whose gate is high sits with its
-* gate above its dvdd source and is held off, and no shifter stage is needed.
-* The pins have until the back end samples them, 28.5 ns after phi1e falls.
-xdhp    dh      qhb     dvdd    dvdd  sg13_hv_pmos w=5u   l=0.5u ng=1  $ 1.08 V of gate drive at slow corners, wide so the pin follows qh within 2 ns
-xdhn    dh      qhb     avss    avss  sg13_hv_nmos w=3u   l=0.6u ng=1  $ full avdd on the gate, strong
-xdlap   dl      qhb     dvdd    dvdd  sg13_hv_pmos w=4u   l=0.5u ng=1  $ as xdhp
-xdlbp   dl      qlb     dvdd    dvdd  sg13_hv_pmos w=4u   l=0.5u ng=1  $ as xdhp
+* code logic
+* dh is qh and dl is qh or ql, formed at avdd levels from the complements.
+xdhp    dha     qhb     avdd    avdd  sg13_hv_pmos w=2u   l=0.5u ng=1  $ one small gate load
+xdhn    dha     qhb     avss    avss  sg13_hv_nmos w=1u   l=0.6u ng=1  $ as xdhp
+xdlap   dla     qhb     avdd    avdd  sg13_hv_pmos w=2u   l=0.5u ng=1  $ one small gate load
+xdlbp   dla     qlb     avdd    avdd  sg13_hv_pmos w=2u   l=0.5u ng=1  $ as xdlap
 * The qlb device sits at the output end. With the qhb device there, its
 * channel coupled each dl edge into qhb.
-xdlbn   dl      qlb     dl_s1   avss  sg13_hv_nmos w=4u   l=0.6u ng=1  $ series pair, twice the inverter width
-xdlan   dl_s1   qhb     avss    avss  sg13_hv_nmos w=4u   l=0.6u ng=1  $ series pair, twice the inverter width
-xdlk    dl_s1   qh      avss    avss  sg13_hv_nmos w=4u   l=0.6u ng=1  $ wide, drains the stack charge as it turns off, so dl stays at avss
+xdlbn   dla     qlb     dl_s1   avss  sg13_hv_nmos w=2u   l=0.6u ng=1  $ series pair, twice the inverter width
+xdlan   dl_s1   qhb     avss    avss  sg13_hv_nmos w=2u   l=0.6u ng=1  $ series pair, twice the inverter width
+xdlk    dl_s1   qh      avss    avss  sg13_hv_nmos w=2u   l=0.6u ng=1  $ drains the stack charge as it turns off, so dla stays at avss
+
+* code-pin buffers on dvdd
+* dh and dl swing on dvdd for the 1.2 V back end, which has no level shifter.
+* The first inverter takes avdd levels, and its PMOS is held off with its
+* gate above its dvdd source. The second sees dvdd alone on its gates, so the
+* avdd edges do not kick the pins beyond dvdd through gate capacitance, as a
+* single stage did by 0.24 V at fast_cold. The pins have until the back end
+* samples them, 28.5 ns after phi1e falls.
+xdh1p   dhb     dha     dvdd    dvdd  sg13_hv_pmos w=2u   l=0.5u ng=1  $ drives the second stage only
+xdh1n   dhb     dha     avss    avss  sg13_hv_nmos w=1u   l=0.6u ng=1  $ full avdd on the gate, strong
+xdh2p   dh      dhb     dvdd    dvdd  sg13_hv_pmos w=6u   l=0.5u ng=1  $ 1.08 V of gate drive at slow corners, a standard-cell input and its route
+xdh2n   dh      dhb     avss    avss  sg13_hv_nmos w=4u   l=0.6u ng=1  $ 1.08 V of gate drive at slow corners
+xdl1p   dlb     dla     dvdd    dvdd  sg13_hv_pmos w=2u   l=0.5u ng=1  $ as xdh1p
+xdl1n   dlb     dla     avss    avss  sg13_hv_nmos w=1u   l=0.6u ng=1  $ as xdh1n
+xdl2p   dl      dlb     dvdd    dvdd  sg13_hv_pmos w=6u   l=0.5u ng=1  $ as xdh2p
+xdl2n   dl      dlb     avss    avss  sg13_hv_nmos w=4u   l=0.6u ng=1  $ as xdh2n
 
 * wire load estimates
 cqhb    qhb       avss  3f
