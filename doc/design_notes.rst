@@ -312,6 +312,13 @@ named.
        inn to phi2b 1.3 fF)
      - They lay east of the west lanes, next to the clock lanes.
      - They were moved to the west edge.
+   * - Code pins 0.24 V above dvdd at fast_cold (1.555 V on a 1.32 V
+       supply, on a thin-oxide standard-cell input)
+     - The first design drove each pin from one gate on dvdd whose inputs
+       swing to avdd, and their 3.6 V edges kicked the pin through the
+       drivers' gate capacitance (``make stress``).
+     - Two inverters on dvdd, the second with dvdd alone on its gates. The
+       code pins then settle within 4.60 ns of phi1e falling at slow_hot.
    * - Bias: layout script stopped with a type error
      - db.Trans.R90 is a transformation, not a rotation code.
      - The rotation is given as db.Trans(rotation, x, y).
@@ -1685,13 +1692,13 @@ with 40 fF more on each output had shown.
      - 76.00 deg
      - 67.2 MHz
 
-The code pins dh and dl are driven on dvdd by the decoder's last gates,
-whose PMOS sources sit on dvdd and whose gates take avdd levels, so a PMOS
-with its gate high is held off by the 1.7 to 2.3 V that its gate stands
-above its source, and no separate shifter stage is needed. Each pin drives
-one sg13g2_inv_1 input on the back end's 1.2 V supply and 60 um of route.
-The comparator outputs qh and ql settle 1.47 ns after phi1e falls at
-typical and the code pins 2.47 ns after it, and 1.47 and 3.25 ns at
-slow_cold (``signoff sim``, decision bench, before the MDAC and bias were
-drawn, which the decision bench does not include). dvdd draws 0.11 uW at
-typical and 0.04 nA in power-down.
+The code pins dh and dl leave the decoder through two inverters each on
+dvdd. The first takes the avdd-level logic node, and its PMOS with the gate
+high is held off by the 1.7 to 2.3 V that the gate stands above its dvdd
+source, so no separate shifter is needed. The second sees dvdd alone on its
+gates and drives one sg13g2_inv_1 input on the back end's 1.2 V supply and
+60 um of route. The decision bench (``signoff sim``, all five corners, the
+sub-ADC alone) reads the comparator outputs qh and ql settled 1.44 ns after
+phi1e falls at typical and 1.99 ns at slow_hot, and the code pins 2.99 ns and
+4.60 ns, against 3.0 ns and 20 ns. dvdd draws about 0.1 uW in operation and
+0.04 nA in power-down.
