@@ -82,17 +82,23 @@ AXIS_DEVICES = [
 
 SIDES = {
     "p": {"sign": 1, "cs": "cs_p", "cf": "cf_p", "sum": "sump", "in": "inp", "out": "outp", "cross": "inn",
-          "select_n": "down", "select_p": "upb"},
+          "select_n": "down", "select_p": "upb", "shield": "avss"},
     "n": {"sign": -1, "cs": "cs_n", "cf": "cf_n", "sum": "sumn", "in": "inn", "out": "outn", "cross": "inp",
-          "select_n": "up", "select_p": "downb"},
+          "select_n": "up", "select_p": "downb", "shield": "avss"},
 }
+
+# A clock edge couples into its own complement while the complement still
+# sits at the opposite rail, and drives it past that rail. An avss shield or a
+# quiet net parts each complement from its clock. This matters most for
+# phi1eb, whose small inverter loads only two dummy gates.
+COMPLEMENTS = {"phi1b": "phi1", "phi1eb": "phi1e", "phi2b": "phi2"}
 
 #------------------------------------------------------------------------------
 # Floor plan
 #------------------------------------------------------------------------------
 # channel tracks (M4), outward from the axis, with a row between the input
 # and the plates that holds the cs neutralizing line and an avss shield
-TRACKS = ["phi2b", "phi2", "phi1b", "phi1", "phi1eb", "phi1e", "vcmi", "mid", "midb",
+TRACKS = ["phi2b", "vcmi", "phi1b", "shield", "phi2", "phi1", "phi1e", "mid", "midb",
           "select_n", "select_p", "vcm", "refn", "refp", "in", "avss", "cs", "sum", "cf"]
 TRACK_Y = 6.6
 TRACK_PITCH = 0.85
@@ -101,8 +107,8 @@ OUT_Y = 5.4                             # output track along the axis band
 OUT_WIDTH = 0.8
 
 # lanes (M3) that join the two channels at the west edge
-WEST_LANES = ["avdd", "vcm", "refn", "refp", "vcmi", "mid", "midb", "phi1", "phi1b",
-              "phi1e", "phi1eb", "phi2", "phi2b"]
+WEST_LANES = ["avdd", "phi1b", "vcm", "phi2b", "refn", "refp", "vcmi", "mid", "midb",
+              "phi1", "phi1e", "phi2"]
 WEST_X = 0.7
 WEST_PITCH = 0.8
 PIN_X = 0.5                             # west ends of the side's own tracks
@@ -131,8 +137,11 @@ NTAP_Y = (48.2, 49.2)
 AXIS_Y = -4.0                           # common base of the axis devices
 AXIS_X = 12.8
 AXIS_GAP = 1.4
-AXIS_TRACKS = ["phi2b", "phi2", "phi1b", "phi1", "phi1eb", "phi1e"]
-AXIS_TRACK_Y = -2.7                     # band tracks over the axis devices, M4
+# Band tracks (M4) over the axis devices, upward. phi1eb takes no west lane
+# and no channel track. It rises straight from the band row on the axis to
+# the reset slots.
+AXIS_TRACKS = ["phi2b", "avss", "phi1b", "avss", "phi1eb", "avss", "phi2", "phi1", "phi1e"]
+AXIS_TRACK_Y = -3.4
 
 ARRAY_Y = 6.8                           # MIM edge of the dummy row next to the axis
 FINGER = 2.0                            # summing-node finger, TopMetal1
@@ -182,6 +191,7 @@ class Drawing:
         self.pcells = {}
         self.vias = {}
         self.tracks = {}                # (side, net): x values the track must reach
+        self.risers = {}                # net: x values of stubs that run down to the band
 
     def layer(self, name, purpose=None):
         number, datatype = LAYERS[name]
@@ -298,13 +308,22 @@ class Side:
         low = min(y_track - TRACK_WIDTH / 2, y_top)
         high = max(y_track + TRACK_WIDTH / 2, y_top)
         self.wire("M3", net, x - STUB / 2, low, x + STUB / 2, high)
-        self.reach(net, x)
+        if net in TRACKS:
+            self.reach(net, x)
+        else:
+            self.drawing.risers.setdefault(net, []).append(x)
 
 
 def track_y(net):
+    if net not in TRACKS and net in AXIS_TRACKS:
+        return axis_track_y(net)
     if net == "cross":
         return track_y("cf") + TRACK_WIDTH + NEUTRAL_GAP
     return OUT_Y if net == "out" else TRACK_Y + TRACK_PITCH * TRACKS.index(net)
+
+
+def axis_track_y(net):
+    return AXIS_TRACK_Y + TRACK_PITCH * AXIS_TRACKS.index(net)
 
 
 def extent(cell, name, drawing):
@@ -394,7 +413,8 @@ def draw_slot(sheet, x, devices):
     """One column of switches: the first device on the NMOS row, then either a
     PMOS above it or a second NMOS stacked on the first.
 
-    Each net of the slot gets one stub, at the slot's next stub position.
+    Each net of the slot gets one stub, at the slot's next stub position,
+    and an avss stub parts a clock from its own complement.
     """
     order = []
     for device in devices:
@@ -410,6 +430,10 @@ def draw_slot(sheet, x, devices):
         order = [plate] + [net for net in order if net not in ("in", plate)] + ["in"]
         if devices[0][0] == "track":
             order.reverse()
+    pairs = {frozenset(pair) for pair in COMPLEMENTS.items()}
+    for index in range(len(order) - 1, 0, -1):
+        if frozenset(order[index - 1:index + 1]) in pairs:
+            order.insert(index, "shield")
     stubs = {net: stub_x(x, index) for index, net in enumerate(order)}
 
     drawn = []
@@ -423,9 +447,21 @@ def draw_slot(sheet, x, devices):
         drawn.append(device)
         y = device.y2 + 2.0
 
+    tops = {}
     for net, position in stubs.items():
-        top = max(device.spans[side][1] for device in drawn for side in device.side_of(net))
-        sheet.stub(net, position, top)
+        if net != "shield":
+            tops[net] = max(device.spans[side][1] for device in drawn for side in device.side_of(net))
+            sheet.stub(net, position, tops[net])
+
+    # The shield runs from the lower of its neighbours' tracks to the shorter
+    # stub's end, and meets avss on the tie strap and the channel shield.
+    if "shield" in stubs:
+        index = order.index("shield")
+        neighbours = order[index - 1], order[index + 1]
+        low = min(track_y(net) for net in neighbours if net in TRACKS) - TRACK_WIDTH / 2
+        high = min(tops[net] for net in neighbours) + 0.3
+        position = stubs["shield"]
+        sheet.wire("M3", "shield", position - STUB / 2, low, position + STUB / 2, high)
     return max(max(device.x2 for device in drawn), max(stubs.values()) + STUB / 2)
 
 
@@ -486,9 +522,10 @@ def draw_axis(drawing):
     return devices, x
 
 
-def axis_stubs(drawing, devices, west):
-    """Stubs from the axis devices to the band tracks, and to the output tracks."""
-    band = {net: [west[net]] for net in AXIS_TRACKS}
+def axis_stubs(drawing, devices, west, avss_x):
+    """Stubs from the axis devices to the band tracks, and to the output
+    tracks. The avss rows run east to the avss lane at avss_x."""
+    band = {net: [west[net]] if net in west else list(drawing.risers[net]) for net in AXIS_TRACKS if net != "avss"}
     for device in devices:
         for side, net in device.nets.items():
             if net in ("avdd", "avss"):
@@ -497,7 +534,7 @@ def axis_stubs(drawing, devices, west):
                 sheet = Side(drawing, "p" if net == "outp" else "n")
                 target = sheet.sign * track_y("out")
             else:
-                target = AXIS_TRACK_Y + TRACK_PITCH * AXIS_TRACKS.index(net)
+                target = axis_track_y(net)
             low, high = device.spans[side]
             y_low, y_high = min(low, target - TRACK_WIDTH / 2), max(high, target + TRACK_WIDTH / 2)
             x = drawing.free(net, *device.extents[side], y_low, y_high)
@@ -506,9 +543,11 @@ def axis_stubs(drawing, devices, west):
                 sheet.reach("out", x)
             else:
                 band[net].append(x)
-    for net, xs in band.items():
-        y = AXIS_TRACK_Y + TRACK_PITCH * AXIS_TRACKS.index(net)
-        drawing.wire("M4", net, min(xs) - STUB / 2, y - TRACK_WIDTH / 2, max(xs) + STUB / 2, y + TRACK_WIDTH / 2)
+    west_end = min(min(xs) for xs in band.values())
+    for index, net in enumerate(AXIS_TRACKS):
+        y = AXIS_TRACK_Y + TRACK_PITCH * index
+        x1, x2 = (west_end, avss_x) if net == "avss" else (min(band[net]), max(band[net]))
+        drawing.wire("M4", net, x1 - STUB / 2, y - TRACK_WIDTH / 2, x2 + STUB / 2, y + TRACK_WIDTH / 2)
 
 
 #------------------------------------------------------------------------------
@@ -653,17 +692,20 @@ def draw(layout):
     drawing.wire("M2", "avdd", west["avdd"] - 0.3, rail[0], last_avdd, rail[1])
     drawing.wire("M2", "avss", first_avss, rail[0], lanes["avss"] + 0.3, rail[1])
 
-    axis_stubs(drawing, devices, west)
+    axis_stubs(drawing, devices, west, lanes["avss"])
 
     # arrays
     for sheet in sides.values():
         finger_y = draw_array(sheet, x0, lanes, east)
         sheet.reach("out", east + ISLAND / 2)
 
-    # channel tracks
-    for sheet in sides.values():
+    # channel tracks, the shield as long as the complements beside it
+    for name, sheet in sides.items():
         for net in ("in", "select_n", "select_p"):
             sheet.reach(net, PIN_X)
+        guarded = [x for net in ("phi1b", "phi2") for x in drawing.tracks[(name, net)]]
+        sheet.reach("shield", min(guarded))
+        sheet.reach("shield", max(guarded))
     for (name, net), xs in drawing.tracks.items():
         width = OUT_WIDTH if net == "out" else TRACK_WIDTH
         y = track_y(net)
