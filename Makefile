@@ -9,8 +9,9 @@ KIT      := $(PDK_ROOT)/ihp-sg13g2
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 JOBS     ?= 8
-MAIN_CONFIG := signoff/inicasc.toml
-MAIN_JOBS   := $(shell echo $$(( $(JOBS) - $(words $(CONFIGS)) + 1 )))
+MAIN_CONFIG   := signoff/inicasc.toml
+BLOCK_CONFIGS := $(filter-out $(MAIN_CONFIG),$(CONFIGS))
+MAIN_JOBS     := $(shell echo $$(( $(JOBS) - 1 )))
 DRAWN    := ota_core mdac bias
 
 # schematic files of each drawn cell, children first
@@ -122,17 +123,18 @@ model-check:
 	vvp -n build/model/stage_tb.vvp
 
 # The configurations run at once, each in its own folder, under one limit
-# of JOBS cores: one for each block configuration and the rest for
-# inicasc.toml, which holds most of the runs. Their logs are printed in turn.
+# of JOBS cores: inicasc.toml, which holds most of the runs, on all but one,
+# and the block configurations in turn on the last. Their logs are printed
+# in turn.
 check: test model-check lvs rules
 	@mkdir -p build/signoff
-	@set -u; pids=""; \
-	for config in $(CONFIGS); do \
-		name=$$(basename $$config .toml); \
-		if [ $$config = $(MAIN_CONFIG) ]; then jobs=$(MAIN_JOBS); else jobs=1; fi; \
-		$(SIGNOFF) run -j $$jobs $$config > build/signoff/$$name.log 2>&1 & pids="$$pids $$!"; \
+	@set -u; \
+	$(SIGNOFF) run -j $(MAIN_JOBS) $(MAIN_CONFIG) > build/signoff/$(notdir $(MAIN_CONFIG:.toml=.log)) 2>&1 & main=$$!; \
+	status=0; \
+	for config in $(BLOCK_CONFIGS); do \
+		$(SIGNOFF) run -j 1 $$config > build/signoff/$$(basename $$config .toml).log 2>&1 || status=1; \
 	done; \
-	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	wait $$main || status=1; \
 	for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; cat build/signoff/$$(basename $$config .toml).log; \
 	done; \

@@ -920,14 +920,15 @@ areas reported and binding nothing.
      - NTAIL, CMFB1, INPUT, CMFB2, NCAS1, NCAS2, PCAS2, PCAS1 and PBIAS
        outward from the tail line, one CMFB pair beside them, mirrored
    * - mdac
-     - 113.3 x 106.6 um
-     - 12081 um2
+     - 115.4 x 106.6 um
+     - 12305 um2
      - each side a 4 x 6 grid of 125 fF units, its four Cs and four Cf
        units in common centroid (S F F S over F S S F) inside a ring of 16
        dummies, the N array the mirror of the P array, summing-node plate
        on TopMetal1 with its pin on the east edge, switches on the west,
        lines of the opposite input along the plate tracks that cancel the
-       input switches' own coupling to the plates
+       input switches' own coupling to the plates, avss shields between
+       each clock and its complement
    * - bias
      - 79.1 x 115.0 um
      - 9096 um2
@@ -954,11 +955,14 @@ Every drawn cell passes the checks below.
      - no LU.b or wide-metal spacing violation (``make rules``,
        layout/rules.py)
    * - Coupling of the summing node (mdac)
-     - 7.810 fF to the Cs plates against 7.822 fF to the Cf plates on each
-       side, a ratio error of 0.002 % (extraction of the drawn array)
+     - 7.906 fF to the Cs plates against 7.909 fF to the Cf plates on each
+       side (extraction of the drawn array)
    * - Coupling of the inputs to the plates (mdac)
-     - 0.17 fF to cs and 0.10 fF to cf and the output, own input less the
+     - 0.14 fF to cs and 0.06 fF to cf and the output, own input less the
        opposite one, on each side (extraction of the drawn array)
+   * - Coupling of each clock to its complement (mdac)
+     - at most 2.1 fF, with avss shields between them (extraction of the
+       drawn array)
 
 The drawn cells are shown below (``make plot``). A tall cell is turned by 90
 degrees.

@@ -319,6 +319,16 @@ named.
        drivers' gate capacitance (``make stress``).
      - Two inverters on dvdd, the second with dvdd alone on its gates. The
        code pins then settle within 4.60 ns of phi1e falling at slow_hot.
+   * - MDAC clock complements up to 0.40 V beyond avdd (phi1eb 3.915 V at
+       fast_cold and 3.996 V at ff, 3.6 V, 85 C)
+     - Each complement ran beside its own clock in the first drawing
+       (phi1eb to phi1e 18.6 fF, phi1b to phi1 22.6 fF, phi2b to phi2
+       19.2 fF), and a 0.3 ns clock edge dragged the weakly driven node past
+       the rail before its inverter answered (``make stress``).
+     - avss shields between every clock and its complement in the switch
+       slots, the channel and the axis band, and phi1eb on its own axis row.
+       Each pair is at most 2.1 fF, and the highest MDAC device reads
+       3.661 V at fast_cold and 3.673 V at ff, 3.6 V, 85 C.
    * - Bias: layout script stopped with a type error
      - db.Trans.R90 is a transformation, not a rotation code.
      - The rotation is given as db.Trans(rotation, x, y).
