@@ -67,7 +67,9 @@ save v(dh) v(dl)
 let failed = 0
 
 * Each threshold is bisected over +/-0.25 V around nominal in 10 steps
-* (0.5 mV). A step runs one period and reads the code held at 95 ns.
+* (0.5 mV). A step runs one period and reads the code held at 95 ns. Steps
+* are held to 50 ps, because one mismatch sample at fast_cold stopped on a
+* time step too small at inp while its latch resolved.
 let side = 0
 repeat 2
   if side = 0
@@ -84,7 +86,7 @@ repeat 2
     let negative = 1.6 - level / 2
     alter vinp dc = $&positive
     alter vinn dc = $&negative
-    tran 0.5n 95n
+    tran 0.5n 95n 0 0.05n
     if side = 0
       let code = v(dh)[length(v(dh)) - 1] / code_level
     else
