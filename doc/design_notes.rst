@@ -329,6 +329,15 @@ named.
        slots, the channel and the axis band, and phi1eb on its own axis row.
        Each pair is at most 2.1 fF, and the highest MDAC device reads
        3.661 V at fast_cold and 3.673 V at ff, 3.6 V, 85 C.
+   * - Threshold run voided at fast_cold, sample 20, by "time step too
+       small" at inp
+     - With the route estimates and the code-pin loads in the deck, the
+       first bisection step of that sample collapsed its time step while the
+       latch resolved, 1 ns after the comparator clock rose. ngspice went on
+       and wrote the same thresholds, but signoff voids a run on any error.
+     - The bisection steps are held to 50 ps (bench/threshold.sp). The
+       copied run then completes without error and finds the same two
+       thresholds.
    * - Bias: layout script stopped with a type error
      - db.Trans.R90 is a transformation, not a rotation code.
      - The rotation is given as db.Trans(rotation, x, y).
