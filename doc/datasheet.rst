@@ -28,10 +28,11 @@ StrongARM comparators, whose thresholds lie at +/-0.25 V differential (thp -
 thn), and a transistor decoder that drives the reference switches and the
 code pins. A high level on pd powers the whole stage down (section 12).
 
-The OTA and its CMFB block form the drawn core ota_core (section 11). The
-bias, MDAC, comparators and decoder are delivered as SPICE netlists in
-spice/, one block a file, and are not drawn. The block diagram is given
-below.
+The OTA and its CMFB block form the drawn core ota_core, and the capacitor
+array (mdac) and the bias generator are drawn as well (section 11). The
+comparators and the decoder are delivered as SPICE netlists in spice/, one
+block a file, and are not drawn yet. The code pins leave through drivers on
+a 1.2 V supply dvdd. The block diagram is given below.
 
 ::
 
@@ -309,18 +310,24 @@ figures.
 
 .. include:: characteristics.rst
 
-The figures were made by ``make check`` on a clean clone of commit e682f2e,
-which runs ``signoff run`` on signoff/inicasc.toml and signoff/ota_core.toml.
-The same run on a clean clone of d93bfcb, after documents only, gave the same
-value for every row. Both configurations end SIGNOFF PASS. The open items of the pending list
-(section 13) are the device-stress figures, the full-swing headroom aim and
-the blocks not drawn yet. The rows marked as the project's own hold the
-decision time, the gain at full swing, the power-down current, the wake-up
-time and the model's gain error and settling.
+The figures were made by ``make check`` on a clean clone of commit a8df81e,
+which runs ``signoff run`` on signoff/inicasc.toml, signoff/ota_core.toml,
+signoff/mdac.toml and signoff/bias.toml, and took 52 min 47 s on 8 cores. Every
+configuration ends SIGNOFF PASS. The rows of signoff/inicasc.toml simulate the drawn core, MDAC and bias
+from their extractions, with the comparators and the decoder as schematics
+and the routes between blocks estimated (section 11.1). A block's own
+configuration extracts that block alone. The open items of the pending list
+(section 13) are the device-stress figures, the full-swing headroom aim, the
+comparator and decoder layouts, the stage drawn as one and the back end. The
+rows marked as the project's own hold the decision time, the code-pin delay,
+the gain at full swing, the power-down current, the wake-up time and the
+model's gain error and settling.
 
 The settling of the residue, the amplify-phase loop gain and the CMFB loop
 gain are plotted below. Each plot prints the command, corner, netlist and
-commit of the run that made it.
+commit of the run that made it. The plots were made before the MDAC and the
+bias were drawn, on the extracted core with the other blocks as schematics,
+and were not made again.
 
 .. figure:: plots/settle.png
 
@@ -337,10 +344,11 @@ commit of the run that made it.
    CMFB loop gain by a Tian probe in the phi1 and phi2 states, loop_cm bench
    (extracted core).
 
-The same run prints the figures below, which no row holds. They are taken on
-the extracted core, apart from the CMFB share, which is read from device
-currents and therefore comes from the schematic (``make share``). The noise
-parts are given in section 9.
+The same run prints the figures below, which no row holds. They are taken
+with the core, MDAC and bias extracted, apart from the CMFB share, which is
+read from device currents and therefore comes from the schematic (``make
+share``, before the MDAC and bias were drawn), and the decoder figures, which
+come from the sub-ADC schematic alone. The noise parts are given in section 9.
 
 .. list-table::
    :header-rows: 1
@@ -363,35 +371,35 @@ parts are given in section 9.
      -
    * - Differential output at the start of phi2, worse polarity (settle,
        extracted)
-     - 36.3
-     - 61.8
-     - 60.1
-     - 21.0
-     - 40.9
+     - 33.5
+     - 56.1
+     - 54.8
+     - 19.5
+     - 39.2
      - mV
    * - Amplify-phase loop unity-gain frequency (loop_dm, extracted)
-     - 88.3
-     - 79.4
-     - 98.6
-     - 103.2
-     - 81.1
+     - 85.0
+     - 76.1
+     - 94.9
+     - 99.6
+     - 78.0
      - MHz
    * - CMFB phase margin in phi1 / phi2 (loop_cm, extracted)
-     - 54.2 / 79.6
-     - 56.5 / 82.2
-     - 60.5 / 84.9
-     - 51.6 / 77.6
-     - 46.5 / 75.6
+     - 55.8 / 79.9
+     - 57.9 / 82.5
+     - 61.8 / 85.2
+     - 53.4 / 78.0
+     - 48.5 / 76.0
      - deg
    * - CMFB unity-gain frequency in phi1 / phi2 (loop_cm, extracted)
-     - 64.1 / 29.7
-     - 52.5 / 24.7
-     - 57.4 / 26.2
-     - 78.8 / 36.3
-     - 70.2 / 33.5
+     - 61.3 / 29.0
+     - 50.3 / 24.0
+     - 55.0 / 25.6
+     - 75.1 / 35.4
+     - 67.1 / 32.7
      - MHz
    * - CMFB low-frequency loop gain in phi1 / phi2 (loop_cm, extracted)
-     - 92.7 / 22.6
+     - 92.7 / 22.7
      - 88.1 / 22.8
      - 92.9 / 18.7
      - 94.9 / 22.1
@@ -401,40 +409,56 @@ parts are given in section 9.
        extracted)
      - 85.0 / 85.0
      - 77.4 / 77.4
-     - 88.2 / 88.2
+     - 88.1 / 88.1
      - 87.4 / 87.4
      - 76.8 / 76.8
      - dB
    * - Signed output common-mode offset, mean over the input levels
        (stage, extracted)
-     - -4.6
-     - +7.2
-     - +11.0
-     - -15.2
-     - -4.8
+     - -3.7
+     - +7.4
+     - +11.7
+     - -14.4
+     - -4.1
      - mV
    * - Supply power at the avdd pin (stage, extracted)
      - 2.78
      - 2.49
+     - 2.52
+     - 3.10
      - 2.51
-     - 3.09
-     - 2.50
      - mW
+   * - Supply power at the dvdd pin (stage, extracted)
+     - 0.07
+     - 0.06
+     - 0.05
+     - 0.09
+     - 0.09
+     - uW
+   * - Code pins within 10 % of dvdd after phi1e falls (decision,
+       schematic)
+     - 2.99
+     - 4.60
+     - 4.30
+     - 1.94
+     - 2.77
+     - ns
    * - Select delay from phi2 rising (decision, schematic)
+     - 0.87
+     - 1.21
      - 0.86
-     - 1.20
-     - 0.85
      - 0.62
-     - 1.01
+     - 1.02
      - ns
 
 In phi2 the output common mode also returns to the OTA inputs through Cf,
 so the CMFB's own share of the loop gain is about 20 dB there, while the
 phi1 figure gives the gain that divides a bias imbalance
 (doc/design_notes.rst, section 7). The decision time itself is the row
-decision_time. The code pins settle within 2.64 ns of phi1e falling at
-1 mV of overdrive, which leaves 1.2 ns before phi2 rises at the worst
-corner.
+decision_time. The comparator outputs settle within 1.99 ns of phi1e
+falling at 1 mV of overdrive, which leaves 1.8 ns before phi2 rises at the
+worst corner, and the code pins within 4.60 ns, against the 28.5 ns at which
+the back end samples them.
 
 The pipeline_sndr row takes its figure from the model of section 10, and its
 spectrum is plotted below.
@@ -456,7 +480,7 @@ ranges (run outside CI, section 7).
 
 The mismatch figures below come from 20 fixed-seed samples in the run of
 section 5. The stage figures are those of the output_cm_mismatch row at
-typical, on the extracted core. The threshold figures are those of the
+typical, with the core, MDAC and bias extracted. The threshold figures are those of the
 threshold row at each of the four corners, on the sub-ADC alone
 (schematic).
 
@@ -469,25 +493,29 @@ threshold row at each of the four corners, on the sub-ADC alone
      - Sigma
      - Worst sample
    * - Signed output common-mode offset (typical, extracted)
-     - -5.1 mV
-     - 11.3 mV
-     - 28.82 mV of error at sample 6 (limit 50 mV)
+     - -1.6 mV
+     - 11.4 mV
+     - 26.77 mV of error at sample 20 (limit 50 mV)
    * - Residue offset, referred to the input (typical, extracted)
-     - 0.28 mV
+     - 0.29 mV
      - 1.99 mV
-     - 4.52 mV at the largest
-   * - Decision time of the code pins at 1 mV overdrive (typical,
-       schematic)
-     - 1.907 ns
-     - 0.012 ns
-     - 1.925 ns at sample 7 (limit 3.0 ns)
+     - 4.64 mV at the largest
+   * - Decision time of the comparator outputs at 1 mV overdrive
+       (typical, schematic)
+     - 1.446 ns
+     - 0.015 ns
+     - 1.479 ns at sample 18 (limit 3.0 ns)
+   * - Code-pin delay at 1 mV overdrive (typical, schematic)
+     - 2.996 ns
+     - 0.019 ns
+     - 3.026 ns at sample 16
    * - Upper comparator threshold (typical, schematic)
-     - +246.2 mV
-     - 12.0 mV
+     - +246.3 mV
+     - 12.4 mV
      -
    * - Lower comparator threshold (typical, schematic)
-     - -245.7 mV
-     - 9.4 mV
+     - -245.8 mV
+     - 9.7 mV
      -
    * - Comparator threshold error, worse comparator (schematic)
      -
@@ -498,7 +526,7 @@ threshold row at each of the four corners, on the sub-ADC alone
 The means and sigmas are taken over the samples' printed figures (post.log
 of each sample in the run folder). The threshold sigmas at the other corners
 lie within 0.5 mV of those at typical. The design budget of 9 mV for the
-sigma of the output common mode is not met. The row is met with 21 mV to
+sigma of the output common mode is not met. The row is met with 23 mV to
 spare, and a lower sigma would need larger CMFB mirror, drive and sink
 devices, which cost the CMFB loop phase margin at fast_cold.
 doc/design_notes.rst (section 2) ranks the contributors and lists the
@@ -644,12 +672,14 @@ the stage does not meet the kit's VGS maximum at supplies above 3.3 V.
 signoff/pending lists the exceedance (stress_rating). Every device whose
 gate exceeds 3.3 V is at its rated length or longer.
 
-The stress bench (bench/stress.sp) runs the whole stage with the extracted
-core, ramps every level with avdd from zero over 1 us, and then applies +1 V
-and -1 V full-scale inputs in turn for eight periods. It prints the peak
-Vgs, Vgd and Vds of every MOS device of the stage. The next-stage load is
-not counted. ``make stress`` ran it once on commit 95c587c at two corners
-with the command below.
+The stress bench (bench/stress.sp) runs the whole stage with the core, MDAC
+and bias extracted, ramps every level with avdd and dvdd from zero over 1 us,
+and then applies +1 V and -1 V full-scale inputs in turn for eight periods.
+It prints the peak Vgs, Vgd and Vds of every MOS device of the stage. The
+next-stage load and the standard-cell loads of the code pins are not
+counted. It ran once on the netlists of commit 053a0af (the same extractions
+and decoder as the run of section 5) at two corners with the command below,
+which ``make stress`` runs.
 
 .. code-block:: sh
 
@@ -664,48 +694,55 @@ with the command below.
      - fast_cold (ff, 3.6 V, -40 C)
      - ff, 3.6 V, 85 C
      - Unit
-   * - MOS devices of the stage (extracted core split by fingers)
-     - 372
-     - 372
+   * - MOS devices of the stage (extracted blocks split by fingers)
+     - 457
+     - 457
      -
    * - Devices above 3.3 V
-     - 124
-     - 124
+     - 132
+     - 132
      -
    * - Devices with VGS above 3.3 V
-     - 123
-     - 123
+     - 132
+     - 132
      -
    * - Highest peak
-     - 3.723
-     - 3.719
+     - 3.729
+     - 3.731
      - V
    * - Devices above 3.70 V
-     - 19
-     - 18
+     - 24
+     - 22
      -
    * - Devices above 3.3 V below their rated length
      - 0
      - 0
      -
+   * - Code pins, highest and lowest level (dvdd 1.32 V)
+     - 1.416 / -0.252
+     - 1.386 / -0.209
+     - V
 
-Of the 124 devices above 3.3 V, 114 are in the sub-ADC, 6 in the MDAC clock
-inverters and 4 in the bias (the pd inverter, the start-up pull-up and its
-series switch). The OTA core and CMFB stay below 3.3 V. Most of the 124
-carry the 3.6 V rail with at most 0.1 V of switching overshoot. At fast_cold
-19 comparator and decoder devices peak at 3.701 to 3.723 V for under 1 ns
-at the reset and decision edges, because their nodes are kicked beyond the
-rails. Four recorded attempts on those edges took the highest peak from
-3.913 V to 3.723 V, and the item stays open (stress_overshoot, section 13).
-doc/design_notes.rst (section 4) gives the attempts and the earlier
-schematic runs.
+Of the 132 devices above 3.3 V, 118 are in the sub-ADC, 10 are fingers of the
+MDAC clock inverters and 4 are in the bias (the pd inverter, the start-up
+pull-up and its series switch). The OTA core and CMFB stay below 2.65 V. Most
+of the 132 carry the 3.6 V rail with at most 0.1 V of switching overshoot. At
+fast_cold 24 comparator and decoder devices peak at 3.701 to 3.729 V for
+under 1 ns at the reset and decision edges, because their nodes are kicked
+beyond the rails, and no MDAC or bias device exceeds 3.70 V. Four recorded
+attempts on those edges took the highest peak from 3.913 V to 3.723 V before
+the code-pin buffers moved to dvdd, and the item stays open
+(stress_overshoot, section 13). The code pins rise to 0.10 V above dvdd and
+dip to -0.25 V when both fall together, which the back end's standard-cell
+input sees (code_pin_undershoot, section 13). doc/design_notes.rst (section
+4) gives the attempts and the earlier runs.
 
 9 Noise
 -------
 
 Noise is an estimate from .noise, because ngspice devices are silent in a
-transient. The noise bench (bench/noise.sp) runs the extracted core with the
-bias and MDAC at 85 C. The sampled part is the noise across the sampling
+transient. The noise bench (bench/noise.sp) runs the core, MDAC and bias
+from their extractions at 85 C. The sampled part is the noise across the sampling
 capacitors in the phi1 state, integrated from 10 kHz to 100 GHz. The
 amplify-phase part is the output noise in the phi2 state from 10 kHz to
 10 GHz, referred to the input by the closed-loop gain of two. The figure of
@@ -721,21 +758,21 @@ below for the run of section 5.
      - slow_hot
      - fast_cold
    * - sampled
-     - 97.9 uV
-     - 93.7 uV
-     - 102.8 uV
+     - 96.9 uV
+     - 92.8 uV
+     - 101.6 uV
    * - amplify phase
-     - 90.0 uV
-     - 91.1 uV
-     - 91.4 uV
+     - 87.6 uV
+     - 88.7 uV
+     - 89.0 uV
    * - total (noise row)
-     - 133.0 uV
-     - 130.7 uV
-     - 137.6 uV
+     - 130.6 uV
+     - 128.4 uV
+     - 135.0 uV
 
-The worst total, 137.6 uV at fast_cold, is well inside the specification's
+The worst total, 135.0 uV at fast_cold, is well inside the specification's
 250 uV. slow_cold was not run, since at 85 C it is the slow_hot corner. At
-27 C the model bench reads 120.9 uV at typical (section 10).
+27 C the model bench reads 118.7 uV at typical (section 10).
 
 .. figure:: plots/noise.png
 
@@ -763,7 +800,7 @@ constant of the tail of the transistor step. The outputs are shorted whenever ph
 every step starts from zero. The noise figure is an estimate from .noise.
 
 Every parameter is taken from a block deck at the corner of the run, with
-the extracted core, by the model bench (``python3 -m inicasc.model``).
+the core, MDAC and bias extracted, by the model bench (``python3 -m inicasc.model``).
 doc/design_notes.rst (section 5) gives the reading of each. The amplify
 loop loads the OTA below its pole, so the open-loop gain is read from the
 loop gain and lies below the 87.51 dB of the OTA alone (ota_gain). The values at
@@ -778,11 +815,11 @@ typical, from the model bench in the run of section 5, are given below.
      - Unit
      - Source deck
    * - OPEN_LOOP_GAIN_DB
-     - 84.30
+     - 84.34
      - dB
      - loop_dm.sp, loop gain at 1 kHz over FEEDBACK_FACTOR
    * - FEEDBACK_FACTOR
-     - 0.4051
+     - 0.4049
      -
      - loop_dm.sp, current-probe run at 1 MHz
    * - CAP_RATIO
@@ -790,27 +827,27 @@ typical, from the model bench in the run of section 5, are given below.
      -
      - dac_gain.sp, with the loop gain of loop_dm.sp
    * - LINEAR_TAU_NS
-     - 2.184
+     - 2.235
      - ns
      - settle.sp, fitted to the error from 2 % to 0.1 %, slower polarity
    * - SLEW_V_PER_NS
-     - 0.185
+     - 0.178
      - V/ns
      - settle.sp, slower polarity
    * - DELAY_NS
-     - 0.30
+     - 0.18
      - ns
      - settle.sp
    * - THRESHOLD_HIGH_V, THRESHOLD_LOW_V
-     - +246.3, -246.3
+     - +246.8, -246.8
      - mV
      - threshold.sp, nominal devices
    * - NOISE_UV
-     - 120.8
+     - 118.7
      - uV
      - noise.sp at 27 C (estimate)
    * - OFFSET_MV
-     - 0.0000
+     - -0.027
      - mV
      - the stage at 0 V input, nominal devices
 
@@ -828,32 +865,32 @@ section 5).
      - Limit
    * - Largest residue difference, model against transistors
        (model_agreement)
-     - 0.125
+     - 0.218
      - mV
      - at most 1
    * - Settling time of the model's 1 V step against the transistors'
        (model_settling, a row of this project), typical / slow_hot
-     - 0.52 / 0.08
+     - 0.61 / 0.03
      - %
      - at most 10
    * - Residue gain-of-two error of the model (model_gain_error, a row of
        this project)
-     - 0.0150
+     - 0.0156
      - %
      - at most 0.15
    * - Settling of a 1 V step to 0.05 %, model / transistors, typical
-     - 18.14 / 18.24
+     - 18.50 / 18.61
      - ns
      -
    * - The same at slow_hot
-     - 24.54 / 24.56
+     - 24.90 / 24.91
      - ns
      -
 
 The model is settled at the read instant, so the agreement rests on its
 static terms, and model_settling compares the steps themselves. The loop's
-unity-gain frequency (88.3 MHz at typical) would give a time constant of
-1.80 ns, while the tail of the transistor step falls with 2.18 ns, so the
+unity-gain frequency (85.0 MHz at typical) would give a time constant of
+1.87 ns, while the tail of the transistor step falls with 2.24 ns, so the
 model takes the measured one.
 
 A 10-bit pipeline of seven 1.5-bit stage models and a 3-bit flash, with
@@ -873,11 +910,11 @@ plotted in section 5.
      - Unit
      - Limit
    * - SNDR (pipeline_sndr)
-     - 61.15
+     - 61.16
      - dB
      - at least 57 (stretch)
    * - SFDR
-     - 82.7
+     - 82.6
      - dB
      -
    * - ENOB
@@ -1108,12 +1145,16 @@ wake_up at the five corners) and from one crossing run.
      - Value
      - Run
    * - avdd current with pd high, worst of the five corners
-     - 0.024 uA at fast_hot
+     - 0.023 uA at fast_hot
+     - the CI run of section 5
+   * - dvdd current with pd high, worst of the five corners
+     - 0.45 nA at fast_hot
      - the CI run of section 5
    * - avdd current with pd high at ff, 3.6 V, 85 C, bcs passives
      - 0.026 uA
      - ``signoff sim bench/crossings.toml powerdown --corner
-       fast_hot_high``, commit 18d93e2
+       fast_hot_high``, commit 18d93e2, before the MDAC and bias were
+       drawn
    * - ibias pin voltage in power-down at ff, 3.6 V, 85 C
      - 19.3 mV
      - the same run
@@ -1142,9 +1183,10 @@ section 10).
 13 Pending rows
 ---------------
 
-signoff/pending lists what is open. Every row of signoff/inicasc.toml is met
-in the run of section 5. The open items are the device-stress figures, the
-full-swing headroom aim and the blocks that are not drawn yet.
+signoff/pending lists what is open. Every row of the four configurations is
+met in the run of section 5. The open items are the device-stress figures,
+the full-swing headroom aim, the blocks that are not drawn yet and the parts
+that are not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -1153,21 +1195,32 @@ full-swing headroom aim and the blocks that are not drawn yet.
    * - Key
      - State
    * - stress_overshoot
-     - At fast_cold 19 comparator and decoder devices peak at 3.701 to
-       3.723 V for under 1 ns at the reset and decision edges, against
+     - At fast_cold 24 comparator and decoder devices peak at 3.701 to
+       3.729 V for under 1 ns at the reset and decision edges, against
        3.70 V (the 3.6 V rail plus 0.1 V of switching overshoot). It stays
-       open after four recorded attempts with its best figure, 3.723 V
-       (section 8).
+       open after four recorded attempts with its best figure (section 8).
    * - stress_rating
      - At the specification's 3.6 V every rail-to-rail gate exceeds the
-       kit's VGS maximum of 3.3 V: 124 devices above 3.3 V, highest peak
-       3.723 V (section 8). Out of reach within the specification's supply
+       kit's VGS maximum of 3.3 V: 132 devices above 3.3 V, highest peak
+       3.729 V (section 8). Out of reach within the specification's supply
        range.
+   * - code_pin_undershoot
+     - The code pins dip to -0.25 V at fast_cold when both fall together
+       (section 8). No attempt yet.
+   * - ci_time
+     - The final clean-clone run took longer than the 45 minutes past which
+       benches are to be shortened (section 5 and the README).
    * - headroom_swing
      - At +/-1 V differential output the least stack margin above Vdsat is
        39, -35, 51, 37 and 18 mV at typical, slow_hot, slow_cold, fast_cold
        and fast_hot, against 50 mV, after three recorded attempts on pcas2.
        The open-loop gain at that swing meets its row (dc_gain_swing).
-   * - mdac, strongarm, bias, decoder
+   * - strongarm, decoder
      - Not drawn yet. Each gets its layout script, LVS, rule check, layout
-       key and a configuration with its locked limits file.
+       key and a configuration with its locked limits file. Until then the
+       comparators and the decoder with its code-pin buffers are simulated
+       from their schematics.
+   * - stage, backend
+     - Not built yet: the stage drawn as one macro with its abstract and its
+       locked settling row on the whole extraction, and the digital
+       error-correction back end with its flow.

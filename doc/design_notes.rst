@@ -1710,6 +1710,11 @@ with 40 fF more on each output had shown.
      - 48.38 deg
      - 76.00 deg
      - 67.2 MHz
+   * - the same with the final MDAC (input cancellation and clock
+       shields), clean-clone CI run of a8df81e
+     - 48.45 deg
+     - 76.00 deg
+     - 67.1 MHz
 
 The code pins dh and dl leave the decoder through two inverters each on
 dvdd. The first takes the avdd-level logic node, and its PMOS with the gate

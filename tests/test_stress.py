@@ -88,24 +88,27 @@ xn       y      a      vss    vss    sg13_lv_nmos w=0.74u l=0.13u ng=1
 """
 
 
-# A thin-oxide standard cell loads a pin outside the IP, and is passed over
-# there, while one inside the IP fails, since the hv rating does not hold.
-def test_thin_cell_outside_the_ip(folder):
+def with_thin_cell(folder, line):
+    """The case netlist with a thin-oxide inverter in place of one instance."""
     with open(folder / "stress_cells.spice", "a") as cells:
         cells.write(THIN_CELL)
     run = folder / "run.sp"
-    run.write_text(run.read_text().replace("xload    out    nl     avdd   0      inverter",
-                                           "xload    out    nl     avdd   0      thin_inverter"))
+    text = run.read_text()
+    assert line in text
+    run.write_text(text.replace(line, line.rsplit(" ", 1)[0] + " thin_inverter"))
+    return run
+
+
+# A thin-oxide standard cell loads a pin outside the IP, and is passed over
+# there, while one inside the IP fails, since the hv rating does not hold.
+def test_thin_cell_outside_the_ip(folder):
+    run = with_thin_cell(folder, "xload    out    nl     avdd   0      inverter")
     names = [device.name for device in stress.devices(run, under="xdut")]
     assert sorted(names) == sorted(EXPECTED)
 
 
 def test_thin_cell_inside_the_ip(folder):
-    with open(folder / "stress_cells.spice", "a") as cells:
-        cells.write(THIN_CELL)
-    run = folder / "run.sp"
-    run.write_text(run.read_text().replace("xdut     in     out    avdd   0      buffer",
-                                           "xdut     in     out    avdd   0      thin_inverter"))
+    run = with_thin_cell(folder, "xdut     in     out    avdd   0      buffer")
     with pytest.raises(MeasurementError, match="thin-oxide device inside the IP"):
         stress.devices(run, under="xdut")
 

@@ -23,76 +23,81 @@ inicasc is the first-stage residue amplifier of a 10-bit, 10 MS/s pipeline ADC o
 
 The datasheet, doc/datasheet.rst, gives the stage's pins, conditions, timing and characteristics at every corner, with plots, and doc/porting.rst gives each change from the reference design and its reason.
 
-The OTA and CMFB core (ota_core) is drawn by layout/ota_core.py and passes the kit's KLayout DRC deck with zero errors, the LVS of `signoff run` (Magic and Netgen) and the kit's KLayout LVS deck (`make lvs`). The project's own rule script (`make rules`) finds no LU.b or wide-metal spacing violation. The core measures 57.9 x 208.0 um (ota_core.area_um2 = 12035, reported and not binding).
+Three blocks are drawn, each by a short klayout.db script with the kit's PCells: the OTA and CMFB core (layout/ota_core.py, 57.9 x 208.0 um), the capacitor array with its switches (layout/mdac.py, 115.4 x 106.6 um) and the bias generator (layout/bias.py, 79.1 x 115.0 um). Each passes the kit's KLayout DRC deck with zero errors, the LVS of `signoff run` (Magic and Netgen) and the kit's KLayout LVS deck (`make lvs`), and the project's own rule script (`make rules`) finds no LU.b or wide-metal spacing violation in any of them. Areas are reported and bind nothing (doc/datasheet.rst, section 11).
 
-Every transistor row of signoff/inicasc.toml simulates the extracted core (Magic, capacitance only) with the bias, MDAC, comparators and decoder as schematics. The column Netlist says so: "extracted core" means ota_core from its layout and the other blocks from their SPICE netlists, and "model" means model/stage.sv in Icarus with its parameters taken from block benches at the same corner. The figures below were made by `.ci/run` on a clean clone of commit e682f2e (`make check`, with `signoff run signoff/inicasc.toml` and `signoff run signoff/ota_core.toml`), which took 49 min 0 s on 8 cores (exit 0) while other runs shared the machine. `.ci/run` on a clean clone of d93bfcb (documents and one comment after e682f2e) gave the same value for every row, a characteristics table identical to doc/characteristics.rst, and took 28 min 26 s alone on 8 cores (exit 0), against the 30 minutes aimed at. Both configurations end SIGNOFF PASS. Every row without named corners runs at five corners: typical, slow_hot, slow_cold, fast_cold and fast_hot (ff, 3.0 V, 85 C, bcs passives). Figures are in the unit of their limit, and the worst corner is given where the row covers several. The threshold row holds 20 fixed-seed mismatch samples at each of its four corners, and output_cm_mismatch and decision_time_mismatch 20 at typical. Rows marked "own row" are the project's, in signoff/inicasc.toml. Every residue figure is read 0.1 ns before the next stage's phi2e falls, the instant at which the next stage holds the residue (doc/datasheet.rst, section 4).
+Every transistor row of signoff/inicasc.toml simulates the three drawn blocks from their extractions (Magic, capacitance only), with the comparators and the decoder as schematics and the routes between blocks estimated from a floorplan (spice/wires.spice, doc/datasheet.rst, section 11.1). The column Netlist says so: "extracted core, MDAC and bias" means ota_core, mdac and bias from their layouts and the other blocks from their SPICE netlists, "CELL extracted" a block's own configuration, where that block alone is extracted, "schematic (sub-ADC alone)" the comparators and decoder from their netlists without the other blocks, and "model" means model/stage.sv in Icarus with its parameters taken from block benches at the same corner. The figures below were made by `.ci/run` on a clean clone of commit a8df81e (`make check`, with `signoff run` on signoff/inicasc.toml, signoff/ota_core.toml, signoff/mdac.toml and signoff/bias.toml), which took 52 min 47 s on 8 cores (exit 0). Every configuration ends SIGNOFF PASS. Every row without named corners runs at five corners: typical, slow_hot, slow_cold, fast_cold and fast_hot (ff, 3.0 V, 85 C, bcs passives). Figures are in the unit of their limit, and the worst corner is given where the row covers several. The threshold row holds 20 fixed-seed mismatch samples at each of its four corners, and output_cm_mismatch and decision_time_mismatch 20 at typical. Rows marked "own row" are the project's, in signoff/inicasc.toml. Every residue figure is read 0.1 ns before the next stage's phi2e falls, the instant at which the next stage holds the residue (doc/datasheet.rst, section 4).
 
 | Row | Figure | Limit | Typical | Worst corner | Netlist | State |
 |---|---|---|---|---|---|---|
-| settling (ota_core.toml) | settle.t_settle_ns | at most 40 ns | 18.24 | 24.56 at slow_hot | extracted core | met |
-| function_typical | stage.residue_error_lsb | at most 1 LSB | 0.0681 | 0.0681 at typical | extracted core | met |
-| function | stage.residue_error_lsb | at most 1 LSB | 0.0681 | 0.0989 at fast_cold | extracted core | met |
-| settling | settle.t_settle_ns | at most 40 ns | 18.24 | 24.56 at slow_hot | extracted core | met |
-| phase_margin | loop_dm.pm_deg | at least 60 deg | 92.07 | 89.40 at fast_cold | extracted core | met |
-| cmfb_phase_margin | loop_cm.pm_deg | at least 45 deg | 54.21 | 46.51 at fast_hot | extracted core | met |
-| gain_error | stage.gain_error_pct | at most 0.15 % | 0.0215 | 0.0320 at fast_hot | extracted core | met |
-| output_cm | stage.cm_error_mv | at most 50 mV | 6.69 | 17.32 at fast_cold | extracted core | met |
-| output_cm_mismatch | stage.cm_error_mv | at most 50 mV | 28.82 (20 samples) | 28.82 at sample 6 | extracted core | met |
+| settling (ota_core.toml) | settle.t_settle_ns | at most 40 ns | 18.27 | 24.58 at slow_hot | ota_core extracted | met |
+| gain_error (mdac.toml) | stage.gain_error_pct | at most 0.15 % | 0.02521 | 0.03397 at fast_hot | mdac extracted | met |
+| settling (bias.toml) | settle.t_settle_ns | at most 40 ns | 18.17 | 24.52 at slow_hot | bias extracted | met |
+| function_typical | stage.residue_error_lsb | at most 1 LSB | 0.07433 | 0.07433 at typical | extracted core, MDAC and bias | met |
+| function | stage.residue_error_lsb | at most 1 LSB | 0.07433 | 0.1084 at fast_cold | extracted core, MDAC and bias | met |
+| settling | settle.t_settle_ns | at most 40 ns | 18.61 | 24.91 at slow_hot | extracted core, MDAC and bias | met |
+| phase_margin | loop_dm.pm_deg | at least 60 deg | 91.98 | 89.39 at fast_cold | extracted core, MDAC and bias | met |
+| cmfb_phase_margin | loop_cm.pm_deg | at least 45 deg | 55.78 | 48.45 at fast_hot | extracted core, MDAC and bias | met |
+| gain_error | stage.gain_error_pct | at most 0.15 % | 0.02439 | 0.03334 at fast_hot | extracted core, MDAC and bias | met |
+| output_cm | stage.cm_error_mv | at most 50 mV | 5.862 | 16.50 at fast_cold | extracted core, MDAC and bias | met |
 | threshold | threshold.error_mv | at most 100 mV | 35.40 (20 samples) | 35.89 at slow_hot sample 19 | schematic (sub-ADC alone) | met |
-| noise | noise.vn_in_uv | at most 250 uV | 132.95 | 137.53 at fast_cold, 85 C | extracted core | met (estimate) |
-| power | stage.power_mw | at most 4 mW | 2.777 | 2.777 at typical | extracted core | met |
-| startup | startup.cm_error_mv | at most 50 mV | 1.89 | 11.18 at slow_cold | extracted core | met |
-| model_agreement | model.residue_error_mv | at most 1 mV | 0.125 | 0.125 at typical | model against extracted core | met |
-| model_gain_error (own row) | model.gain_error_pct | at most 0.15 % | 0.0150 | 0.0150 at typical | model | met |
-| model_settling (own row) | model.settling_error_pct | at most 10 % | 0.52 | 0.52 at typical (0.08 at slow_hot) | model against extracted core | met |
-| decision_time (own row) | decision.t_decide_ns | at most 3.0 ns | 1.910 | 2.643 at slow_hot | schematic (sub-ADC alone) | met |
-| decision_time_mismatch (own row) | decision.t_decide_ns | at most 3.0 ns | 1.925 (20 samples) | 1.925 at sample 7 | schematic (sub-ADC alone) | met |
-| dc_gain_swing (own row) | ota_gain.gain_swing_db | at least 73 dB | 84.96 | 76.80 at fast_hot | extracted core | met |
-| pd_current (own row) | powerdown.i_avdd_ua | at most 1 uA | 0.0090 | 0.0243 at fast_hot | extracted core | met |
-| wake_up (own row) | wake.t_wake_ns | at most 1000 ns | 296.2 | 396.2 at slow_hot | extracted core | met |
-| pipeline_sndr | pipeline.sndr_db | at least 57 dB (stretch) | 61.15 | 61.15 at typical | model | met (stretch) |
-| dc_gain | ota_gain.gain_db | at least 80 dB (stretch) | 87.51 | 81.90 at fast_hot | extracted core | met (stretch) |
+| noise | noise.vn_in_uv | at most 250 uV | 130.6 | 135.0 at fast_cold temp=85 | extracted core, MDAC and bias | met (estimate) |
+| power | stage.power_mw | at most 4 mW | 2.783 | 2.783 at typical | extracted core, MDAC and bias | met |
+| startup | startup.cm_error_mv | at most 50 mV | 1.929 | 11.20 at slow_cold | extracted core, MDAC and bias | met |
+| model_agreement | model.residue_error_mv | at most 1 mV | 0.2177 | 0.2177 at typical | model against extracted core, MDAC and bias | met |
+| pipeline_sndr | pipeline.sndr_db | at least 57 dB (stretch) | 61.16 | 61.16 at typical | model | met (stretch) |
+| dc_gain | ota_gain.gain_db | at least 80 dB (stretch) | 87.51 | 81.90 at fast_hot | extracted core, MDAC and bias | met (stretch) |
+| output_cm_mismatch | stage.cm_error_mv | at most 50 mV | 26.77 (20 samples) | 26.77 at typical sample 20 | extracted core, MDAC and bias | met |
+| model_gain_error (own row) | model.gain_error_pct | at most 0.15 % | 0.01559 | 0.01559 at typical | model | met |
+| model_settling (own row) | model.settling_error_pct | at most 10 % | 0.6061 | 0.6061 at typical | model against extracted core, MDAC and bias | met |
+| decision_time (own row) | decision.t_decide_ns | at most 3 ns | 1.445 | 1.990 at slow_hot | schematic (sub-ADC alone) | met |
+| decision_time_mismatch (own row) | decision.t_decide_ns | at most 3 ns | 1.479 (20 samples) | 1.479 at typical sample 18 | schematic (sub-ADC alone) | met |
+| code_delay (own row) | decision.t_code_ns | at most 20 ns | 2.992 | 4.603 at slow_hot | schematic (sub-ADC alone) | met |
+| dc_gain_swing (own row) | ota_gain.gain_swing_db | at least 73 dB | 84.96 | 76.80 at fast_hot | extracted core, MDAC and bias | met |
+| pd_current (own row) | powerdown.i_avdd_ua | at most 1 uA | 0.008212 | 0.02332 at fast_hot | extracted core, MDAC and bias | met |
+| wake_up (own row) | wake.t_wake_ns | at most 1000 ns | 296.2 | 396.2 at slow_hot | extracted core, MDAC and bias | met |
 
-The model bench prints the stage model's parameters, each from a block bench at typical: open-loop gain 84.30 dB as the amplify loop loads the OTA (loop_dm, against 87.51 dB for the OTA alone in ota_gain), feedback factor 0.4051 (loop_dm), Cs/Cf 1.000 (dac_gain), slew rate 0.185 V/ns, delay 0.30 ns and a tail time constant of 2.18 ns (settle, where the loop's unity-gain frequency of 88.3 MHz would give 1.80 ns), thresholds +246.3 and -246.3 mV (threshold, nominal devices), input-referred noise 120.8 uV at 27 C (noise, estimate) and a residue offset of 0.0000 mV (the stage's own nominal run at 0 V). The model settles a 1 V step to 0.05 % in 18.14 ns against 18.24 ns on the transistors at typical, and in 24.54 ns against 24.56 ns at slow_hot. The pipeline of seven 1.5-bit stage models and a 3-bit flash reads an SFDR of 82.7 dB and an ENOB of 9.87 bits at 0.9985 MHz and -0.5 dBFS. `make linearity` (outside CI, on commit 3ce3145, a code-density run of 2^20 samples with the parameters of the pipeline bench at typical) gives a DNL of -0.044 to +0.034 LSB and an INL of -0.060 to +0.059 LSB with no missing code.
+The model bench prints the stage model's parameters, each from a block bench at typical: open-loop gain 84.34 dB as the amplify loop loads the OTA (loop_dm, against 87.51 dB for the OTA alone in ota_gain), feedback factor 0.4049 (loop_dm), Cs/Cf 1.000 (dac_gain), slew rate 0.178 V/ns, delay 0.18 ns and a tail time constant of 2.24 ns (settle, where the loop's unity-gain frequency of 85.0 MHz would give 1.87 ns), thresholds +246.8 and -246.8 mV (threshold, nominal devices), input-referred noise 118.7 uV at 27 C (noise, estimate) and a residue offset of -0.027 mV (the stage's own nominal run at 0 V). The model settles a 1 V step to 0.05 % in 18.50 ns against 18.61 ns on the transistors at typical, and in 24.90 ns against 24.91 ns at slow_hot. The pipeline of seven 1.5-bit stage models and a 3-bit flash reads an SFDR of 82.6 dB and an ENOB of 9.87 bits at 0.9985 MHz and -0.5 dBFS. `make linearity` (outside CI, on commit 3ce3145, a code-density run of 2^20 samples with the parameters of the pipeline bench at typical, before the MDAC and bias were drawn) gives a DNL of -0.044 to +0.034 LSB and an INL of -0.060 to +0.059 LSB with no missing code.
 
-The review findings need some figures that no row holds. They are printed by the same benches in the same run and are given below by corner, on the extracted core, apart from the CMFB share, which is read from device currents on the schematic (`make share`, run once on commit 1474c6d, four corners).
+The review findings need some figures that no row holds. They are printed by the same benches in the same run and are given below by corner, with the core, MDAC and bias extracted, apart from the CMFB share, which is read from device currents on the schematic (`make share`, run once on commit 1474c6d, four corners, before the MDAC and bias were drawn).
 
 | Figure | typical | slow_hot | slow_cold | fast_cold | fast_hot |
 |---|---|---|---|---|---|
 | CMFB share of the tail current, schematic (`make share`) | 0.313 | 0.307 | 0.317 | 0.322 | not run |
-| differential output at the start of phi2, worse polarity (settle) | 36.3 mV | 61.8 mV | 60.1 mV | 21.0 mV | 40.9 mV |
-| amplify-phase loop unity-gain frequency (loop_dm) | 88.3 MHz | 79.4 MHz | 98.6 MHz | 103.2 MHz | 81.1 MHz |
-| CMFB margin in phi1 / phi2 (loop_cm) | 54.2 / 79.6 deg | 56.5 / 82.2 deg | 60.5 / 84.9 deg | 51.6 / 77.6 deg | 46.5 / 75.6 deg |
-| CMFB unity-gain frequency in phi1 / phi2 (loop_cm) | 64.1 / 29.7 MHz | 52.5 / 24.7 MHz | 57.4 / 26.2 MHz | 78.8 / 36.3 MHz | 70.2 / 33.5 MHz |
-| CMFB low-frequency loop gain in phi1 / phi2 (loop_cm) | 92.7 / 22.6 dB | 88.1 / 22.8 dB | 92.9 / 18.7 dB | 94.9 / 22.1 dB | 88.4 / 25.5 dB |
+| differential output at the start of phi2, worse polarity (settle) | 33.5 mV | 56.1 mV | 54.8 mV | 19.5 mV | 39.2 mV |
+| amplify-phase loop unity-gain frequency (loop_dm) | 85.0 MHz | 76.1 MHz | 94.9 MHz | 99.6 MHz | 78.0 MHz |
+| CMFB margin in phi1 / phi2 (loop_cm) | 55.8 / 79.9 deg | 57.9 / 82.5 deg | 61.8 / 85.2 deg | 53.4 / 78.0 deg | 48.5 / 76.0 deg |
+| CMFB unity-gain frequency in phi1 / phi2 (loop_cm) | 61.3 / 29.0 MHz | 50.3 / 24.0 MHz | 55.0 / 25.6 MHz | 75.1 / 35.4 MHz | 67.1 / 32.7 MHz |
+| CMFB low-frequency loop gain in phi1 / phi2 (loop_cm) | 92.7 / 22.7 dB | 88.1 / 22.8 dB | 92.9 / 18.7 dB | 94.9 / 22.1 dB | 88.4 / 25.5 dB |
 | open-loop gain at +1 V / -1 V differential output (ota_gain) | 84.96 / 84.96 dB | 77.40 / 77.40 dB | 88.15 / 88.15 dB | 87.39 / 87.39 dB | 76.80 / 76.81 dB |
-| sampled / amplify-phase noise at 85 C, input-referred (noise) | 97.9 / 89.9 uV | 93.7 / 91.0 uV | not run | 102.8 / 91.3 uV | not run |
-| signed output common-mode offset, mean over the levels (stage) | -4.6 mV | +7.2 mV | +11.0 mV | -15.2 mV | -4.8 mV |
-| supply power at the avdd pin (stage) | 2.78 mW | 2.49 mW | 2.51 mW | 3.09 mW | 2.50 mW |
-| select delay from phi2 rising (decision) | 0.86 ns | 1.20 ns | 0.85 ns | 0.62 ns | 1.01 ns |
+| sampled / amplify-phase noise at 85 C, input-referred (noise) | 96.9 / 87.6 uV | 92.8 / 88.7 uV | not run | 101.6 / 89.0 uV | not run |
+| signed output common-mode offset, mean over the levels (stage) | -3.7 mV | +7.4 mV | +11.7 mV | -14.4 mV | -4.1 mV |
+| supply power at the avdd pin / at the dvdd pin (stage) | 2.78 mW / 0.07 uW | 2.49 mW / 0.06 uW | 2.52 mW / 0.05 uW | 3.10 mW / 0.09 uW | 2.51 mW / 0.09 uW |
+| code pins within 10 % of dvdd after phi1e falls (decision) | 2.99 ns | 4.60 ns | 4.30 ns | 1.94 ns | 2.77 ns |
+| select delay from phi2 rising (decision) | 0.87 ns | 1.21 ns | 0.86 ns | 0.62 ns | 1.02 ns |
 | ibias pin voltage in power-down (powerdown) | 18.0 mV | 24.9 mV | 15.5 mV | 12.5 mV | 21.4 mV |
+| dvdd current in power-down (powerdown) | 0.043 nA | 0.009 nA | 0.004 nA | 0.192 nA | 0.445 nA |
 
-Over the 20 mismatch samples at typical the signed output common-mode offset has a mean of -5.1 mV and a sigma of 11.3 mV, and the residue offset, referred to the input, a mean of 0.28 mV and a sigma of 1.99 mV (extracted core, from the samples of the same run). The design budget of 9 mV for that sigma is not met, and doc/design_notes.rst (section 2) gives the ranking of contributors and the attempts. In phi2 the output common mode also returns to the OTA inputs through Cf, so the CMFB's own share of the loop gain reads about 20 dB there, while the phi1 figure gives the gain that divides a bias imbalance (doc/design_notes.rst, section 7).
+Over the 20 mismatch samples at typical the signed output common-mode offset has a mean of -1.6 mV and a sigma of 11.4 mV, and the residue offset, referred to the input, a mean of 0.29 mV and a sigma of 1.99 mV (core, MDAC and bias extracted, from the samples of the same run). The design budget of 9 mV for that sigma is not met, and doc/design_notes.rst (section 2) gives the ranking of contributors and the attempts. In phi2 the output common mode also returns to the OTA inputs through Cf, so the CMFB's own share of the loop gain reads about 20 dB there, while the phi1 figure gives the gain that divides a bias imbalance (doc/design_notes.rst, section 7).
 
 Noise is an estimate from .noise, since ngspice devices are silent in a transient. The transient benches keep ngspice's transient fallback for the operating point (a 30 us run with a 2 us supply ramp) for a corner where Newton fails. The static AC states start Newton from nodesets on the summing nodes and outputs, because a transient fallback leaves the 1 GH bias inductors off their DC state.
 
 The next stage samples on its own early phase phi2e, 1 ns before phi2 falls, so the residue that it holds is frozen while this stage's loop is still closed (review U1). `make held` (commit 65e83dd) shows the held residue within 0.21 mV of the output at the read instant for +/-1 V at slow_hot and fast_cold (doc/design_notes.rst, section 6). The following stage must open its summing switch at least 1 ns before phi2 falls.
 
-The code pins follow the comparator decisions, so dh dl reads 11, 01 and 00 for D = +1, 0 and -1. The stage bench reads both pins at every level, so a wrong or invalid code fails the function rows. They are held from the decision until the next one and are not gated by phi2. The decision bench (bench/decision.sp) finds each comparator's own threshold in the run and drives it with 1 mV of overdrive on both sides after a period of the opposite decision. The code pins settle within 2.64 ns of phi1e falling at slow_hot, the worst corner, against the 3.8 ns before phi2 rises.
+The code pins follow the comparator decisions, so dh dl reads 11, 01 and 00 for D = +1, 0 and -1. They swing on dvdd (1.2 V, 1.08 V at the slow corners and 1.32 V at the fast ones) for a back end of the kit's 1.2 V standard cells, which has no level shifter: each pin leaves the decoder through two inverters of sg13_hv devices on dvdd, the first taking avdd levels on its gates and the second dvdd alone, and every bench loads it with an sg13g2_inv_1 input on a 1.2 V logic supply. The stage bench reads both pins against dvdd at every level, so a wrong or invalid code fails the function rows. They are held from the decision until the next one and are not gated by phi2. The decision bench (bench/decision.sp) finds each comparator's own threshold in the run and drives it with 1 mV of overdrive on both sides after a period of the opposite decision. decision_time times the comparator outputs qh and ql, which set the selects before phi2 rises 3.8 ns after phi1e falls, and code_delay the code pins, which the back end samples 28.5 ns after phi1e falls. The power row adds the dvdd power to the avdd power.
 
 pcas2 now follows pcas1 through a follower, a diode and an rppd drop (review U2). The open-loop gain at +/-1 V differential output holds 76.8 dB or more (dc_gain_swing). The aim of 50 mV above Vdsat for every stack device at +/-1 V output is not met: `make headroom` (commit 95c587c) gives a least stack margin of 39, -35, 51, 37 and 18 mV at the five corners after three recorded attempts on pcas2, and the item stays in signoff/pending (headroom_swing) with what would close it (doc/design_notes.rst, section 8).
 
-A high level on pd powers the stage down with the clocks stopped in the sampling state. The avdd current then reads 0.024 uA at most over the five corners and 0.026 uA at ff, 3.6 V, 85 C (crossing run on commit 18d93e2). The ibias current keeps flowing into its pin and is shunted to avss. From pd falling with the clocks running, the stage converts within 1 LSB at its operating current within 396 ns (doc/datasheet.rst, section 12). A power-down with the clocks running is not supported.
+A high level on pd powers the stage down with the clocks stopped in the sampling state. The avdd current then reads 0.023 uA at most over the five corners (fast_hot), and the dvdd current 0.45 nA at most. At ff, 3.6 V, 85 C the avdd current read 0.026 uA in a crossing run on commit 18d93e2, before the MDAC and bias were drawn. The ibias current keeps flowing into its pin and is shunted to avss. From pd falling with the clocks running, the stage converts within 1 LSB at its operating current within 396 ns (doc/datasheet.rst, section 12). A power-down with the clocks running is not supported.
 
-The crossings of the ranges were run once outside CI on commit 1474c6d (`make crossings`), and doc/design_notes.rst (section 3) holds their figures. Their crossing ff, 3.0 V, 85 C is now the corner fast_hot of every row, and the other three were not run again after this round of changes. The device stress was run on the extracted core on commit 95c587c at fast_cold and at ff, 3.6 V, 85 C (`make stress`). At the specification's 3.6 V every gate that swings rail to rail exceeds the VGS maximum of 3.3 V that the SG13G2 process specification (HV-NMOS and HV-PMOS tables) gives: 124 devices are above 3.3 V, with a highest peak of 3.723 V at fast_cold and 3.719 V at ff, 3.6 V, 85 C. None of them is below its rated length, and the OTA core stays below 2.65 V. The exceedance is out of reach within the specification's supply range and is listed in signoff/pending (stress_rating). 19 comparator and decoder devices peak above the 3.70 V aimed at for the switching overshoot (stress_overshoot, four recorded attempts).
+The crossings of the ranges were run once outside CI on commit 1474c6d (`make crossings`), before the MDAC and bias were drawn, and doc/design_notes.rst (section 3) holds their figures. Their crossing ff, 3.0 V, 85 C is now the corner fast_hot of every row, and the other three were not run again. The device stress was run with the core, MDAC and bias extracted, on the netlists of commit 053a0af (the same extractions and decoder as a8df81e), at fast_cold and at ff, 3.6 V, 85 C (`signoff sim bench/crossings.toml stress`, the command of `make stress`). At the specification's 3.6 V every gate that swings rail to rail exceeds the VGS maximum of 3.3 V that the SG13G2 process specification (HV-NMOS and HV-PMOS tables) gives: 132 devices are above 3.3 V at both corners, with a highest peak of 3.729 V at fast_cold and 3.731 V at ff, 3.6 V, 85 C. None of them is below its rated length, and the OTA core stays below 2.65 V. The exceedance is out of reach within the specification's supply range and is listed in signoff/pending (stress_rating). 24 comparator and decoder devices (22 at ff, 3.6 V, 85 C) peak above the 3.70 V aimed at for the switching overshoot (stress_overshoot), and no MDAC or bias device does. The code pins reach 1.416 V at most on the 1.32 V dvdd, and dip to -0.25 V when both fall together, which the back end's standard-cell input sees (code_pin_undershoot in signoff/pending).
 
-Five planted faults are caught by `signoff run`: a PBIAS replica of the bias typed 46 um instead of 64 um (output_cm), the decoder's code pins swapped (function_typical), one Cf unit left off the P side of the MDAC (model_gain_error, a figure of the model: Cs/Cf reads 1.154 and the model's gain error 7.66 %), the start-up pull-up of the bias held off (wake_up: the stage is still off at the end of the run, so the figure is its lower bound of 1199.9 ns), and the input labels of the two half-cells swapped in the layout script (LVS of ota_core.toml).
+Seven planted faults are caught. In signoff/inicasc.toml, each failing on its own figure: a PBIAS replica of the bias drawn and netlisted 46 um instead of 64 um (output_cm, 141.7 to 220.0 mV over the five corners), the decoder's code pins swapped (function_typical, 512 LSB), one Cf unit left off the P side of the MDAC in the schematic and the layout (model_gain_error, a figure of the model: Cs/Cf reads 1.153 and the model's gain error 7.63 %), and the start-up pull-up of the bias held off in the schematic and the layout (wake_up: the stage is still off at the end of the run at every corner, so the figure is its lower bound of 1199.8 ns). The bias and MDAC faults redraw their cell (`make layout-bias`, `make layout-mdac`), so LVS still matches and the simulated extraction carries the fault. Each block configuration holds one layout slip that LVS catches: the input labels of the two half-cells swapped (ota_core.toml), the PMOS feedback switches drawn on phi1b instead of phi2b (mdac.toml), and the pcas1 decoupling capacitor drawn on pcas2 (bias.toml). Each fault's log in build/signoff/inicasc/faults was read once and fails on the row named, after its cell was redrawn.
 
-The MDAC, comparator, bias and decoder are not drawn yet, and signoff/pending lists each of them.
+The comparators and the decoder are not drawn yet, and signoff/pending lists them, with the stage drawn as one macro and the digital back end, which are not built yet.
 
 ## 2 Commands
 
-`make check` is the test command. It runs the measurement and rule tests, draws every drawn cell, runs the kit's KLayout LVS deck and the project's own rule script on each, runs `signoff run` on the four configurations in signoff/ at once under one limit of 8 cores (5 for inicasc.toml and one for each block configuration, `make check JOBS=N` for another limit), prints their logs in turn and then signoff/pending. CI calls `.ci/run`, which installs what it needs and runs `make check`.
+`make check` is the test command. It runs the measurement and rule tests, draws every drawn cell, runs the kit's KLayout LVS deck and the project's own rule script on each, runs `signoff run` on the four configurations in signoff/ at once under one limit of 8 cores (inicasc.toml on 7, and the three block configurations in turn on the eighth; `make check JOBS=N` sets another limit), prints their logs in turn and then signoff/pending. CI calls `.ci/run`, which installs what it needs and runs `make check`.
 
 | Command | Does |
 |---|---|
