@@ -86,9 +86,10 @@ xdlk    dl_s1   qh      avss    avss  sg13_hv_nmos w=2u   l=0.6u ng=1  $ drains 
 * dh and dl swing on dvdd for the 1.2 V back end, which has no level shifter.
 * The first inverter takes avdd levels, and its PMOS is held off with its
 * gate above its dvdd source. The second sees dvdd alone on its gates, so the
-* avdd edges do not kick the pins beyond dvdd through gate capacitance, as a
-* single stage did by 0.24 V at fast_cold. The pins have until the back end
-* samples them, 28.5 ns after phi1e falls.
+* avdd edges no longer reach the pins. A single stage kicked them 0.24 V
+* above dvdd at fast_cold, and these rise 0.10 V above it but still dip
+* 0.25 V below avss when both fall together. The pins have until the back
+* end samples them, 28.5 ns after phi1e falls.
 xdh1p   dhb     dha     dvdd    dvdd  sg13_hv_pmos w=2u   l=0.5u ng=1  $ drives the second stage only
 xdh1n   dhb     dha     avss    avss  sg13_hv_nmos w=1u   l=0.6u ng=1  $ full avdd on the gate, strong
 xdh2p   dh      dhb     dvdd    dvdd  sg13_hv_pmos w=6u   l=0.5u ng=1  $ 1.08 V of gate drive at slow corners, a standard-cell input and its route
