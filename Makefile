@@ -12,12 +12,14 @@ JOBS     ?= 8
 MAIN_CONFIG   := signoff/inicasc.toml
 BLOCK_CONFIGS := $(filter-out $(MAIN_CONFIG),$(CONFIGS))
 MAIN_JOBS     := $(shell echo $$(( $(JOBS) - 1 )))
-DRAWN    := ota_core mdac bias
+DRAWN    := ota_core mdac bias strongarm decoder
 
 # schematic files of each drawn cell, children first
 LVS_FILES_ota_core := spice/ota.spice spice/cmfb.spice spice/ota_core.spice
 LVS_FILES_mdac     := spice/mdac.spice
 LVS_FILES_bias     := spice/bias.spice
+LVS_FILES_strongarm := spice/strongarm.spice
+LVS_FILES_decoder  := spice/decoder.spice
 
 .PHONY: all stage layout lvs rules plot FORCE plots share held headroom cm-rank crossings stress linearity test model-check check pending clean
 

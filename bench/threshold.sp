@@ -32,10 +32,12 @@ csinn    inn     0      1p
 * clocks
 *------------------------------------------------------------------------------
 * phi1e is written as a falling pulse, so the operating point of every step
-* is the precharge state and the first decision is the one read.
-vphi1e   phi1e_src 0    pulse({vdd} 0 46.5n 0.3n 0.3n 53.2n 100n)
+* is the precharge state and the first decision is the one read. The stage
+* clocks are moved 40 ns earlier, as in the decision bench, and the code is
+* read when the back end samples it, 28.5 ns after phi1e falls.
+vphi1e   phi1e_src 0    pulse({vdd} 0 6.5n 0.3n 0.3n 53.2n 100n)
 rphi1e   phi1e_src phi1e 50
-vphi2    phi2_src 0     pulse(0 {vdd} 50n 0.3n 0.3n 47.2n 100n)
+vphi2    phi2_src 0     pulse(0 {vdd} 10n 0.3n 0.3n 47.2n 100n)
 rphi2    phi2_src phi2  50
 
 *------------------------------------------------------------------------------
@@ -67,9 +69,9 @@ save v(dh) v(dl)
 let failed = 0
 
 * Each threshold is bisected over +/-0.25 V around nominal in 10 steps
-* (0.5 mV). A step runs one period and reads the code held at 95 ns. Steps
-* are held to 50 ps, because one mismatch sample at fast_cold stopped on a
-* time step too small at inp while its latch resolved.
+* (0.5 mV). A step reads the code at 35 ns. Time steps are held to 50 ps,
+* because one mismatch sample at fast_cold stopped on a time step too small
+* at inp while its latch resolved.
 let side = 0
 repeat 2
   if side = 0
@@ -86,7 +88,7 @@ repeat 2
     let negative = 1.6 - level / 2
     alter vinp dc = $&positive
     alter vinn dc = $&negative
-    tran 0.5n 95n 0 0.05n
+    tran 0.5n 35n 0 0.05n
     if side = 0
       let code = v(dh)[length(v(dh)) - 1] / code_level
     else
