@@ -10,16 +10,20 @@ CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 JOBS     ?= 8
 MAIN_CONFIG   := signoff/inicasc.toml
-BLOCK_CONFIGS := $(filter-out $(MAIN_CONFIG),$(CONFIGS))
-MAIN_JOBS     := $(shell echo $$(( $(JOBS) - 1 )))
+# longest first, so the lanes end close together
+BLOCK_ORDER   := mdac ota_core strongarm decoder bias
+BLOCK_CONFIGS := $(BLOCK_ORDER:%=signoff/%.toml)
+BLOCK_CONFIGS += $(filter-out $(MAIN_CONFIG) $(BLOCK_CONFIGS),$(CONFIGS))
+BLOCK_LANES   ?= 2
+MAIN_JOBS     := $(shell echo $$(( $(JOBS) - $(BLOCK_LANES) )))
 DRAWN    := ota_core mdac bias strongarm decoder
 
 # schematic files of each drawn cell, children first
-LVS_FILES_ota_core := spice/ota.spice spice/cmfb.spice spice/ota_core.spice
-LVS_FILES_mdac     := spice/mdac.spice
-LVS_FILES_bias     := spice/bias.spice
+LVS_FILES_ota_core  := spice/ota.spice spice/cmfb.spice spice/ota_core.spice
+LVS_FILES_mdac      := spice/mdac.spice
+LVS_FILES_bias      := spice/bias.spice
 LVS_FILES_strongarm := spice/strongarm.spice
-LVS_FILES_decoder  := spice/decoder.spice
+LVS_FILES_decoder   := spice/decoder.spice
 
 .PHONY: all stage layout lvs rules plot FORCE plots share held headroom cm-rank crossings stress linearity test model-check check pending clean
 
@@ -125,17 +129,16 @@ model-check:
 	vvp -n build/model/stage_tb.vvp
 
 # The configurations run at once, each in its own folder, under one limit
-# of JOBS cores: inicasc.toml, which holds most of the runs, on all but one,
-# and the block configurations in turn on the last. Their logs are printed
-# in turn.
+# of JOBS cores: inicasc.toml, which holds most of the runs, on all but
+# BLOCK_LANES of them, and the block configurations one at a time on each of
+# the others. Their logs are printed in turn.
 check: test model-check lvs rules
 	@mkdir -p build/signoff
 	@set -u; \
 	$(SIGNOFF) run -j $(MAIN_JOBS) $(MAIN_CONFIG) > build/signoff/$(notdir $(MAIN_CONFIG:.toml=.log)) 2>&1 & main=$$!; \
 	status=0; \
-	for config in $(BLOCK_CONFIGS); do \
-		$(SIGNOFF) run -j 1 $$config > build/signoff/$$(basename $$config .toml).log 2>&1 || status=1; \
-	done; \
+	printf '%s\n' $(BLOCK_CONFIGS) | xargs -P $(BLOCK_LANES) -I {} sh -c \
+	    '$(SIGNOFF) run -j 1 {} > build/signoff/$$(basename {} .toml).log 2>&1' || status=1; \
 	wait $$main || status=1; \
 	for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; cat build/signoff/$$(basename $$config .toml).log; \

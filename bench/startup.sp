@@ -85,7 +85,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(inp) v(inn) v(outp) v(outn) v(vcm) v(dh) v(dl) i(vsupply)
-tran 0.2n 5u
+* Steps of up to 1 ns, since the row reads the settled common mode. At
+* typical it reads the same figure within 2 uV as with 0.2 ns steps.
+tran 1n 5u
 wrdata startup.dat v(inp) v(inn) v(outp) v(outn) v(vcm) v(dh) v(dl) i(vsupply)
 .endc
 .end

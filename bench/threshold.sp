@@ -32,12 +32,11 @@ csinn    inn     0      1p
 * clocks
 *------------------------------------------------------------------------------
 * phi1e is written as a falling pulse, so the operating point of every step
-* is the precharge state and the first decision is the one read. The stage
-* clocks are moved 40 ns earlier, as in the decision bench, and the code is
-* read when the back end samples it, 28.5 ns after phi1e falls.
-vphi1e   phi1e_src 0    pulse({vdd} 0 6.5n 0.3n 0.3n 53.2n 100n)
+* is the precharge state and the first decision is the one read. phi2 rises
+* 3.5 ns after phi1e falls, as in the stage.
+vphi1e   phi1e_src 0    pulse({vdd} 0 2n 0.3n 0.3n 53.2n 100n)
 rphi1e   phi1e_src phi1e 50
-vphi2    phi2_src 0     pulse(0 {vdd} 10n 0.3n 0.3n 47.2n 100n)
+vphi2    phi2_src 0     pulse(0 {vdd} 5.5n 0.3n 0.3n 47.2n 100n)
 rphi2    phi2_src phi2  50
 
 *------------------------------------------------------------------------------
@@ -56,7 +55,7 @@ cdownb   downb   0      0.2p
 * code pins into the back end
 .include $ROOT/bench/codeload.spice
 
-.csparam code_level = {dvdd}
+.csparam supply_level = {vdd}
 .option method=gear reltol=1e-4
 
 *------------------------------------------------------------------------------
@@ -65,13 +64,14 @@ cdownb   downb   0      0.2p
 .control
 set num_threads=1
 shell rm -f threshold.txt
-save v(dh) v(dl)
+save v(xsubadc.qh) v(xsubadc.ql)
 let failed = 0
 
-* Each threshold is bisected over +/-0.25 V around nominal in 10 steps
-* (0.5 mV). A step reads the code at 35 ns. Time steps are held to 50 ps,
-* because one mismatch sample at fast_cold stopped on a time step too small
-* at inp while its latch resolved.
+* Each threshold is bisected over +/-128 mV around nominal in 9 steps, which
+* leaves a 0.5 mV bracket. A step reads the comparator output 10 ns after
+* phi1e falls. Time steps are held to 50 ps, because one mismatch sample at
+* fast_cold stopped on a time step too small at inp while its latch
+* resolved.
 let side = 0
 repeat 2
   if side = 0
@@ -80,31 +80,39 @@ repeat 2
     set name = low
   end
   let nominal = 0.25 - 0.5 * side
-  let lower = nominal - 0.25
-  let upper = nominal + 0.25
-  repeat 10
+  let lower = nominal - 0.128
+  let upper = nominal + 0.128
+  let lower_moved = 0
+  let upper_moved = 0
+  repeat 9
     let level = (lower + upper) / 2
     let positive = 1.6 + level / 2
     let negative = 1.6 - level / 2
     alter vinp dc = $&positive
     alter vinn dc = $&negative
-    tran 0.5n 35n 0 0.05n
+    tran 0.5n 12n 0 0.05n
     if side = 0
-      let code = v(dh)[length(v(dh)) - 1] / code_level
+      let code = v(xsubadc.qh)[length(v(xsubadc.qh)) - 1] / supply_level
     else
-      let code = v(dl)[length(v(dl)) - 1] / code_level
+      let code = v(xsubadc.ql)[length(v(xsubadc.ql)) - 1] / supply_level
     end
     if code > 0.7
       let upper = level
+      let upper_moved = 1
     else
       if code < 0.3
         let lower = level
+        let lower_moved = 1
       else
         echo "Error: the $name comparator is undecided at $&level V"
         let failed = 1
       end
     end
     destroy all
+  end
+  if lower_moved = 0 | upper_moved = 0
+    echo "Error: the $name threshold lies outside 128 mV of nominal"
+    let failed = 1
   end
   if side = 0
     let found_high = (lower + upper) / 2

@@ -345,6 +345,36 @@ named.
      - The search counted every Metal4 track as blocking across the whole
        cell width.
      - Only tracks that reach into the strip's own x range are counted.
+   * - Code pins dip 0.25 V below avss as they rise (fast_cold, -0.20 V at
+       slow_cold), and overshoot dvdd by 0.10 V as they fall
+     - The first dvdd inverter (NMOS 1 um with the full avdd on its gate)
+       pulled its output down 1.3 V in 0.1 ns, and that edge coupled
+       through the gate-drain overlap of the output inverter into the
+       lightly loaded pin before the output inverter answered. The PMOS of
+       the first inverter did the same on the other edge. A 25 fF capacitor
+       on each pin only took the dip to -0.08 V.
+     - The first inverter is weak on purpose: NMOS 0.3/6 um and PMOS 1/0.5
+       um. In the sub-ADC alone (decision bench netlists, one transition
+       each way) the dip is -0.032, -0.087 and -0.043 V at fast_cold,
+       slow_cold and slow_hot, the overshoot 0.062, 0.080 and 0.058 V, and
+       the pins settle 2.6 to 6.9 ns after phi1e falls.
+   * - Decoder: first rows 74.7 x 92.6 um
+     - NMOS and PMOS were grouped in rows of their own type, so nearly every
+       net left its row and took a lane.
+     - Rows by chain (clock and logic, up, mid, down, code pins), NMOS and
+       PMOS side by side in each, keep each chain's inner nets in its row.
+       The cell is 59.1 x 77.4 um.
+   * - Decoder: a row of NMOS and PMOS could not be drawn
+     - The row primitive took the tie type of the whole row from its first
+       device.
+     - layout/sheet.py groups a row by model and bulk net, and each group
+       takes its own tie. Single-model rows draw as before (the bias GDS is
+       unchanged).
+   * - Decoder: drain strap of the 0.3 um code-pin NMOS 0.22 um from its
+       gate strap
+     - The drain strap sits at the middle of the finger, and a finger under
+       0.34 um puts it within the Metal2 spacing of the gate strap above.
+     - The strap moves down into the active area for such fingers only.
 
 2 Output common mode over mismatch
 ----------------------------------

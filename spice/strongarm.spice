@@ -60,14 +60,6 @@ xqn     q      holdb  avss  avss  sg13_hv_nmos w=2u   l=0.6u ng=1  $ about 15 fF
 xqbp    qb     hold   avdd  avdd  sg13_hv_pmos w=4u   l=0.5u ng=1  $ mirror of xqp
 xqbn    qb     hold   avss  avss  sg13_hv_nmos w=2u   l=0.6u ng=1  $ mirror of xqn
 
-* wire load estimates
-cleft   left  avss  2f
-cright  right avss  2f
-coutm   outm  avss  2f
-coutp   outp  avss  2f
-chold   hold  avss  1f
-choldb  holdb avss  1f
-
 * latch node capacitors
 * setb and resetb carry capacitors too. They slow the reset edges that kick
 * hold and holdb, and they absorb the kick of set and reset at the decision.
