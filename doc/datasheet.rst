@@ -933,15 +933,17 @@ missing code (model).
 11 Layout and area
 ------------------
 
-Three blocks are drawn with the kit's PCells, each by a short klayout.db
+Every leaf block is drawn with the kit's PCells, each by a short klayout.db
 script that draws its cell into a given layout: the OTA and CMFB core
 (layout/ota_core.py, one half-cell placed at R0 and MX), the capacitor array
-with its switches (layout/mdac.py) and the bias generator (layout/bias.py).
-``make layout`` writes their GDS files under build/gds, which are not kept in
-the repository, and every row of signoff/inicasc.toml simulates their
-extractions (Magic, capacitance only). The comparators and the decoder are
-still simulated from their schematics. The drawn cells are given below, with
-areas reported and binding nothing.
+with its switches (layout/mdac.py), the bias generator (layout/bias.py), the
+StrongARM comparator (layout/strongarm.py, placed twice by subadc) and the
+decoder with the code-pin drivers (layout/decoder.py). The bias and decoder
+scripts draw rows with the primitives of layout/sheet.py. ``make layout``
+writes the GDS files under build/gds, which are not kept in the repository,
+and every row of signoff/inicasc.toml simulates the five extractions (Magic,
+capacitance only), with the routes between blocks estimated (section 11.1).
+The drawn cells are given below, with areas reported and binding nothing.
 
 .. list-table::
    :header-rows: 1
@@ -973,6 +975,21 @@ areas reported and binding nothing.
        replicas about xn1srcb, each mirror in one orientation, rppd
        resistors straight, decoupling capacitors in one column, bias lines
        on the top edge
+   * - strongarm
+     - 19.1 x 33.6 um
+     - 642 um2
+     - halves mirrored about the vertical axis, the input units (inp, inn,
+       thp, thn, two of each) in common centroid about the tail, the latch
+       pair and its buffers placed by hand beside the axis, outm and outp
+       crossing it once, left and right between avss shields, the MIM
+       capacitors above the hold rows
+   * - decoder
+     - 71.0 x 107.4 um
+     - 7625 um2
+     - five rows of NMOS beside PMOS (code-pin drivers in a dvdd well of
+       their own, clock and logic, then the up, mid and down chains), an
+       avss line between every two tracks and lanes, lanes on the east
+       side, ports in order along the bottom edge
 
 Every drawn cell passes the checks below.
 
@@ -984,7 +1001,8 @@ Every drawn cell passes the checks below.
      - State
    * - DRC
      - zero errors with the kit's KLayout DRC deck (``signoff run`` on
-       signoff/ota_core.toml, signoff/mdac.toml and signoff/bias.toml)
+       signoff/ota_core.toml, mdac.toml, bias.toml, strongarm.toml and
+       decoder.toml)
    * - LVS
      - match with Magic and Netgen in ``signoff run``, and with the kit's
        KLayout LVS deck (``make lvs``)
@@ -1000,6 +1018,9 @@ Every drawn cell passes the checks below.
    * - Coupling of each clock to its complement (mdac)
      - at most 2.1 fF, with avss shields between them (extraction of the
        drawn array)
+   * - Latch and input-drain nodes (strongarm)
+     - outm 5.33 fF and outp 5.24 fF in all, 0.99 fF between them, left
+       9.10 fF and right 9.12 fF (extraction of the drawn comparator)
 
 The drawn cells are shown below (``make plot``). A tall cell is turned by 90
 degrees.
@@ -1009,6 +1030,10 @@ degrees.
 .. image:: mdac_layout.png
 
 .. image:: bias_layout.png
+
+.. image:: strongarm_layout.png
+
+.. image:: decoder_layout.png
 
 11.1 Floorplan and routes between blocks
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

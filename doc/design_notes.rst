@@ -375,6 +375,59 @@ named.
      - The drain strap sits at the middle of the finger, and a finger under
        0.34 um puts it within the Metal2 spacing of the gate strap above.
      - The strap moves down into the active area for such fingers only.
+   * - Decoder, first drawing: 50 decoder devices above 3.70 V at fast_cold,
+       highest 3.877 V (qlb), against 3.729 V on the schematic
+       (``make stress``)
+     - Each row's nets ran on neighbouring Metal4 tracks 0.3 um apart, and
+       the lanes in port and name order put complements side by side. The
+       extraction gave 19.9 fF from phi2b to qhb, 17.0, 14.5 and 13.0 fF
+       between down, mid and up and their complements, and 10.0 fF from ql
+       to qlb, the input and output of one inverter, so a 3.6 V edge kicked
+       its neighbour beyond the rail.
+     - An avss line between every two tracks and every two lanes. The
+       largest coupling between two signal nets is now 4.9 fF (dla to dlb,
+       along the gate of the 6 um code-pin NMOS), and the cell grows to
+       71.0 x 107.4 um.
+   * - Comparator, first drawing: decision at 1 mV took 3.37 ns at typical
+       and 4.92 ns at slow_hot, and at slow_cold and fast_cold the decision
+       1 mV above the threshold went the wrong way after a period of the
+       opposite decision
+     - The first drawing ran every net of a row on a Metal4 track across
+       the whole row and crossed the axis on a bus of ten tracks. outm and
+       outp carried 67 fF each with 23 fF between them, and each buffer's
+       input saw 6.2 fF to its own output (set, reset), so the latch
+       regenerated slowly and the set-reset latch flipping during a slow
+       decision kicked it back.
+     - A compact drawing, 19.1 x 33.6 um against 64.4 x 72.8 um: the latch
+       devices placed by hand about the axis, each inverter pair on one
+       poly column, outm and outp crossing the axis once on short Metal2
+       stubs, set and reset crossing on Metal4 away from them, the MIM
+       capacitors above the hold rows. outm and outp now carry 5.3 fF each
+       with 0.99 fF between them, left and right 9.1 fF, and the decision
+       bench reads 1.21 to 2.38 ns over the five corners.
+   * - Comparator, first drawing: thresholds +210.7 and -287.4 mV against
+       +/-246.8 mV on the schematic
+     - The equalizer xeq, drawn as a row device, put its outp strap between
+       its source and gate straps (about 1 fF more clk on outp than on
+       outm), and the input row's tracks stopped at their own net, which
+       left about 1 fF between left and right on one side only.
+     - xeq centred on the axis with equal pads, and every input track
+       spanning the row. The thresholds read +250.2 and -246.8 mV. The
+       compact drawing keeps the input units in common centroid and puts
+       left and right 0.6 um apart between avss shields, each drain facing
+       a drain of the other net (9.10 against 9.12 fF).
+   * - Comparator: pSD.b at 19 places
+     - Each PMOS PCell draws its own pSD 0.18 um past its active area, so
+       PMOS 0.4 um apart left 0.04 um gaps.
+     - Gaps under the rule are closed, as the thick-oxide gaps are.
+   * - Comparator: Via1 off grid at 4 places, Metal1 and Metal5 notches
+     - A via centred in a 0.41 um strap fell 2.5 nm off the grid, and two
+       pads of one net sat 0.13 um from each other without merging.
+     - Vias snap to the 5 nm grid, the hold capacitor's via stack sits on
+       the keeper's strap, and the Metal5 strap reaches the plate edge.
+   * - Comparator: TopMetal1 tab 0.63 um wide on the 2 um capacitor
+     - The tab stopped halfway across the plate.
+     - The tab covers the plate.
 
 2 Output common mode over mismatch
 ----------------------------------

@@ -333,9 +333,10 @@ table gives each case with its severity, fix and covering test or run.
        and block configurations that simulate the other blocks as
        schematics would break the CI budget.
      - minor
-     - Per-cell layout targets, faults aimed at rows of few corners, and
-       the full check kept in signoff/inicasc.toml. This belongs to the
-       drawing of the remaining blocks, which is not built yet.
+     - Per-cell layout targets, faults aimed at rows of few corners, the
+       full check kept in signoff/inicasc.toml, and the configurations run
+       at once under one limit of eight cores (``make check``: inicasc.toml
+       on six, the five block configurations on two lanes).
      - the CI time in the README.
 
 5 Review of the plan for the macro and the back end
@@ -345,7 +346,8 @@ The landed stage was read and run again, and the plan for the stage as one
 macro, the wiring between blocks, the code pins and the digital back end was
 worked through against the netlists, the clock decks and the model pipeline.
 Items W1 to W5 come from that reading. W1 and W3 are built with the drawn
-MDAC and bias, and W2, W4 and W5 belong to later work. The table gives each
+MDAC and bias and hold with every leaf block drawn, and W2, W4 and W5 belong
+to later work. The table gives each
 case with its severity, fix and covering test or run, the planned ones marked
 as such.
 
@@ -401,14 +403,15 @@ as such.
        sit in no leaf.
      - serious
      - Each leaf script exposes a function that draws its cell into a given
-       layout (layout/mdac.py and layout/bias.py do), and the stage script
-       will call them and place the reservoirs itself.
+       layout (layout/mdac.py, bias.py, strongarm.py and decoder.py do,
+       while layout/ota_core.py still draws into a layout of its own), and
+       the stage script will call them and place the reservoirs itself.
      - planned: LVS of the whole stage.
    * - W5
      - A fault build that redraws one leaf leaves a stage layout stale.
      - serious
-     - Per-cell layout targets now (``make layout-bias`` and
-       ``make layout-mdac`` in the faults' builds), and a stage GDS that
-       depends on every leaf script later.
+     - Per-cell layout targets now (``make layout-bias``,
+       ``make layout-mdac`` and ``make layout-decoder`` in the faults'
+       builds), and a stage GDS that depends on every leaf script later.
      - the faults check of signoff/inicasc.toml for the leaves; planned for
        the stage.

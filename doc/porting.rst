@@ -271,11 +271,13 @@ template below.
        straps
      - The inputs have no lane of their own.
 
-7 Capacitor array and bias layouts
+7 Layouts of the other leaf blocks
 ----------------------------------
 
 The reference draws the amplifier alone, so the layouts of the capacitor
-array (layout/mdac.py) and the bias (layout/bias.py) are the project's own.
+array (layout/mdac.py), the bias (layout/bias.py), the comparator
+(layout/strongarm.py) and the decoder (layout/decoder.py) are the project's
+own.
 They keep the reference's approach of a short script over the kit's PCells
 with tables of devices and nets, and they use the reference's template of
 Metal2 straps inside a device and Metal3 and Metal4 between devices. Each
@@ -320,3 +322,17 @@ change from the reference's practice is given below with its reason.
        bottom.
      - The kit's LVS reports a bent resistor at least one width longer, and
        the bias lines leave toward the core.
+   * - strongarm
+     - Two halves mirrored about the vertical axis, the four input devices
+       split in two units each, placed in common centroid about the tail
+       unit, the latch devices placed by hand beside the axis with outm and
+       outp crossing it once, the MIM capacitors above the hold rows.
+     - The threshold is the balance of two pairs, so a gradient or an
+       unequal route shifts it. The first drawing on the row scheme of the
+       bias put 67 fF on each latch node and 23 fF between them, which made
+       the decision slow and history-dependent.
+   * - decoder
+     - Rows by chain, NMOS beside PMOS, the dvdd code-pin drivers in their
+       own row and well with their own ties.
+     - No device is matched. A chain's inner nets stay in its row, and the
+       dvdd well stays apart from every avdd well.

@@ -29,15 +29,15 @@ NETLISTS = {
     "powerdown": "extracted",
     "wake":      "extracted",
     "ota_gain":  "extracted",
-    "threshold": "schematic",
-    "decision":  "schematic",
+    "threshold": "extracted",
+    "decision":  "extracted",
     "model":     "model",
     "pipeline":  "model",
 }
 
 # Configurations in the order of the table. The rows of a block's own
 # configuration carry its name, and there that block alone is extracted.
-CONFIGS = ("ota_core", "mdac", "bias", "inicasc")
+CONFIGS = ("ota_core", "mdac", "bias", "strongarm", "decoder", "inicasc")
 MAIN    = "inicasc"
 
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
@@ -243,10 +243,9 @@ def render(run, corners, table):
     intro = (f"The electrical characteristics below were measured by {run}, at each "
              "corner that a row covers and in the unit of its limit. A sampled row gives "
              "the worst of its mismatch samples at each corner. The column Netlist names "
-             "what was simulated: extracted (ota_core, mdac and bias from their layouts, "
-             "the comparators and the decoder as schematics, and the routes between blocks "
-             "estimated), one block extracted in its own configuration with the others as "
-             "schematics, the sub-ADC schematic alone or the stage model. "
+             "what was simulated: extracted (every leaf block from its layout and the "
+             "routes between blocks estimated), one block extracted in its own "
+             "configuration with the others as schematics, or the stage model. "
              "Not run marks a row or corner that the run did not measure, and n/a a corner "
              "that the row does not cover.")
     lines = [

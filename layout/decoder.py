@@ -5,12 +5,15 @@
 #   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/decoder.py
 # Coordinates are in um. Devices sit in rows, each with a channel of Metal4
 # tracks above it. Nets that leave a row run on Metal3 lanes right of the
-# rows, and every port lane runs down to the bottom edge in port order.
+# rows, and every port lane runs down to the bottom edge in port order. An
+# avss line runs between every two tracks and every two lanes, because
+# neighbouring tracks of a gate's input and output, or of two complements,
+# kicked their nodes up to 0.28 V beyond the rails.
 import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from sheet import CHANNEL_GAP, PITCH, WIRE, Sheet, channel, device_row, write  # noqa: E402
+from sheet import CHANNEL_GAP, PITCH, WIRE, Sheet, device_row, write  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 OUTPUT = os.path.join(ROOT, "build", "gds", "decoder.gds")
@@ -110,45 +113,70 @@ PORTS = ["qh", "ql", "phi1e", "phi2", "clk", "up", "upb", "mid", "midb", "down",
 #------------------------------------------------------------------------------
 # Cell
 #------------------------------------------------------------------------------
+def shielded_channel(stubs, y):
+    """One Metal4 track for each net of a row, an avss line below each."""
+    nets = []
+    for _, _, net in stubs:
+        if net not in nets and net != "avss":
+            nets.append(net)
+    shields = [y + WIRE / 2 + 2 * PITCH * index for index in range(len(nets) + 1)]
+    tracks = {net: shield + PITCH for net, shield in zip(nets, shields)}
+    tracks["avss"] = shields[0]
+    return tracks, shields, y + 2 * PITCH * len(nets) + PITCH
+
+
 def draw(layout):
     sheet = Sheet(layout, "decoder")
 
     # rows and their channels
-    channels = []                       # (tracks, stubs)
+    channels = []                       # (tracks, shields, stubs)
     y = 0.0
     for names in ROWS:
         stubs, top = device_row(sheet, DEVICES, names, y)
-        tracks, y = channel(stubs, top + CHANNEL_GAP)
-        channels.append((tracks, stubs))
+        tracks, shields, y = shielded_channel(stubs, top + CHANNEL_GAP)
+        channels.append((tracks, shields, stubs))
         y += CHANNEL_GAP + 0.8
+    rows_left = min(shape.left for _, _, shape in sheet.wires) / 1000
     rows_right = max(shape.right for _, _, shape in sheet.wires) / 1000
 
-    # lanes for nets that leave their row, internal nets nearest the rows
+    # lanes for nets that leave their row, internal nets nearest the rows,
+    # each lane with an avss line on either side and avss last
     count = {}
-    for tracks, _ in channels:
+    for tracks, _, _ in channels:
         for net in tracks:
             count[net] = count.get(net, 0) + 1
     internal = sorted(net for net, rows in count.items() if rows > 1 and net not in PORTS)
-    lanes = {net: rows_right + 1.2 + PITCH * index for index, net in enumerate(internal + PORTS)}
+    order = [net for net in internal + PORTS if net != "avss"]
+    lanes = {net: rows_right + 1.2 + 2 * PITCH * index + PITCH for index, net in enumerate(order)}
+    lane_shields = [rows_right + 1.2 + 2 * PITCH * index for index in range(len(order) + 1)]
+    lanes["avss"] = lane_shields[-1]
     reach = {net: [] for net in lanes}
 
-    # stubs and tracks
-    for tracks, stubs in channels:
+    # stubs, tracks and their shields, every shield running to the avss lane
+    for tracks, shields, stubs in channels:
         for x, bottom, net in stubs:
             sheet.wire("M3", net, x - WIRE / 2, bottom, x + WIRE / 2, tracks[net] + WIRE / 2)
         for net, track in tracks.items():
+            if net == "avss":
+                continue
             xs = [x for x, _, stub_net in stubs if stub_net == net]
             left, right = min(xs), max(xs)
             if net in lanes:
                 right = lanes[net]
                 reach[net].append(track)
             sheet.wire("M4", net, left - WIRE / 2, track - WIRE / 2, right + WIRE / 2 + 0.1, track + WIRE / 2)
+        for shield in shields:
+            sheet.wire("M4", "avss", rows_left, shield - WIRE / 2, lanes["avss"] + WIRE / 2, shield + WIRE / 2)
+            reach["avss"].append(shield)
 
-    # lanes, ports run down to the bottom edge
+    # lanes, ports run down to the bottom edge, lane shields span the lanes
     bottom = min(shape.bottom for _, _, shape in sheet.wires) / 1000 - 0.5
+    top = max(max(shields) for _, shields, _ in channels) + WIRE / 2
     for net, x in lanes.items():
         low = bottom if net in PORTS else min(reach[net]) - WIRE / 2
         sheet.wire("M3", net, x - WIRE / 2, low, x + WIRE / 2, max(reach[net]) + WIRE / 2)
+    for x in lane_shields[:-1]:
+        sheet.wire("M3", "avss", x - WIRE / 2, bottom + 0.6, x + WIRE / 2, top)
     sheet.join()
 
     sheet.fill_oxide()

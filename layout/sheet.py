@@ -215,12 +215,14 @@ def transistor(sheet, device, x, y, units=1):
 
     # drain strap across
     # A finger under 0.34 um puts the drain strap too close to the gate
-    # strap, so the drain strap moves down into the active area.
+    # strap, so the drain strap moves down into the active area, and its
+    # Metal1 pad widens to the minimum Metal1 area.
     strap = 0.4 if finger >= 1.5 else WIRE
     centre = min(y + finger / 2, top + 0.22 - 0.24 - strap / 2)
+    pad = 0.13 if finger >= 0.34 else 0.16
     for left, stripe_right in stripes[1::2]:
         middle = (left + stripe_right) / 2
-        sheet.draw("M1", middle - 0.13, centre - strap / 2, middle + 0.13, centre + strap / 2)
+        sheet.draw("M1", middle - pad, centre - strap / 2, middle + pad, centre + strap / 2)
         sheet.via("V1", middle, centre)
     sheet.wire("M2", drain, x, centre - strap / 2, right, centre + strap / 2)
 

@@ -59,7 +59,7 @@ def test_known_cells():
     assert rows["phase_margin"][3:8] == ["92.03", "not run", "not run", "89.37",
                                          "89.37 at fast_cold"]
     assert rows["threshold"][3:] == ["34.91 (3 samples)", "n/a", "n/a", "35.89 (3 samples)",
-                                     "35.89 at fast_cold sample 2", "mV", "schematic"]
+                                     "35.89 at fast_cold sample 2", "mV", "extracted"]
     assert rows["pipeline_sndr"][2:] == ["at least 57 (stretch)", "not run", "n/a", "n/a", "n/a",
                                          "not run", "dB", "model"]
 

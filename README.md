@@ -23,7 +23,7 @@ inicasc is the first-stage residue amplifier of a 10-bit, 10 MS/s pipeline ADC o
 
 The datasheet, doc/datasheet.rst, gives the stage's pins, conditions, timing and characteristics at every corner, with plots, and doc/porting.rst gives each change from the reference design and its reason.
 
-Three blocks are drawn, each by a short klayout.db script with the kit's PCells: the OTA and CMFB core (layout/ota_core.py, 57.9 x 208.0 um), the capacitor array with its switches (layout/mdac.py, 115.4 x 106.6 um) and the bias generator (layout/bias.py, 79.1 x 115.0 um). Each passes the kit's KLayout DRC deck with zero errors, the LVS of `signoff run` (Magic and Netgen) and the kit's KLayout LVS deck (`make lvs`), and the project's own rule script (`make rules`) finds no LU.b or wide-metal spacing violation in any of them. Areas are reported and bind nothing (doc/datasheet.rst, section 11).
+Every leaf block is drawn, each by a short klayout.db script with the kit's PCells: the OTA and CMFB core (layout/ota_core.py, 57.9 x 208.0 um), the capacitor array with its switches (layout/mdac.py, 115.4 x 106.6 um), the bias generator (layout/bias.py, 79.1 x 115.0 um), the StrongARM comparator that the sub-ADC places twice (layout/strongarm.py, 19.1 x 33.6 um) and the decoder with the code-pin drivers (layout/decoder.py, 71.0 x 107.4 um). Each passes the kit's KLayout DRC deck with zero errors, the LVS of `signoff run` (Magic and Netgen) and the kit's KLayout LVS deck (`make lvs`), and the project's own rule script (`make rules`) finds no LU.b or wide-metal spacing violation in any of them. Areas are reported and bind nothing (doc/datasheet.rst, section 11).
 
 Every transistor row of signoff/inicasc.toml simulates the three drawn blocks from their extractions (Magic, capacitance only), with the comparators and the decoder as schematics and the routes between blocks estimated from a floorplan (spice/wires.spice, doc/datasheet.rst, section 11.1). The column Netlist says so: "extracted core, MDAC and bias" means ota_core, mdac and bias from their layouts and the other blocks from their SPICE netlists, "CELL extracted" a block's own configuration, where that block alone is extracted, "schematic (sub-ADC alone)" the comparators and decoder from their netlists without the other blocks, and "model" means model/stage.sv in Icarus with its parameters taken from block benches at the same corner. The figures below were made by `.ci/run` on a clean clone of commit a8df81e (`make check`, with `signoff run` on signoff/inicasc.toml, signoff/ota_core.toml, signoff/mdac.toml and signoff/bias.toml), which took 52 min 47 s on 8 cores (exit 0), over the 30 minutes aimed at and the 45 minutes past which benches are to be shortened (ci_time in signoff/pending). Every configuration ends SIGNOFF PASS. Every row without named corners runs at five corners: typical, slow_hot, slow_cold, fast_cold and fast_hot (ff, 3.0 V, 85 C, bcs passives). Figures are in the unit of their limit, and the worst corner is given where the row covers several. The threshold row holds 20 fixed-seed mismatch samples at each of its four corners, and output_cm_mismatch and decision_time_mismatch 20 at typical. Rows marked "own row" are the project's, in signoff/inicasc.toml. Every residue figure is read 0.1 ns before the next stage's phi2e falls, the instant at which the next stage holds the residue (doc/datasheet.rst, section 4).
 
@@ -93,19 +93,19 @@ The crossings of the ranges were run once outside CI on commit 1474c6d (`make cr
 
 Seven planted faults are caught. In signoff/inicasc.toml, each failing on its own figure: a PBIAS replica of the bias drawn and netlisted 46 um instead of 64 um (output_cm, 141.7 to 220.0 mV over the five corners), the decoder's code pins swapped (function_typical, 512 LSB), one Cf unit left off the P side of the MDAC in the schematic and the layout (model_gain_error, a figure of the model: Cs/Cf reads 1.153 and the model's gain error 7.63 %), and the start-up pull-up of the bias held off in the schematic and the layout (wake_up: the stage is still off at the end of the run at every corner, so the figure is its lower bound of 1199.8 ns). The bias and MDAC faults redraw their cell (`make layout-bias`, `make layout-mdac`), so LVS still matches and the simulated extraction carries the fault. Each block configuration holds one layout slip that LVS catches: the input labels of the two half-cells swapped (ota_core.toml), the PMOS feedback switches drawn on phi1b instead of phi2b (mdac.toml), and the pcas1 decoupling capacitor drawn on pcas2 (bias.toml). Each fault's log in build/signoff/inicasc/faults was read once and fails on the row named, after its cell was redrawn.
 
-The comparators and the decoder are not drawn yet, and signoff/pending lists them, with the stage drawn as one macro and the digital back end, which are not built yet.
+The stage drawn as one macro and the digital back end are not built yet, and signoff/pending lists them.
 
 ## 2 Commands
 
-`make check` is the test command. It runs the measurement and rule tests, draws every drawn cell, runs the kit's KLayout LVS deck and the project's own rule script on each, runs `signoff run` on the four configurations in signoff/ at once under one limit of 8 cores (inicasc.toml on 7, and the three block configurations in turn on the eighth; `make check JOBS=N` sets another limit), prints their logs in turn and then signoff/pending. CI calls `.ci/run`, which installs what it needs and runs `make check`.
+`make check` is the test command. It runs the measurement and rule tests, draws every drawn cell, runs the kit's KLayout LVS deck and the project's own rule script on each, runs `signoff run` on the six configurations in signoff/ at once under one limit of 8 cores (inicasc.toml on 6, and the five block configurations one after another on each of two lanes, longest first; `make check JOBS=N BLOCK_LANES=M` sets other limits), prints their logs in turn and then signoff/pending. CI calls `.ci/run`, which installs what it needs and runs `make check`.
 
 | Command | Does |
 |---|---|
 | `make` | draws the cells and runs the stage at typical, without mismatch |
-| `make check` | everything below marked CI, then `signoff run` on signoff/inicasc.toml, signoff/ota_core.toml, signoff/mdac.toml and signoff/bias.toml at once |
+| `make check` | everything below marked CI, then `signoff run` on signoff/inicasc.toml and the five block configurations (ota_core, mdac, bias, strongarm and decoder) at once |
 | `make test` | the measurement, model and rule tests (CI) |
 | `make model-check` | the self-checking Icarus testbench of the stage model, model/stage_tb.sv (CI) |
-| `make layout` | draws ota_core, mdac and bias into build/gds/ (CI); `make layout-CELL` draws one |
+| `make layout` | draws ota_core, mdac, bias, strongarm and decoder into build/gds/ (CI); `make layout-CELL` draws one |
 | `make lvs` | the kit's KLayout LVS deck on every drawn cell against its schematic, failing on a mismatch (CI); `make lvs-CELL` checks one |
 | `make rules` | layout/rules.py, the specification's LU.b and wide-metal spacing rules measured on every drawn cell, failing on any violation (CI); `make rules-CELL` checks one |
 | `make plot` | the layout pictures doc/CELL_layout.png; `make plot-CELL` draws one |
@@ -115,7 +115,7 @@ The comparators and the decoder are not drawn yet, and signoff/pending lists the
 | `make headroom` | the saturation margin of every core and bias device at 0 V and +/-1 V differential output at the five corners, on the schematic (review U2) |
 | `make cm-rank` | the output common-mode spread of each device group (doc/design_notes.rst, section 2) |
 | `make crossings` | each block's shortest bench at the crossings of the ranges, on the extracted core |
-| `make stress` | peak device voltages over start-up and full-scale cycles at fast_cold and at ff, 3.6 V, 85 C, on the extracted core (reviews R11 and U5) |
+| `make stress` | peak device voltages over start-up and full-scale cycles at fast_cold and at ff, 3.6 V, 85 C, on the five extracted leaf blocks (reviews R11 and U5) |
 | `make linearity` | DNL and INL of the model pipeline by code density, typical parameters |
 | `make plots` | the datasheet plots in doc/plots/, from one `signoff sim` of their benches at typical |
 
@@ -140,11 +140,11 @@ The project needs the tools below on PATH. `signoff` is the project's sign-off c
 | Path | Holds |
 |---|---|
 | spice/ | the stage, one block a file: ota, cmfb, bias, strongarm, decoder, mdac, the parents ota_core (the drawn core), subadc and stage, and wires.spice (the route estimates between blocks) |
-| layout/ | ota_core.py, mdac.py and bias.py (the drawn cells, each with a function that draws it into a given layout), rules.py (own rule checks), plot_layout.py (the layout pictures) and wire_cap.py (route capacitance per um, by Magic) |
+| layout/ | ota_core.py, mdac.py, bias.py, strongarm.py and decoder.py (the drawn cells, each but ota_core.py with a function that draws it into a given layout), sheet.py (the row primitives of bias.py and decoder.py and the sheet of strongarm.py), rules.py (own rule checks), plot_layout.py (the layout pictures) and wire_cap.py (route capacitance per um, by Magic) |
 | bench/ | one ngspice deck a row (the sub-ADC's decision time in decision.sp, the power-down current in powerdown.sp and the wake-up in wake.sp among them), and the parts the decks share: the next-stage load (nextstage.spice), the bench supplies and references (supplies.spice), the standard-cell loads of the code pins (codeload.spice), the route estimates on the nets of the decks that instantiate blocks (routes_core.spice, routes_array.spice, routes_subadc.spice), the clocks, load and input levels of the stage (stage_clocks.spice, stage_levels.spice) and the static switch states of the AC benches (amplify_state.spice); the reference-gain deck of the model (dac_gain.sp); the schematic-only CMFB share and headroom decks (share.sp, headroom.sp), the held-residue deck (held.sp), the mismatch ranking script (cm_rank.py), the crossing corners with the stress run (crossings.toml, stress.sp), and the cells and benches that both stage configurations include (benches.toml) |
 | model/ | stage.sv (the real-number model of the stage), stage_tb.sv (its self-checking testbench), stage_run.sv (the model over a file of levels), pipeline.sv and pipeline_tb.sv (the 10-bit pipeline of stage models) |
 | inicasc/ | measurement package: residue, gain, common mode, power, settling, loop gain, noise, threshold, decision time, headroom, power-down and wake-up, and device stress figures, post.py for the benches, model.py (the model bench), pipeline.py and spectrum.py (the pipeline bench and its FFT figures) and linearity.py (code density) |
 | tests/ | tests of the measurement package and of layout/rules.py, their known-answer cases written by tests/cases/make_cases.py and tests/cases/make_layouts.py, listed misses in misses.txt, planted faults in faults/ |
-| signoff/ | the locked limits files, the configurations inicasc.toml (every row, kind models), ota_core.toml, mdac.toml and bias.toml (each drawn block, kind analog), and the pending list |
+| signoff/ | the locked limits files, the configurations inicasc.toml (every row, kind models), ota_core.toml, mdac.toml, bias.toml, strongarm.toml and decoder.toml (each drawn block, kind analog), and the pending list |
 | doc/ | the datasheet (datasheet.rst, with characteristics.rst written by tables.py from a run's values), the porting report (porting.rst), the design review table, the design notes, the plots (plots.py writes doc/plots/) and the layout picture |
 | .ci/run | CI entry point |
