@@ -15,7 +15,6 @@ BLOCK_ORDER   := mdac ota_core strongarm decoder bias
 BLOCK_CONFIGS := $(BLOCK_ORDER:%=signoff/%.toml)
 BLOCK_CONFIGS += $(filter-out $(MAIN_CONFIG) $(BLOCK_CONFIGS),$(CONFIGS))
 BLOCK_LANES   ?= 2
-MAIN_JOBS     := $(shell echo $$(( $(JOBS) - $(BLOCK_LANES) )))
 DRAWN    := ota_core mdac bias strongarm decoder
 
 # schematic files of each drawn cell, children first
@@ -128,17 +127,18 @@ model-check:
 	iverilog -g2012 -o build/model/stage_tb.vvp model/stage.sv model/stage_tb.sv
 	vvp -n build/model/stage_tb.vvp
 
-# The configurations run at once, each in its own folder, under one limit
-# of JOBS cores: inicasc.toml, which holds most of the runs, on all but
-# BLOCK_LANES of them, and the block configurations one at a time on each of
-# the others. Their logs are printed in turn.
+# The configurations run at once, each in its own folder: inicasc.toml,
+# which holds most of the runs, with JOBS jobs, and the block configurations
+# one at a time on each of BLOCK_LANES lanes at a lower priority, so they
+# take the cores that inicasc.toml leaves idle. Their logs are printed in
+# turn.
 check: test model-check lvs rules
 	@mkdir -p build/signoff
 	@set -u; \
-	$(SIGNOFF) run -j $(MAIN_JOBS) $(MAIN_CONFIG) > build/signoff/$(notdir $(MAIN_CONFIG:.toml=.log)) 2>&1 & main=$$!; \
+	$(SIGNOFF) run -j $(JOBS) $(MAIN_CONFIG) > build/signoff/$(notdir $(MAIN_CONFIG:.toml=.log)) 2>&1 & main=$$!; \
 	status=0; \
 	printf '%s\n' $(BLOCK_CONFIGS) | xargs -P $(BLOCK_LANES) -I {} sh -c \
-	    '$(SIGNOFF) run -j 1 {} > build/signoff/$$(basename {} .toml).log 2>&1' || status=1; \
+	    'nice -n 5 $(SIGNOFF) run -j 1 {} > build/signoff/$$(basename {} .toml).log 2>&1' || status=1; \
 	wait $$main || status=1; \
 	for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; cat build/signoff/$$(basename $$config .toml).log; \

@@ -7,8 +7,12 @@
 # mirror image, the N side, below. The switches sit on the west side and the
 # top plates of the arrays face east.
 import os
+import sys
 
 import klayout.db as db
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from sheet import CONT, CONT_PITCH, PIN, TEXT, VIA, Sheet, box, um, write  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 OUTPUT = os.path.join(ROOT, "build", "gds", "mdac.gds")
@@ -157,39 +161,19 @@ LAYERS = {
     "V4": (66, 0),    "M5": (67, 0),     "TV1": (125, 0),  "TM1": (126, 0),
     "Oxide": (44, 0),
 }
-PIN, TEXT = 2, 25
-
-VIA = 0.19                              # Via1 to Via4
-VIA_PITCH = 0.48
-VIA_ENCLOSURE = 0.055
 TOP_VIA = 0.42
-CONT = 0.16
-CONT_PITCH = 0.36
 WELL_MARGIN = 0.62
 SPACE = 0.24                            # M1 to M5 space of wide lines
-STACK = (("M1", "V1", "M2"), ("M2", "V2", "M3"), ("M3", "V3", "M4"), ("M4", "V4", "M5"))
-
-
-def um(value):
-    return int(round(value * 1000))
-
-
-def box(x1, y1, x2, y2):
-    return db.Box(um(min(x1, x2)), um(min(y1, y2)), um(max(x1, x2)), um(max(y1, y2)))
 
 
 #------------------------------------------------------------------------------
 # Drawing helpers
 #------------------------------------------------------------------------------
-class Drawing:
+class Drawing(Sheet):
     """The top cell and the nets of the wires drawn in it."""
 
     def __init__(self, layout):
-        self.layout = layout
-        self.cell = layout.create_cell("mdac")
-        self.wires = []                 # (layer, net, db.Box)
-        self.pcells = {}
-        self.vias = {}
+        super().__init__(layout, "mdac")
         self.tracks = {}                # (side, net): x values the track must reach
         self.risers = {}                # net: x values of stubs that run down to the band
 
@@ -197,75 +181,14 @@ class Drawing:
         number, datatype = LAYERS[name]
         return self.layout.layer(number, datatype if purpose is None else purpose)
 
-    def draw(self, name, x1, y1, x2, y2):
-        self.cell.shapes(self.layer(name)).insert(box(x1, y1, x2, y2))
-
-    def wire(self, name, net, x1, y1, x2, y2):
-        shape = box(x1, y1, x2, y2)
-        self.cell.shapes(self.layer(name)).insert(shape)
-        self.wires.append((name, net, shape))
-
     def place(self, cell, x, y, sign=1):
         rotation = db.Trans.R0 if sign > 0 else db.Trans.M0
         self.cell.insert(db.CellInstArray(cell.cell_index(), db.Trans(rotation, um(x), um(sign * y))))
-
-    def pcell(self, name, **parameters):
-        key = (name, tuple(sorted(parameters.items())))
-        if key not in self.pcells:
-            cell = self.layout.create_cell(name, "SG13_dev", parameters)
-            if cell is None:
-                raise RuntimeError("mdac: the SG13_dev PCell library is not loaded, "
-                                   "set KLAYOUT_PATH to the kit's klayout folder")
-            self.pcells[key] = cell
-        return self.pcells[key]
 
     def label(self, name, text, x, y):
         number, _ = LAYERS[name]
         self.cell.shapes(self.layout.layer(number, PIN)).insert(box(x - 0.15, y - 0.15, x + 0.15, y + 0.15))
         self.cell.shapes(self.layout.layer(number, TEXT)).insert(db.Text(text, db.Trans(um(x), um(y))))
-
-    def via_array(self, name, area, size=VIA, pitch=VIA_PITCH, enclosure=VIA_ENCLOSURE):
-        inner = area.enlarged(-um(enclosure), -um(enclosure))
-        if inner.width() < um(size) or inner.height() < um(size):
-            raise ValueError(f"mdac: no room for {name} in {area}")
-        columns = 1 + (inner.width() - um(size)) // um(pitch)
-        rows = 1 + (inner.height() - um(size)) // um(pitch)
-        x0 = inner.left + (inner.width() - (columns - 1) * um(pitch) - um(size)) // 2
-        y0 = inner.bottom + (inner.height() - (rows - 1) * um(pitch) - um(size)) // 2
-        placed = self.vias.setdefault(name, [])
-        for column in range(columns):
-            for row in range(rows):
-                x, y = x0 + column * um(pitch), y0 + row * um(pitch)
-                via = db.Box(x, y, x + um(size), y + um(size))
-                # Two wires of one net may overlap twice; keep one via array.
-                if any(via.enlarged(um(0.29), um(0.29)).overlaps(other) for other in placed):
-                    continue
-                placed.append(via)
-                self.cell.shapes(self.layer(name)).insert(via)
-
-    def join(self):
-        """Vias wherever two wires of one net overlap on neighbouring layers."""
-        room = um(VIA + 2 * VIA_ENCLOSURE)
-        for lower, via, upper in STACK:
-            bottoms = [w for w in self.wires if w[0] == lower]
-            tops = [w for w in self.wires if w[0] == upper]
-            for _, net, first in bottoms:
-                for _, other_net, second in tops:
-                    if net != other_net:
-                        continue
-                    overlap = first & second
-                    if not overlap.empty() and min(overlap.width(), overlap.height()) >= room:
-                        self.via_array(via, overlap)
-
-    def shorts(self):
-        """Pairs of wires of different nets that touch or sit closer than the wide-line space."""
-        found = []
-        for index, (name, net, shape) in enumerate(self.wires):
-            grown = shape.enlarged(um(SPACE), um(SPACE))
-            for other_name, other_net, other in self.wires[index + 1:]:
-                if other_name == name and other_net != net and grown.overlaps(other):
-                    found.append(f"{name} {net} {shape} against {other_net} {other}")
-        return found
 
     def free(self, net, x_low, x_high, y_low, y_high):
         """The first stub position in x_low to x_high clear of all M3 drawn."""
@@ -744,24 +667,9 @@ def draw(layout):
     closed = drawn.sized(um(0.43), um(0.43), 5).sized(-um(0.43), -um(0.43), 5)
     drawing.cell.shapes(oxide).insert(closed - drawn)
 
-    # KLayout ends with status 0 on sys.exit, so failures raise instead.
-    problems = drawing.shorts()
-    if problems:
-        print("\n".join(problems[:40]))
-        raise RuntimeError(f"mdac: {len(problems)} wires of different nets touch")
+    drawing.check()
     return drawing.cell
 
 
-#------------------------------------------------------------------------------
-# Output
-#------------------------------------------------------------------------------
 if __name__ == "__main__":
-    layout = db.Layout()
-    layout.technology_name = "sg13g2"
-    layout.dbu = 0.001
-    cell = draw(layout)
-    os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
-    options = db.SaveLayoutOptions()
-    options.write_context_info = False
-    layout.write(OUTPUT, options)
-    print(f"mdac: wrote {OUTPUT}, {cell.dbbox().width():.1f} x {cell.dbbox().height():.1f} um")
+    write(draw, OUTPUT)

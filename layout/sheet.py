@@ -1,12 +1,11 @@
 #------------------------------------------------------------------------------
-# sheet.py   drawing primitives shared by the row-based leaf layouts
+# sheet.py   drawing primitives shared by the leaf layouts
 #------------------------------------------------------------------------------
-# Imported by layout/bias.py, layout/strongarm.py and layout/decoder.py. A
-# cell is drawn as rows of kit PCells on tie strips, each row with a channel
-# of Metal4 tracks above it, and Metal3 stubs and lanes between them. Every
-# wire carries its net, so join() puts vias where one net's wires overlap on
-# neighbouring layers and shorts() lists wires of different nets that touch.
-# Coordinates are in um.
+# Every wire carries its net, so join() puts vias where one net's wires
+# overlap on neighbouring layers and shorts() lists wires of different nets
+# that touch. device_row() and channel() draw rows of kit PCells on tie
+# strips, each row with a channel of Metal4 tracks above it. Coordinates are
+# in um.
 import klayout.db as db
 
 LAYERS = {

@@ -86,17 +86,17 @@ xdlk    dl_s1   qh      avss    avss  sg13_hv_nmos w=2u   l=0.6u ng=1  $ drains 
 * dh and dl swing on dvdd for the 1.2 V back end, which has no level shifter.
 * The first inverter takes avdd levels, and its PMOS is held off with its
 * gate above its dvdd source. The second sees dvdd alone on its gates, so the
-* avdd edges no longer reach the pins. The first inverter is weak on purpose:
-* a fast edge at its output coupled through the gate-drain overlap of the
-* second into the lightly loaded pin, which dipped 0.25 V below avss as it
-* rose and overshot dvdd by 0.10 V as it fell. The pins have until the back
-* end samples them, 28.5 ns after phi1e falls.
-xdh1p   dhb     dha     dvdd    dvdd  sg13_hv_pmos w=1u   l=0.5u ng=1  $ slow dhb rise, pin overshoot under 0.08 V
-xdh1n   dhb     dha     avss    avss  sg13_hv_nmos w=0.3u l=6u   ng=1  $ full avdd on the gate, long so dhb falls in about 1 ns
+* avdd edges no longer reach the pins. The first inverter's NMOS is long: a
+* fast fall at its output coupled through the gate-drain overlap of the
+* second inverter into the lightly loaded pin, which dipped 0.25 V below avss
+* as it rose. The pins have until the back end samples them, 28.5 ns after
+* phi1e falls.
+xdh1p   dhb     dha     dvdd    dvdd  sg13_hv_pmos w=2u   l=0.5u ng=1  $ 1.08 V of gate drive at slow corners, drives the second stage only
+xdh1n   dhb     dha     avss    avss  sg13_hv_nmos w=0.3u l=3u   ng=1  $ full avdd on the gate, weak so the pin dips under 0.03 V
 xdh2p   dh      dhb     dvdd    dvdd  sg13_hv_pmos w=6u   l=0.5u ng=1  $ 1.08 V of gate drive at slow corners, a standard-cell input and its route
 xdh2n   dh      dhb     avss    avss  sg13_hv_nmos w=4u   l=0.6u ng=1  $ 1.08 V of gate drive at slow corners
-xdl1p   dlb     dla     dvdd    dvdd  sg13_hv_pmos w=1u   l=0.5u ng=1  $ as xdh1p
-xdl1n   dlb     dla     avss    avss  sg13_hv_nmos w=0.3u l=6u   ng=1  $ as xdh1n
+xdl1p   dlb     dla     dvdd    dvdd  sg13_hv_pmos w=2u   l=0.5u ng=1  $ as xdh1p
+xdl1n   dlb     dla     avss    avss  sg13_hv_nmos w=0.3u l=3u   ng=1  $ as xdh1n
 xdl2p   dl      dlb     dvdd    dvdd  sg13_hv_pmos w=6u   l=0.5u ng=1  $ as xdh2p
 xdl2n   dl      dlb     avss    avss  sg13_hv_nmos w=4u   l=0.6u ng=1  $ as xdh2n
 
