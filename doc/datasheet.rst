@@ -672,14 +672,13 @@ the stage does not meet the kit's VGS maximum at supplies above 3.3 V.
 signoff/pending lists the exceedance (stress_rating). Every device whose
 gate exceeds 3.3 V is at its rated length or longer.
 
-The stress bench (bench/stress.sp) runs the whole stage with the core, MDAC
-and bias extracted, ramps every level with avdd and dvdd from zero over 1 us,
+The stress bench (bench/stress.sp) runs the whole stage with every leaf
+block extracted, ramps every level with avdd and dvdd from zero over 1 us,
 and then applies +1 V and -1 V full-scale inputs in turn for eight periods.
 It prints the peak Vgs, Vgd and Vds of every MOS device of the stage. The
 next-stage load and the standard-cell loads of the code pins are not
-counted. It ran once on the netlists of commit 053a0af (the same extractions
-and decoder as the run of section 5) at two corners with the command below,
-which ``make stress`` runs.
+counted. It ran once on the netlists of commit 743b7a9 at two corners with
+the command below, which ``make stress`` runs.
 
 .. code-block:: sh
 
@@ -695,47 +694,46 @@ which ``make stress`` runs.
      - ff, 3.6 V, 85 C
      - Unit
    * - MOS devices of the stage (extracted blocks split by fingers)
-     - 457
-     - 457
+     - 497
+     - 497
      -
    * - Devices above 3.3 V
-     - 132
-     - 132
+     - 164
+     - 164
      -
    * - Devices with VGS above 3.3 V
-     - 132
-     - 132
+     - 161
+     - 161
      -
    * - Highest peak
-     - 3.729
-     - 3.731
+     - 3.703
+     - 3.710
      - V
    * - Devices above 3.70 V
-     - 24
-     - 22
+     - 8
+     - 14
      -
    * - Devices above 3.3 V below their rated length
      - 0
      - 0
      -
    * - Code pins, highest and lowest level (dvdd 1.32 V)
-     - 1.416 / -0.252
-     - 1.386 / -0.209
+     - 1.366 / -0.031
+     - 1.356 / -0.014
      - V
 
-Of the 132 devices above 3.3 V, 118 are in the sub-ADC, 10 are fingers of the
-MDAC clock inverters and 4 are in the bias (the pd inverter, the start-up
-pull-up and its series switch). The OTA core and CMFB stay below 2.65 V. Most
-of the 132 carry the 3.6 V rail with at most 0.1 V of switching overshoot. At
-fast_cold 24 comparator and decoder devices peak at 3.701 to 3.729 V for
-under 1 ns at the reset and decision edges, because their nodes are kicked
-beyond the rails, and no MDAC or bias device exceeds 3.70 V. Four recorded
-attempts on those edges took the highest peak from 3.913 V to 3.723 V before
-the code-pin buffers moved to dvdd, and the item stays open
-(stress_overshoot, section 13). The code pins rise to 0.10 V above dvdd and
-dip to -0.25 V when both fall together, which the back end's standard-cell
-input sees (code_pin_undershoot, section 13). doc/design_notes.rst (section
-4) gives the attempts and the earlier runs.
+Of the 164 devices above 3.3 V, 150 are in the sub-ADC (33 in each
+comparator and 84 in the decoder), 10 are fingers of the MDAC clock
+inverters and 4 are in the bias (the pd inverter, the start-up pull-up and
+its series switch). The OTA core and CMFB stay below 2.65 V. Most of the 164
+carry the 3.6 V rail with at most 0.1 V of switching overshoot. The highest
+peaks are in the comparators' hold and holdb latches, whose nodes are kicked
+a few millivolts beyond the rails at the decision: 8 devices reach 3.699 to
+3.703 V at fast_cold and 14 reach up to 3.710 V at ff, 3.6 V, 85 C. No
+decoder, MDAC or bias device exceeds 3.70 V. The item stays open
+(stress_overshoot, section 13). The code pins stay within 0.05 V of dvdd and
+0.04 V of avss. doc/design_notes.rst (section 4) gives the attempts and the
+earlier runs.
 
 9 Noise
 -------
@@ -938,8 +936,8 @@ script that draws its cell into a given layout: the OTA and CMFB core
 (layout/ota_core.py, one half-cell placed at R0 and MX), the capacitor array
 with its switches (layout/mdac.py), the bias generator (layout/bias.py), the
 StrongARM comparator (layout/strongarm.py, placed twice by subadc) and the
-decoder with the code-pin drivers (layout/decoder.py). The bias and decoder
-scripts draw rows with the primitives of layout/sheet.py. ``make layout``
+decoder with the code-pin drivers (layout/decoder.py). The last four share
+the drawing primitives of layout/sheet.py. ``make layout``
 writes the GDS files under build/gds, which are not kept in the repository,
 and every row of signoff/inicasc.toml simulates the five extractions (Magic,
 capacitance only), with the routes between blocks estimated (section 11.1).
@@ -1208,10 +1206,9 @@ section 10).
 13 Pending rows
 ---------------
 
-signoff/pending lists what is open. Every row of the four configurations is
+signoff/pending lists what is open. Every row of the six configurations is
 met in the run of section 5. The open items are the device-stress figures,
-the full-swing headroom aim, the blocks that are not drawn yet and the parts
-that are not built yet.
+the full-swing headroom aim and the parts that are not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -1220,31 +1217,23 @@ that are not built yet.
    * - Key
      - State
    * - stress_overshoot
-     - At fast_cold 24 comparator and decoder devices peak at 3.701 to
-       3.729 V for under 1 ns at the reset and decision edges, against
-       3.70 V (the 3.6 V rail plus 0.1 V of switching overshoot). It stays
-       open after four recorded attempts with its best figure (section 8).
+     - At fast_cold 8 comparator devices peak at 3.699 to 3.703 V, and at
+       ff, 3.6 V, 85 C 14 reach up to 3.710 V, at the decision edge of the
+       hold latch, against 3.70 V (the 3.6 V rail plus 0.1 V of switching
+       overshoot). It stays open after four recorded attempts and the
+       drawing of the comparator, with its best figure (section 8).
    * - stress_rating
      - At the specification's 3.6 V every rail-to-rail gate exceeds the
-       kit's VGS maximum of 3.3 V: 132 devices above 3.3 V, highest peak
-       3.729 V (section 8). Out of reach within the specification's supply
+       kit's VGS maximum of 3.3 V: 164 devices above 3.3 V, highest peak
+       3.710 V (section 8). Out of reach within the specification's supply
        range.
-   * - code_pin_undershoot
-     - The code pins dip to -0.25 V at fast_cold when both fall together
-       (section 8). No attempt yet.
    * - ci_time
-     - The final clean-clone run took longer than the 45 minutes past which
-       benches are to be shortened (section 5 and the README).
+     - CI_TIME_STATE
    * - headroom_swing
      - At +/-1 V differential output the least stack margin above Vdsat is
        39, -35, 51, 37 and 18 mV at typical, slow_hot, slow_cold, fast_cold
        and fast_hot, against 50 mV, after three recorded attempts on pcas2.
        The open-loop gain at that swing meets its row (dc_gain_swing).
-   * - strongarm, decoder
-     - Not drawn yet. Each gets its layout script, LVS, rule check, layout
-       key and a configuration with its locked limits file. Until then the
-       comparators and the decoder with its code-pin buffers are simulated
-       from their schematics.
    * - stage, backend
      - Not built yet: the stage drawn as one macro with its abstract and its
        locked settling row on the whole extraction, and the digital

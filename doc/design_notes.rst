@@ -353,11 +353,19 @@ named.
        lightly loaded pin before the output inverter answered. The PMOS of
        the first inverter did the same on the other edge. A 25 fF capacitor
        on each pin only took the dip to -0.08 V.
-     - The first inverter is weak on purpose: NMOS 0.3/6 um and PMOS 1/0.5
-       um. In the sub-ADC alone (decision bench netlists, one transition
-       each way) the dip is -0.032, -0.087 and -0.043 V at fast_cold,
-       slow_cold and slow_hot, the overshoot 0.062, 0.080 and 0.058 V, and
-       the pins settle 2.6 to 6.9 ns after phi1e falls.
+     - The first inverter's NMOS is 0.3/3 um, a slow pull-down against the
+       full avdd on its gate. With the decoder extracted, the decision bench's runs at
+       fast_cold (a transition each way) keep the pins within 1.366 and
+       -0.029 V, and ``make stress`` gives the figures of section 4.
+   * - Code pins 15.2 ns after phi1e falls at slow_cold and slow_hot with
+       the decoder extracted, against 4.6 ns before
+     - The first fix made both first-inverter devices weak (NMOS 0.3/6 um,
+       PMOS 1/0.5 um). On the schematic the pins settled within 6.9 ns, but
+       the extracted dhb and dlb carry about 20 fF of wiring, and the PMOS
+       has only dvdd on its gate.
+     - PMOS 2/0.5 um and NMOS 0.3/3 um. Upsizing the logic ahead of them
+       gained 0.2 ns and was not kept. The code pins settle within 10.26 ns
+       at slow_hot (decision bench, five corners, every block extracted).
    * - Decoder: first rows 74.7 x 92.6 um
      - NMOS and PMOS were grouped in rows of their own type, so nearly every
        net left its row and took a lane.
@@ -1187,6 +1195,53 @@ specification's 3.6 V either. They are not accepted, and signoff/pending
 lists the exceedance (stress_rating) as out of reach within the
 specification's supply range.
 
+With every leaf block drawn (commit 743b7a9) the stage counts 497 devices.
+The first decoder drawing put 50 decoder devices above 3.70 V, with a peak
+of 3.877 V on qlb, until avss lines went between its tracks and lanes
+(section 1). With them the figures are those below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - fast_cold
+     - ff, 3.6 V, 85 C
+     - Unit
+   * - Devices above 3.3 V
+     - 164
+     - 164
+     -
+   * - Devices with VGS above 3.3 V
+     - 161
+     - 161
+     -
+   * - Highest peak (the comparators' hold latches)
+     - 3.703
+     - 3.710
+     - V
+   * - Devices above 3.70 V, all in the comparators
+     - 8
+     - 14
+     -
+   * - Highest peak in the decoder, the MDAC and the bias
+     - 3.693, 3.661, 3.600
+     - 3.696, 3.673, 3.600
+     - V
+   * - Highest peak in the OTA core and CMFB
+     - 2.641
+     - 2.622
+     - V
+   * - Code pins dh and dl, highest and lowest (dvdd 1.32 V)
+     - 1.366 / -0.031
+     - 1.356 / -0.014
+     - V
+
+The decoder and comparator devices above 3.3 V are more than on the
+schematic because the extraction splits them by fingers. The code pins no
+longer dip 0.25 V below avss, since the first dvdd inverter is slow
+(section 1).
+
 5 Stage model
 -------------
 
@@ -1809,3 +1864,88 @@ sub-ADC alone) reads the comparator outputs qh and ql settled 1.44 ns after
 phi1e falls at typical and 1.99 ns at slow_hot, and the code pins 2.99 ns and
 4.60 ns, against 3.0 ns and 20 ns. dvdd draws about 0.1 uW in operation and
 0.04 nA in power-down.
+
+12 Drawn comparator and decoder
+-------------------------------
+
+The StrongARM comparator and the decoder are drawn by layout/strongarm.py
+and layout/decoder.py, so every row of signoff/inicasc.toml simulates five
+extracted leaf blocks, with the routes between blocks still estimated. Both
+schematics lost their wire-load estimates. The comparator is one cell, which
+subadc places twice.
+
+The comparator was drawn twice. The first drawing used the row scheme of the
+bias, and the second places the latch by hand about the axis (section 1).
+The table gives the extracted capacitance of its regeneration nodes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Node or pair
+     - First drawing
+     - Final drawing
+     - Schematic estimate
+   * - outm, outp in all
+     - 67 fF each
+     - 5.33, 5.24 fF
+     - 2 fF each
+   * - outm to outp
+     - 23 fF
+     - 0.99 fF
+     - none
+   * - outm to set, outp to reset
+     - 6.2 fF
+     - 0.38, 0.36 fF
+     - none
+   * - left, right in all
+     - 34 fF each
+     - 9.10, 9.12 fF
+     - 2 fF each
+   * - hold, holdb in all, with the 14 fF MIM
+     - 62 fF each
+     - 19.6, 19.4 fF
+     - 15 fF each
+   * - cell
+     - 64.4 x 72.8 um
+     - 19.1 x 33.6 um
+     -
+
+With every block extracted, the decision bench (``signoff sim
+signoff/inicasc.toml decision --samples 0``, five corners) reads the
+figures below, against 3.0 ns for the comparator outputs and 20 ns for the
+code pins.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 12 12
+
+   * - Figure
+     - typical
+     - slow_hot
+     - slow_cold
+     - fast_cold
+     - fast_hot
+   * - qh, ql within 10 % of a rail after phi1e falls
+     - 1.72 ns
+     - 2.41 ns
+     - 1.78 ns
+     - 1.23 ns
+     - 1.92 ns
+   * - dh, dl within 10 % of dvdd after phi1e falls
+     - 6.87 ns
+     - 10.26 ns
+     - 8.69 ns
+     - 4.42 ns
+     - 7.08 ns
+
+The decision takes 0.3 to 0.4 ns longer than on the schematic, and the code
+pins about 5.7 ns longer at slow_hot, because the first dvdd inverter is
+slow on purpose and its output carries about 20 fF of extracted wiring.
+
+The CMFB margin at fast_hot reads 48.45 deg with the comparator and the
+decoder extracted, as before them (``signoff sim signoff/inicasc.toml
+loop_cm --corner fast_hot``), because the common-mode loop bench holds the
+core, the MDAC and the bias alone and the sub-ADC hangs on the stage inputs,
+not on the loop.
+

@@ -335,8 +335,8 @@ table gives each case with its severity, fix and covering test or run.
      - minor
      - Per-cell layout targets, faults aimed at rows of few corners, the
        full check kept in signoff/inicasc.toml, and the configurations run
-       at once under one limit of eight cores (``make check``: inicasc.toml
-       on six, the five block configurations on two lanes).
+       at once (``make check``: inicasc.toml with eight jobs, the five block
+       configurations on two lanes at a lower priority).
      - the CI time in the README.
 
 5 Review of the plan for the macro and the back end

@@ -25,7 +25,7 @@ The datasheet, doc/datasheet.rst, gives the stage's pins, conditions, timing and
 
 Every leaf block is drawn, each by a short klayout.db script with the kit's PCells: the OTA and CMFB core (layout/ota_core.py, 57.9 x 208.0 um), the capacitor array with its switches (layout/mdac.py, 115.4 x 106.6 um), the bias generator (layout/bias.py, 79.1 x 115.0 um), the StrongARM comparator that the sub-ADC places twice (layout/strongarm.py, 19.1 x 33.6 um) and the decoder with the code-pin drivers (layout/decoder.py, 71.0 x 107.4 um). Each passes the kit's KLayout DRC deck with zero errors, the LVS of `signoff run` (Magic and Netgen) and the kit's KLayout LVS deck (`make lvs`), and the project's own rule script (`make rules`) finds no LU.b or wide-metal spacing violation in any of them. Areas are reported and bind nothing (doc/datasheet.rst, section 11).
 
-Every transistor row of signoff/inicasc.toml simulates the three drawn blocks from their extractions (Magic, capacitance only), with the comparators and the decoder as schematics and the routes between blocks estimated from a floorplan (spice/wires.spice, doc/datasheet.rst, section 11.1). The column Netlist says so: "extracted core, MDAC and bias" means ota_core, mdac and bias from their layouts and the other blocks from their SPICE netlists, "CELL extracted" a block's own configuration, where that block alone is extracted, "schematic (sub-ADC alone)" the comparators and decoder from their netlists without the other blocks, and "model" means model/stage.sv in Icarus with its parameters taken from block benches at the same corner. The figures below were made by `.ci/run` on a clean clone of commit a8df81e (`make check`, with `signoff run` on signoff/inicasc.toml, signoff/ota_core.toml, signoff/mdac.toml and signoff/bias.toml), which took 52 min 47 s on 8 cores (exit 0), over the 30 minutes aimed at and the 45 minutes past which benches are to be shortened (ci_time in signoff/pending). Every configuration ends SIGNOFF PASS. Every row without named corners runs at five corners: typical, slow_hot, slow_cold, fast_cold and fast_hot (ff, 3.0 V, 85 C, bcs passives). Figures are in the unit of their limit, and the worst corner is given where the row covers several. The threshold row holds 20 fixed-seed mismatch samples at each of its four corners, and output_cm_mismatch and decision_time_mismatch 20 at typical. Rows marked "own row" are the project's, in signoff/inicasc.toml. Every residue figure is read 0.1 ns before the next stage's phi2e falls, the instant at which the next stage holds the residue (doc/datasheet.rst, section 4).
+Every transistor row of signoff/inicasc.toml simulates the five drawn blocks from their extractions (Magic, capacitance only), with the routes between blocks estimated from a floorplan (spice/wires.spice, doc/datasheet.rst, section 11.1). The column Netlist says so: "extracted leaves" means every leaf block from its layout, "CELL extracted" a block's own configuration, where that block alone is extracted and the others are simulated from their SPICE netlists, and "model" means model/stage.sv in Icarus with its parameters taken from block benches at the same corner. The figures below were made by `.ci/run` on a clean clone of commit RUN_COMMIT (`make check`, with `signoff run` on signoff/inicasc.toml and the five block configurations), which took CI_TIME on 8 cores (exit 0). Every configuration ends SIGNOFF PASS. Every row without named corners runs at five corners: typical, slow_hot, slow_cold, fast_cold and fast_hot (ff, 3.0 V, 85 C, bcs passives). Figures are in the unit of their limit, and the worst corner is given where the row covers several. The threshold row holds 20 fixed-seed mismatch samples at each of its four corners, and output_cm_mismatch and decision_time_mismatch 20 at typical. Rows marked "own row" are the project's, in signoff/inicasc.toml. Every residue figure is read 0.1 ns before the next stage's phi2e falls, the instant at which the next stage holds the residue (doc/datasheet.rst, section 4).
 
 | Row | Figure | Limit | Typical | Worst corner | Netlist | State |
 |---|---|---|---|---|---|---|
@@ -89,7 +89,7 @@ pcas2 now follows pcas1 through a follower, a diode and an rppd drop (review U2)
 
 A high level on pd powers the stage down with the clocks stopped in the sampling state. The avdd current then reads 0.023 uA at most over the five corners (fast_hot), and the dvdd current 0.45 nA at most. At ff, 3.6 V, 85 C the avdd current read 0.026 uA in a crossing run on commit 18d93e2, before the MDAC and bias were drawn. The ibias current keeps flowing into its pin and is shunted to avss. From pd falling with the clocks running, the stage converts within 1 LSB at its operating current within 396 ns (doc/datasheet.rst, section 12). A power-down with the clocks running is not supported.
 
-The crossings of the ranges were run once outside CI on commit 1474c6d (`make crossings`), before the MDAC and bias were drawn, and doc/design_notes.rst (section 3) holds their figures. Their crossing ff, 3.0 V, 85 C is now the corner fast_hot of every row, and the other three were not run again. The device stress was run with the core, MDAC and bias extracted, on the netlists of commit 053a0af (the same extractions and decoder as a8df81e), at fast_cold and at ff, 3.6 V, 85 C (`signoff sim bench/crossings.toml stress`, the command of `make stress`). At the specification's 3.6 V every gate that swings rail to rail exceeds the VGS maximum of 3.3 V that the SG13G2 process specification (HV-NMOS and HV-PMOS tables) gives: 132 devices are above 3.3 V at both corners, with a highest peak of 3.729 V at fast_cold and 3.731 V at ff, 3.6 V, 85 C. None of them is below its rated length, and the OTA core stays below 2.65 V. The exceedance is out of reach within the specification's supply range and is listed in signoff/pending (stress_rating). 24 comparator and decoder devices (22 at ff, 3.6 V, 85 C) peak above the 3.70 V aimed at for the switching overshoot (stress_overshoot), and no MDAC or bias device does. The code pins reach 1.416 V at most on the 1.32 V dvdd, and dip to -0.25 V when both fall together, which the back end's standard-cell input sees (code_pin_undershoot in signoff/pending).
+The crossings of the ranges were run once outside CI on commit 1474c6d (`make crossings`), before the MDAC and bias were drawn, and doc/design_notes.rst (section 3) holds their figures. Their crossing ff, 3.0 V, 85 C is now the corner fast_hot of every row, and the other three were not run again. The device stress was run with every leaf block extracted, on the netlists of commit 743b7a9, at fast_cold and at ff, 3.6 V, 85 C (`signoff sim bench/crossings.toml stress`, the command of `make stress`). At the specification's 3.6 V every gate that swings rail to rail exceeds the VGS maximum of 3.3 V that the SG13G2 process specification (HV-NMOS and HV-PMOS tables) gives: 164 devices are above 3.3 V at both corners, with a highest peak of 3.703 V at fast_cold and 3.710 V at ff, 3.6 V, 85 C. None of them is below its rated length, and the OTA core stays below 2.65 V. The exceedance is out of reach within the specification's supply range and is listed in signoff/pending (stress_rating). 8 comparator devices (14 at ff, 3.6 V, 85 C), all on the hold latch, peak above the 3.70 V aimed at for the switching overshoot (stress_overshoot), and no decoder, MDAC or bias device does. The code pins stay between -0.031 V and 1.366 V on the 1.32 V dvdd.
 
 Seven planted faults are caught. In signoff/inicasc.toml, each failing on its own figure: a PBIAS replica of the bias drawn and netlisted 46 um instead of 64 um (output_cm, 141.7 to 220.0 mV over the five corners), the decoder's code pins swapped (function_typical, 512 LSB), one Cf unit left off the P side of the MDAC in the schematic and the layout (model_gain_error, a figure of the model: Cs/Cf reads 1.153 and the model's gain error 7.63 %), and the start-up pull-up of the bias held off in the schematic and the layout (wake_up: the stage is still off at the end of the run at every corner, so the figure is its lower bound of 1199.8 ns). The bias and MDAC faults redraw their cell (`make layout-bias`, `make layout-mdac`), so LVS still matches and the simulated extraction carries the fault. Each block configuration holds one layout slip that LVS catches: the input labels of the two half-cells swapped (ota_core.toml), the PMOS feedback switches drawn on phi1b instead of phi2b (mdac.toml), and the pcas1 decoupling capacitor drawn on pcas2 (bias.toml). Each fault's log in build/signoff/inicasc/faults was read once and fails on the row named, after its cell was redrawn.
 
@@ -97,7 +97,7 @@ The stage drawn as one macro and the digital back end are not built yet, and sig
 
 ## 2 Commands
 
-`make check` is the test command. It runs the measurement and rule tests, draws every drawn cell, runs the kit's KLayout LVS deck and the project's own rule script on each, runs `signoff run` on the six configurations in signoff/ at once under one limit of 8 cores (inicasc.toml on 6, and the five block configurations one after another on each of two lanes, longest first; `make check JOBS=N BLOCK_LANES=M` sets other limits), prints their logs in turn and then signoff/pending. CI calls `.ci/run`, which installs what it needs and runs `make check`.
+`make check` is the test command. It runs the measurement and rule tests, draws every drawn cell, runs the kit's KLayout LVS deck and the project's own rule script on each, runs `signoff run` on the six configurations in signoff/ at once (inicasc.toml with 8 jobs, and the five block configurations one after another on each of two lanes, longest first, at a lower priority, so they take the cores that inicasc.toml leaves idle; `make check JOBS=N BLOCK_LANES=M` sets other counts), prints their logs in turn and then signoff/pending. CI calls `.ci/run`, which installs what it needs and runs `make check`.
 
 | Command | Does |
 |---|---|
@@ -140,7 +140,7 @@ The project needs the tools below on PATH. `signoff` is the project's sign-off c
 | Path | Holds |
 |---|---|
 | spice/ | the stage, one block a file: ota, cmfb, bias, strongarm, decoder, mdac, the parents ota_core (the drawn core), subadc and stage, and wires.spice (the route estimates between blocks) |
-| layout/ | ota_core.py, mdac.py, bias.py, strongarm.py and decoder.py (the drawn cells, each but ota_core.py with a function that draws it into a given layout), sheet.py (the row primitives of bias.py and decoder.py and the sheet of strongarm.py), rules.py (own rule checks), plot_layout.py (the layout pictures) and wire_cap.py (route capacitance per um, by Magic) |
+| layout/ | ota_core.py, mdac.py, bias.py, strongarm.py and decoder.py (the drawn cells, each but ota_core.py with a function that draws it into a given layout), sheet.py (the drawing primitives that mdac.py, bias.py, strongarm.py and decoder.py share, and the device rows of bias.py and decoder.py), rules.py (own rule checks), plot_layout.py (the layout pictures) and wire_cap.py (route capacitance per um, by Magic) |
 | bench/ | one ngspice deck a row (the sub-ADC's decision time in decision.sp, the power-down current in powerdown.sp and the wake-up in wake.sp among them), and the parts the decks share: the next-stage load (nextstage.spice), the bench supplies and references (supplies.spice), the standard-cell loads of the code pins (codeload.spice), the route estimates on the nets of the decks that instantiate blocks (routes_core.spice, routes_array.spice, routes_subadc.spice), the clocks, load and input levels of the stage (stage_clocks.spice, stage_levels.spice) and the static switch states of the AC benches (amplify_state.spice); the reference-gain deck of the model (dac_gain.sp); the schematic-only CMFB share and headroom decks (share.sp, headroom.sp), the held-residue deck (held.sp), the mismatch ranking script (cm_rank.py), the crossing corners with the stress run (crossings.toml, stress.sp), and the cells and benches that both stage configurations include (benches.toml) |
 | model/ | stage.sv (the real-number model of the stage), stage_tb.sv (its self-checking testbench), stage_run.sv (the model over a file of levels), pipeline.sv and pipeline_tb.sv (the 10-bit pipeline of stage models) |
 | inicasc/ | measurement package: residue, gain, common mode, power, settling, loop gain, noise, threshold, decision time, headroom, power-down and wake-up, and device stress figures, post.py for the benches, model.py (the model bench), pipeline.py and spectrum.py (the pipeline bench and its FFT figures) and linearity.py (code density) |
