@@ -42,8 +42,14 @@ lvs:    $(DRAWN:%=lvs-%)
 rules:  $(DRAWN:%=rules-%)
 plot:   $(DRAWN:%=plot-%)
 
+# The kit's PCell library writes its preprocessed modules under fixed names
+# in the temporary folder, so two drawings at once (a fault's build beside a
+# block configuration's) removed each other's files. Each drawing gets a
+# temporary folder of its own.
 layout-%: FORCE
-	KLAYOUT_PATH=$(KIT)/libs.tech/klayout klayout -zz -r layout/$*.py
+	@tmp=$$(mktemp -d) && echo "klayout -zz -r layout/$*.py" \
+	&& KLAYOUT_PATH=$(KIT)/libs.tech/klayout TMPDIR=$$tmp klayout -zz -r layout/$*.py; \
+	status=$$?; rm -rf $$tmp; exit $$status
 
 # The kit's reader takes M, R and C lines only and stops on $ comments, so the
 # cell's netlist is flattened into that form first. run_lvs.py exits 0 on a
