@@ -310,18 +310,18 @@ figures.
 
 .. include:: characteristics.rst
 
-The figures were made by ``make check`` on a clean clone of commit a8df81e,
-which runs ``signoff run`` on signoff/inicasc.toml, signoff/ota_core.toml,
-signoff/mdac.toml and signoff/bias.toml, and took 52 min 47 s on 8 cores. Every
-configuration ends SIGNOFF PASS. The rows of signoff/inicasc.toml simulate the drawn core, MDAC and bias
-from their extractions, with the comparators and the decoder as schematics
-and the routes between blocks estimated (section 11.1). A block's own
-configuration extracts that block alone. The open items of the pending list
-(section 13) are the device-stress figures, the full-swing headroom aim, the
-comparator and decoder layouts, the stage drawn as one and the back end. The
-rows marked as the project's own hold the decision time, the code-pin delay,
-the gain at full swing, the power-down current, the wake-up time and the
-model's gain error and settling.
+The figures were made by ``make check`` on a clean clone of commit 2f5819f,
+which runs ``signoff run`` on signoff/inicasc.toml and on the five block
+configurations (ota_core, mdac, bias, strongarm and decoder), and took
+51 min 41 s on 8 cores. Every configuration ends SIGNOFF PASS. The rows of
+signoff/inicasc.toml simulate every leaf block from its extraction, with the
+routes between blocks estimated (section 11.1). A block's own configuration
+extracts that block alone. The open items of the pending list (section 13)
+are the device-stress figures, the full-swing headroom aim, the CI time, the
+stage drawn as one and the back end. The rows marked as the project's own
+hold the decision time, the code-pin delay, the gain at full swing, the
+power-down current, the wake-up time and the model's gain error and
+settling.
 
 The settling of the residue, the amplify-phase loop gain and the CMFB loop
 gain are plotted below. Each plot prints the command, corner, netlist and
@@ -345,10 +345,9 @@ and were not made again.
    (extracted core).
 
 The same run prints the figures below, which no row holds. They are taken
-with the core, MDAC and bias extracted, apart from the CMFB share, which is
-read from device currents and therefore comes from the schematic (``make
-share``, before the MDAC and bias were drawn), and the decoder figures, which
-come from the sub-ADC schematic alone. The noise parts are given in section 9.
+with every leaf block extracted, apart from the CMFB share, which is read
+from device currents and therefore comes from the schematic (``make share``,
+before the MDAC and bias were drawn). The noise parts are given in section 9.
 
 .. list-table::
    :header-rows: 1
@@ -372,10 +371,10 @@ come from the sub-ADC schematic alone. The noise parts are given in section 9.
    * - Differential output at the start of phi2, worse polarity (settle,
        extracted)
      - 33.5
-     - 56.1
-     - 54.8
+     - 56.2
+     - 54.7
      - 19.5
-     - 39.2
+     - 39.1
      - mV
    * - Amplify-phase loop unity-gain frequency (loop_dm, extracted)
      - 85.0
@@ -422,42 +421,42 @@ come from the sub-ADC schematic alone. The noise parts are given in section 9.
      - -4.1
      - mV
    * - Supply power at the avdd pin (stage, extracted)
-     - 2.78
-     - 2.49
-     - 2.52
-     - 3.10
-     - 2.51
+     - 2.85
+     - 2.54
+     - 2.57
+     - 3.19
+     - 2.55
      - mW
    * - Supply power at the dvdd pin (stage, extracted)
-     - 0.07
-     - 0.06
-     - 0.05
-     - 0.09
-     - 0.09
+     - 0.14
+     - 0.12
+     - 0.12
+     - 0.17
+     - 0.18
      - uW
    * - Code pins within 10 % of dvdd after phi1e falls (decision,
-       schematic)
-     - 2.99
-     - 4.60
-     - 4.30
-     - 1.94
-     - 2.77
+       extracted)
+     - 6.87
+     - 10.26
+     - 8.69
+     - 4.42
+     - 7.08
      - ns
-   * - Select delay from phi2 rising (decision, schematic)
-     - 0.87
-     - 1.21
-     - 0.86
-     - 0.62
-     - 1.02
+   * - Select delay from phi2 rising (decision, extracted)
+     - 1.42
+     - 1.87
+     - 1.79
+     - 1.11
+     - 1.39
      - ns
 
 In phi2 the output common mode also returns to the OTA inputs through Cf,
 so the CMFB's own share of the loop gain is about 20 dB there, while the
 phi1 figure gives the gain that divides a bias imbalance
 (doc/design_notes.rst, section 7). The decision time itself is the row
-decision_time. The comparator outputs settle within 1.99 ns of phi1e
-falling at 1 mV of overdrive, which leaves 1.8 ns before phi2 rises at the
-worst corner, and the code pins within 4.60 ns, against the 28.5 ns at which
+decision_time. The comparator outputs settle within 2.41 ns of phi1e
+falling at 1 mV of overdrive, which leaves 1.4 ns before phi2 rises at the
+worst corner, and the code pins within 10.26 ns, against the 28.5 ns at which
 the back end samples them.
 
 The pipeline_sndr row takes its figure from the model of section 10, and its
@@ -479,10 +478,10 @@ ranges (run outside CI, section 7).
 ----------
 
 The mismatch figures below come from 20 fixed-seed samples in the run of
-section 5. The stage figures are those of the output_cm_mismatch row at
-typical, with the core, MDAC and bias extracted. The threshold figures are those of the
-threshold row at each of the four corners, on the sub-ADC alone
-(schematic).
+section 5, with every leaf block extracted. The stage figures are those of
+the output_cm_mismatch row at typical, the decision figures those of
+decision_time_mismatch, and the threshold figures those of the threshold row
+at each of its four corners.
 
 .. list-table::
    :header-rows: 1
@@ -492,40 +491,40 @@ threshold row at each of the four corners, on the sub-ADC alone
      - Mean
      - Sigma
      - Worst sample
-   * - Signed output common-mode offset (typical, extracted)
+   * - Signed output common-mode offset (typical)
      - -1.6 mV
      - 11.4 mV
-     - 26.77 mV of error at sample 20 (limit 50 mV)
-   * - Residue offset, referred to the input (typical, extracted)
-     - 0.29 mV
-     - 1.99 mV
-     - 4.64 mV at the largest
+     - 26.74 mV of error at sample 20 (limit 50 mV)
+   * - Residue offset, referred to the input (typical)
+     - 0.27 mV
+     - 2.01 mV
+     - 4.62 mV at the largest
    * - Decision time of the comparator outputs at 1 mV overdrive
-       (typical, schematic)
-     - 1.446 ns
-     - 0.015 ns
-     - 1.479 ns at sample 18 (limit 3.0 ns)
-   * - Code-pin delay at 1 mV overdrive (typical, schematic)
-     - 2.996 ns
-     - 0.019 ns
-     - 3.026 ns at sample 16
-   * - Upper comparator threshold (typical, schematic)
-     - +246.3 mV
-     - 12.4 mV
+       (typical)
+     - 1.721 ns
+     - 0.010 ns
+     - 1.736 ns at sample 14 (limit 3.0 ns)
+   * - Code-pin delay at 1 mV overdrive (typical)
+     - 6.864 ns
+     - 0.021 ns
+     - 6.901 ns at sample 13
+   * - Upper comparator threshold (typical)
+     - +243.8 mV
+     - 10.0 mV
      -
-   * - Lower comparator threshold (typical, schematic)
-     - -245.8 mV
-     - 9.7 mV
+   * - Lower comparator threshold (typical)
+     - -248.9 mV
+     - 14.3 mV
      -
-   * - Comparator threshold error, worse comparator (schematic)
+   * - Comparator threshold error, worse comparator
      -
      -
-     - 35.40 mV at typical, 35.89 mV at slow_hot sample 19, 34.42 mV at
-       slow_cold and fast_cold (limit 100 mV)
+     - 43.25 mV at slow_hot sample 13, 42.75 mV at typical, 40.75 mV at
+       slow_cold and 42.25 mV at fast_cold (limit 100 mV)
 
 The means and sigmas are taken over the samples' printed figures (post.log
 of each sample in the run folder). The threshold sigmas at the other corners
-lie within 0.5 mV of those at typical. The design budget of 9 mV for the
+lie within 0.3 mV of those at typical. The design budget of 9 mV for the
 sigma of the output common mode is not met. The row is met with 23 mV to
 spare, and a lower sigma would need larger CMFB mirror, drive and sink
 devices, which cost the CMFB loop phase margin at fast_cold.
@@ -829,23 +828,23 @@ typical, from the model bench in the run of section 5, are given below.
      - ns
      - settle.sp, fitted to the error from 2 % to 0.1 %, slower polarity
    * - SLEW_V_PER_NS
-     - 0.178
+     - 0.179
      - V/ns
      - settle.sp, slower polarity
    * - DELAY_NS
-     - 0.18
+     - 0.24
      - ns
      - settle.sp
    * - THRESHOLD_HIGH_V, THRESHOLD_LOW_V
-     - +246.8, -246.8
+     - +245.8, -247.8
      - mV
-     - threshold.sp, nominal devices
+     - threshold.sp, nominal devices, the comparator extracted
    * - NOISE_UV
      - 118.7
      - uV
      - noise.sp at 27 C (estimate)
    * - OFFSET_MV
-     - -0.027
+     - -0.028
      - mV
      - the stage at 0 V input, nominal devices
 
@@ -863,12 +862,12 @@ section 5).
      - Limit
    * - Largest residue difference, model against transistors
        (model_agreement)
-     - 0.218
+     - 0.217
      - mV
      - at most 1
    * - Settling time of the model's 1 V step against the transistors'
        (model_settling, a row of this project), typical / slow_hot
-     - 0.61 / 0.03
+     - 0.47 / 0.29
      - %
      - at most 10
    * - Residue gain-of-two error of the model (model_gain_error, a row of
@@ -877,11 +876,11 @@ section 5).
      - %
      - at most 0.15
    * - Settling of a 1 V step to 0.05 %, model / transistors, typical
-     - 18.50 / 18.61
+     - 18.53 / 18.62
      - ns
      -
    * - The same at slow_hot
-     - 24.90 / 24.91
+     - 24.84 / 24.91
      - ns
      -
 
@@ -908,7 +907,7 @@ plotted in section 5.
      - Unit
      - Limit
    * - SNDR (pipeline_sndr)
-     - 61.16
+     - 61.17
      - dB
      - at least 57 (stretch)
    * - SFDR
@@ -1171,7 +1170,7 @@ wake_up at the five corners) and from one crossing run.
      - 0.023 uA at fast_hot
      - the CI run of section 5
    * - dvdd current with pd high, worst of the five corners
-     - 0.45 nA at fast_hot
+     - 0.44 nA at fast_hot
      - the CI run of section 5
    * - avdd current with pd high at ff, 3.6 V, 85 C, bcs passives
      - 0.026 uA
@@ -1228,7 +1227,10 @@ the full-swing headroom aim and the parts that are not built yet.
        3.710 V (section 8). Out of reach within the specification's supply
        range.
    * - ci_time
-     - CI_TIME_STATE
+     - The final clean-clone run took 51 min 41 s on 8 cores, over the 45
+       minutes past which benches are to be shortened. The threshold and
+       start-up benches were shortened and the block configurations run
+       beside inicasc.toml.
    * - headroom_swing
      - At +/-1 V differential output the least stack margin above Vdsat is
        39, -35, 51, 37 and 18 mV at typical, slow_hot, slow_cold, fast_cold

@@ -396,6 +396,14 @@ named.
        largest coupling between two signal nets is now 4.9 fF (dla to dlb,
        along the gate of the 6 um code-pin NMOS), and the cell grows to
        71.0 x 107.4 um.
+   * - make check on a clean clone: the build of the swapped-code-pins
+       fault stopped with FileNotFoundError on /tmp/via_stack_code_pre.py
+     - The kit's PCell library writes each preprocessed module to the
+       temporary folder under a fixed name and removes it after loading.
+       The fault's drawing ran beside a block configuration's drawing, and
+       one removed the other's file.
+     - Each drawing (``make layout-CELL``) runs with a temporary folder of
+       its own. Three drawings at once then complete.
    * - Comparator, first drawing: decision at 1 mV took 3.37 ns at typical
        and 4.92 ns at slow_hot, and at slow_cold and fast_cold the decision
        1 mV above the threshold went the wrong way after a period of the

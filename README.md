@@ -25,45 +25,47 @@ The datasheet, doc/datasheet.rst, gives the stage's pins, conditions, timing and
 
 Every leaf block is drawn, each by a short klayout.db script with the kit's PCells: the OTA and CMFB core (layout/ota_core.py, 57.9 x 208.0 um), the capacitor array with its switches (layout/mdac.py, 115.4 x 106.6 um), the bias generator (layout/bias.py, 79.1 x 115.0 um), the StrongARM comparator that the sub-ADC places twice (layout/strongarm.py, 19.1 x 33.6 um) and the decoder with the code-pin drivers (layout/decoder.py, 71.0 x 107.4 um). Each passes the kit's KLayout DRC deck with zero errors, the LVS of `signoff run` (Magic and Netgen) and the kit's KLayout LVS deck (`make lvs`), and the project's own rule script (`make rules`) finds no LU.b or wide-metal spacing violation in any of them. Areas are reported and bind nothing (doc/datasheet.rst, section 11).
 
-Every transistor row of signoff/inicasc.toml simulates the five drawn blocks from their extractions (Magic, capacitance only), with the routes between blocks estimated from a floorplan (spice/wires.spice, doc/datasheet.rst, section 11.1). The column Netlist says so: "extracted leaves" means every leaf block from its layout, "CELL extracted" a block's own configuration, where that block alone is extracted and the others are simulated from their SPICE netlists, and "model" means model/stage.sv in Icarus with its parameters taken from block benches at the same corner. The figures below were made by `.ci/run` on a clean clone of commit RUN_COMMIT (`make check`, with `signoff run` on signoff/inicasc.toml and the five block configurations), which took CI_TIME on 8 cores (exit 0). Every configuration ends SIGNOFF PASS. Every row without named corners runs at five corners: typical, slow_hot, slow_cold, fast_cold and fast_hot (ff, 3.0 V, 85 C, bcs passives). Figures are in the unit of their limit, and the worst corner is given where the row covers several. The threshold row holds 20 fixed-seed mismatch samples at each of its four corners, and output_cm_mismatch and decision_time_mismatch 20 at typical. Rows marked "own row" are the project's, in signoff/inicasc.toml. Every residue figure is read 0.1 ns before the next stage's phi2e falls, the instant at which the next stage holds the residue (doc/datasheet.rst, section 4).
+Every transistor row of signoff/inicasc.toml simulates the five drawn blocks from their extractions (Magic, capacitance only), with the routes between blocks estimated from a floorplan (spice/wires.spice, doc/datasheet.rst, section 11.1). The column Netlist says so: "extracted leaves" means every leaf block from its layout, "CELL extracted" a block's own configuration, where that block alone is extracted and the others are simulated from their SPICE netlists, and "model" means model/stage.sv in Icarus with its parameters taken from block benches at the same corner. The figures below were made by `.ci/run` on a clean clone of commit 2f5819f (`make check`, with `signoff run` on signoff/inicasc.toml and the five block configurations), which took 51 min 41 s on 8 cores (exit 0). Every configuration ends SIGNOFF PASS. Every row without named corners runs at five corners: typical, slow_hot, slow_cold, fast_cold and fast_hot (ff, 3.0 V, 85 C, bcs passives). Figures are in the unit of their limit, and the worst corner is given where the row covers several. The threshold row holds 20 fixed-seed mismatch samples at each of its four corners, and output_cm_mismatch and decision_time_mismatch 20 at typical. Rows marked "own row" are the project's, in signoff/inicasc.toml. Every residue figure is read 0.1 ns before the next stage's phi2e falls, the instant at which the next stage holds the residue (doc/datasheet.rst, section 4).
 
 | Row | Figure | Limit | Typical | Worst corner | Netlist | State |
 |---|---|---|---|---|---|---|
 | settling (ota_core.toml) | settle.t_settle_ns | at most 40 ns | 18.27 | 24.58 at slow_hot | ota_core extracted | met |
-| gain_error (mdac.toml) | stage.gain_error_pct | at most 0.15 % | 0.02521 | 0.03397 at fast_hot | mdac extracted | met |
+| gain_error (mdac.toml) | stage.gain_error_pct | at most 0.15 % | 0.02517 | 0.03400 at fast_hot | mdac extracted | met |
 | settling (bias.toml) | settle.t_settle_ns | at most 40 ns | 18.17 | 24.52 at slow_hot | bias extracted | met |
-| function_typical | stage.residue_error_lsb | at most 1 LSB | 0.07433 | 0.07433 at typical | extracted core, MDAC and bias | met |
-| function | stage.residue_error_lsb | at most 1 LSB | 0.07433 | 0.1084 at fast_cold | extracted core, MDAC and bias | met |
-| settling | settle.t_settle_ns | at most 40 ns | 18.61 | 24.91 at slow_hot | extracted core, MDAC and bias | met |
-| phase_margin | loop_dm.pm_deg | at least 60 deg | 91.98 | 89.39 at fast_cold | extracted core, MDAC and bias | met |
-| cmfb_phase_margin | loop_cm.pm_deg | at least 45 deg | 55.78 | 48.45 at fast_hot | extracted core, MDAC and bias | met |
-| gain_error | stage.gain_error_pct | at most 0.15 % | 0.02439 | 0.03334 at fast_hot | extracted core, MDAC and bias | met |
-| output_cm | stage.cm_error_mv | at most 50 mV | 5.862 | 16.50 at fast_cold | extracted core, MDAC and bias | met |
-| threshold | threshold.error_mv | at most 100 mV | 35.40 (20 samples) | 35.89 at slow_hot sample 19 | schematic (sub-ADC alone) | met |
-| noise | noise.vn_in_uv | at most 250 uV | 130.6 | 135.0 at fast_cold temp=85 | extracted core, MDAC and bias | met (estimate) |
-| power | stage.power_mw | at most 4 mW | 2.783 | 2.783 at typical | extracted core, MDAC and bias | met |
-| startup | startup.cm_error_mv | at most 50 mV | 1.929 | 11.20 at slow_cold | extracted core, MDAC and bias | met |
-| model_agreement | model.residue_error_mv | at most 1 mV | 0.2177 | 0.2177 at typical | model against extracted core, MDAC and bias | met |
-| pipeline_sndr | pipeline.sndr_db | at least 57 dB (stretch) | 61.16 | 61.16 at typical | model | met (stretch) |
-| dc_gain | ota_gain.gain_db | at least 80 dB (stretch) | 87.51 | 81.90 at fast_hot | extracted core, MDAC and bias | met (stretch) |
-| output_cm_mismatch | stage.cm_error_mv | at most 50 mV | 26.77 (20 samples) | 26.77 at typical sample 20 | extracted core, MDAC and bias | met |
+| threshold (strongarm.toml) | threshold.error_mv | at most 100 mV | 43.75 (20 samples) | 43.75 at typical sample 13 | strongarm extracted | met |
+| function (decoder.toml) | stage.residue_error_lsb | at most 1 LSB | 0.07938 | 0.1181 at fast_cold | decoder extracted | met |
+| function_typical | stage.residue_error_lsb | at most 1 LSB | 0.07396 | 0.07396 at typical | extracted leaves | met |
+| function | stage.residue_error_lsb | at most 1 LSB | 0.07396 | 0.1084 at fast_cold | extracted leaves | met |
+| settling | settle.t_settle_ns | at most 40 ns | 18.62 | 24.91 at slow_hot | extracted leaves | met |
+| phase_margin | loop_dm.pm_deg | at least 60 deg | 91.98 | 89.39 at fast_cold | extracted leaves | met |
+| cmfb_phase_margin | loop_cm.pm_deg | at least 45 deg | 55.78 | 48.45 at fast_hot | extracted leaves | met |
+| gain_error | stage.gain_error_pct | at most 0.15 % | 0.02430 | 0.03337 at fast_hot | extracted leaves | met |
+| output_cm | stage.cm_error_mv | at most 50 mV | 5.849 | 16.50 at fast_cold | extracted leaves | met |
+| threshold | threshold.error_mv | at most 100 mV | 42.75 (20 samples) | 43.25 at slow_hot sample 13 | extracted leaves | met |
+| noise | noise.vn_in_uv | at most 250 uV | 130.6 | 135.0 at fast_cold (temp=85) | extracted leaves | met (estimate) |
+| power | stage.power_mw | at most 4 mW | 2.849 | 2.849 at typical | extracted leaves | met |
+| startup | startup.cm_error_mv | at most 50 mV | 1.928 | 11.20 at slow_cold | extracted leaves | met |
+| model_agreement | model.residue_error_mv | at most 1 mV | 0.2172 | 0.2172 at typical | model against extracted leaves | met |
+| pipeline_sndr | pipeline.sndr_db | at least 57 dB (stretch) | 61.17 | 61.17 at typical | model | met (stretch) |
+| dc_gain | ota_gain.gain_db | at least 80 dB (stretch) | 87.51 | 81.90 at fast_hot | extracted leaves | met (stretch) |
+| output_cm_mismatch | stage.cm_error_mv | at most 50 mV | 26.74 (20 samples) | 26.74 at typical sample 20 | extracted leaves | met |
 | model_gain_error (own row) | model.gain_error_pct | at most 0.15 % | 0.01559 | 0.01559 at typical | model | met |
-| model_settling (own row) | model.settling_error_pct | at most 10 % | 0.6061 | 0.6061 at typical | model against extracted core, MDAC and bias | met |
-| decision_time (own row) | decision.t_decide_ns | at most 3 ns | 1.445 | 1.990 at slow_hot | schematic (sub-ADC alone) | met |
-| decision_time_mismatch (own row) | decision.t_decide_ns | at most 3 ns | 1.479 (20 samples) | 1.479 at typical sample 18 | schematic (sub-ADC alone) | met |
-| code_delay (own row) | decision.t_code_ns | at most 20 ns | 2.992 | 4.603 at slow_hot | schematic (sub-ADC alone) | met |
-| dc_gain_swing (own row) | ota_gain.gain_swing_db | at least 73 dB | 84.96 | 76.80 at fast_hot | extracted core, MDAC and bias | met |
-| pd_current (own row) | powerdown.i_avdd_ua | at most 1 uA | 0.008212 | 0.02332 at fast_hot | extracted core, MDAC and bias | met |
-| wake_up (own row) | wake.t_wake_ns | at most 1000 ns | 296.2 | 396.2 at slow_hot | extracted core, MDAC and bias | met |
+| model_settling (own row) | model.settling_error_pct | at most 10 % | 0.4690 | 0.4690 at typical | model against extracted leaves | met |
+| decision_time (own row) | decision.t_decide_ns | at most 3 ns | 1.718 | 2.407 at slow_hot | extracted leaves | met |
+| decision_time_mismatch (own row) | decision.t_decide_ns | at most 3 ns | 1.736 (20 samples) | 1.736 at typical sample 14 | extracted leaves | met |
+| code_delay (own row) | decision.t_code_ns | at most 20 ns | 6.866 | 10.26 at slow_hot | extracted leaves | met |
+| dc_gain_swing (own row) | ota_gain.gain_swing_db | at least 73 dB | 84.96 | 76.80 at fast_hot | extracted leaves | met |
+| pd_current (own row) | powerdown.i_avdd_ua | at most 1 uA | 0.008228 | 0.02304 at fast_hot | extracted leaves | met |
+| wake_up (own row) | wake.t_wake_ns | at most 1000 ns | 296.2 | 396.2 at slow_hot | extracted leaves | met |
 
-The model bench prints the stage model's parameters, each from a block bench at typical: open-loop gain 84.34 dB as the amplify loop loads the OTA (loop_dm, against 87.51 dB for the OTA alone in ota_gain), feedback factor 0.4049 (loop_dm), Cs/Cf 1.000 (dac_gain), slew rate 0.178 V/ns, delay 0.18 ns and a tail time constant of 2.24 ns (settle, where the loop's unity-gain frequency of 85.0 MHz would give 1.87 ns), thresholds +246.8 and -246.8 mV (threshold, nominal devices), input-referred noise 118.7 uV at 27 C (noise, estimate) and a residue offset of -0.027 mV (the stage's own nominal run at 0 V). The model settles a 1 V step to 0.05 % in 18.50 ns against 18.61 ns on the transistors at typical, and in 24.90 ns against 24.91 ns at slow_hot. The pipeline of seven 1.5-bit stage models and a 3-bit flash reads an SFDR of 82.6 dB and an ENOB of 9.87 bits at 0.9985 MHz and -0.5 dBFS. `make linearity` (outside CI, on commit 3ce3145, a code-density run of 2^20 samples with the parameters of the pipeline bench at typical, before the MDAC and bias were drawn) gives a DNL of -0.044 to +0.034 LSB and an INL of -0.060 to +0.059 LSB with no missing code.
+The model bench prints the stage model's parameters, each from a block bench at typical: open-loop gain 84.34 dB as the amplify loop loads the OTA (loop_dm, against 87.51 dB for the OTA alone in ota_gain), feedback factor 0.4049 (loop_dm), Cs/Cf 1.000 (dac_gain), slew rate 0.179 V/ns, delay 0.24 ns and a tail time constant of 2.24 ns (settle, where the loop's unity-gain frequency of 85.0 MHz would give 1.87 ns), thresholds +245.8 and -247.8 mV (threshold, nominal devices, the comparator extracted), input-referred noise 118.7 uV at 27 C (noise, estimate) and a residue offset of -0.028 mV (the stage's own nominal run at 0 V). The model settles a 1 V step to 0.05 % in 18.53 ns against 18.62 ns on the transistors at typical, and in 24.84 ns against 24.91 ns at slow_hot. The pipeline of seven 1.5-bit stage models and a 3-bit flash reads an SNDR of 61.17 dB, an SFDR of 82.6 dB and an ENOB of 9.87 bits at 0.9985 MHz and -0.5 dBFS. `make linearity` (outside CI, on commit 3ce3145, a code-density run of 2^20 samples with the parameters of the pipeline bench at typical, before the MDAC and bias were drawn) gives a DNL of -0.044 to +0.034 LSB and an INL of -0.060 to +0.059 LSB with no missing code.
 
-The review findings need some figures that no row holds. They are printed by the same benches in the same run and are given below by corner, with the core, MDAC and bias extracted, apart from the CMFB share, which is read from device currents on the schematic (`make share`, run once on commit 1474c6d, four corners, before the MDAC and bias were drawn).
+The review findings need some figures that no row holds. They are printed by the same benches in the same run and are given below by corner, with every leaf block extracted, apart from the CMFB share, which is read from device currents on the schematic (`make share`, run once on commit 1474c6d, four corners, before the MDAC and bias were drawn).
 
 | Figure | typical | slow_hot | slow_cold | fast_cold | fast_hot |
 |---|---|---|---|---|---|
 | CMFB share of the tail current, schematic (`make share`) | 0.313 | 0.307 | 0.317 | 0.322 | not run |
-| differential output at the start of phi2, worse polarity (settle) | 33.5 mV | 56.1 mV | 54.8 mV | 19.5 mV | 39.2 mV |
+| differential output at the start of phi2, worse polarity (settle) | 33.5 mV | 56.2 mV | 54.7 mV | 19.5 mV | 39.1 mV |
 | amplify-phase loop unity-gain frequency (loop_dm) | 85.0 MHz | 76.1 MHz | 94.9 MHz | 99.6 MHz | 78.0 MHz |
 | CMFB margin in phi1 / phi2 (loop_cm) | 55.8 / 79.9 deg | 57.9 / 82.5 deg | 61.8 / 85.2 deg | 53.4 / 78.0 deg | 48.5 / 76.0 deg |
 | CMFB unity-gain frequency in phi1 / phi2 (loop_cm) | 61.3 / 29.0 MHz | 50.3 / 24.0 MHz | 55.0 / 25.6 MHz | 75.1 / 35.4 MHz | 67.1 / 32.7 MHz |
@@ -71,13 +73,13 @@ The review findings need some figures that no row holds. They are printed by the
 | open-loop gain at +1 V / -1 V differential output (ota_gain) | 84.96 / 84.96 dB | 77.40 / 77.40 dB | 88.15 / 88.15 dB | 87.39 / 87.39 dB | 76.80 / 76.81 dB |
 | sampled / amplify-phase noise at 85 C, input-referred (noise) | 96.9 / 87.6 uV | 92.8 / 88.7 uV | not run | 101.6 / 89.0 uV | not run |
 | signed output common-mode offset, mean over the levels (stage) | -3.7 mV | +7.4 mV | +11.7 mV | -14.4 mV | -4.1 mV |
-| supply power at the avdd pin / at the dvdd pin (stage) | 2.78 mW / 0.07 uW | 2.49 mW / 0.06 uW | 2.52 mW / 0.05 uW | 3.10 mW / 0.09 uW | 2.51 mW / 0.09 uW |
-| code pins within 10 % of dvdd after phi1e falls (decision) | 2.99 ns | 4.60 ns | 4.30 ns | 1.94 ns | 2.77 ns |
-| select delay from phi2 rising (decision) | 0.87 ns | 1.21 ns | 0.86 ns | 0.62 ns | 1.02 ns |
+| supply power at the avdd pin / at the dvdd pin (stage) | 2.85 mW / 0.14 uW | 2.54 mW / 0.12 uW | 2.57 mW / 0.12 uW | 3.19 mW / 0.17 uW | 2.55 mW / 0.18 uW |
+| code pins within 10 % of dvdd after phi1e falls (decision) | 6.87 ns | 10.26 ns | 8.69 ns | 4.42 ns | 7.08 ns |
+| select delay from phi2 rising (decision) | 1.42 ns | 1.87 ns | 1.79 ns | 1.11 ns | 1.39 ns |
 | ibias pin voltage in power-down (powerdown) | 18.0 mV | 24.9 mV | 15.5 mV | 12.5 mV | 21.4 mV |
-| dvdd current in power-down (powerdown) | 0.043 nA | 0.009 nA | 0.004 nA | 0.192 nA | 0.445 nA |
+| dvdd current in power-down (powerdown) | 0.043 nA | 0.009 nA | 0.004 nA | 0.191 nA | 0.440 nA |
 
-Over the 20 mismatch samples at typical the signed output common-mode offset has a mean of -1.6 mV and a sigma of 11.4 mV, and the residue offset, referred to the input, a mean of 0.29 mV and a sigma of 1.99 mV (core, MDAC and bias extracted, from the samples of the same run). The design budget of 9 mV for that sigma is not met, and doc/design_notes.rst (section 2) gives the ranking of contributors and the attempts. In phi2 the output common mode also returns to the OTA inputs through Cf, so the CMFB's own share of the loop gain reads about 20 dB there, while the phi1 figure gives the gain that divides a bias imbalance (doc/design_notes.rst, section 7).
+Over the 20 mismatch samples at typical the signed output common-mode offset has a mean of -1.6 mV and a sigma of 11.4 mV, and the residue offset, referred to the input, a mean of 0.27 mV and a sigma of 2.01 mV (every leaf block extracted, from the samples of the same run). The design budget of 9 mV for that sigma is not met, and doc/design_notes.rst (section 2) gives the ranking of contributors and the attempts. In phi2 the output common mode also returns to the OTA inputs through Cf, so the CMFB's own share of the loop gain reads about 20 dB there, while the phi1 figure gives the gain that divides a bias imbalance (doc/design_notes.rst, section 7).
 
 Noise is an estimate from .noise, since ngspice devices are silent in a transient. The transient benches keep ngspice's transient fallback for the operating point (a 30 us run with a 2 us supply ramp) for a corner where Newton fails. The static AC states start Newton from nodesets on the summing nodes and outputs, because a transient fallback leaves the 1 GH bias inductors off their DC state.
 
@@ -87,11 +89,11 @@ The code pins follow the comparator decisions, so dh dl reads 11, 01 and 00 for 
 
 pcas2 now follows pcas1 through a follower, a diode and an rppd drop (review U2). The open-loop gain at +/-1 V differential output holds 76.8 dB or more (dc_gain_swing). The aim of 50 mV above Vdsat for every stack device at +/-1 V output is not met: `make headroom` (commit 95c587c) gives a least stack margin of 39, -35, 51, 37 and 18 mV at the five corners after three recorded attempts on pcas2, and the item stays in signoff/pending (headroom_swing) with what would close it (doc/design_notes.rst, section 8).
 
-A high level on pd powers the stage down with the clocks stopped in the sampling state. The avdd current then reads 0.023 uA at most over the five corners (fast_hot), and the dvdd current 0.45 nA at most. At ff, 3.6 V, 85 C the avdd current read 0.026 uA in a crossing run on commit 18d93e2, before the MDAC and bias were drawn. The ibias current keeps flowing into its pin and is shunted to avss. From pd falling with the clocks running, the stage converts within 1 LSB at its operating current within 396 ns (doc/datasheet.rst, section 12). A power-down with the clocks running is not supported.
+A high level on pd powers the stage down with the clocks stopped in the sampling state. The avdd current then reads 0.023 uA at most over the five corners (fast_hot), and the dvdd current 0.44 nA at most. At ff, 3.6 V, 85 C the avdd current read 0.026 uA in a crossing run on commit 18d93e2, before the MDAC and bias were drawn. The ibias current keeps flowing into its pin and is shunted to avss. From pd falling with the clocks running, the stage converts within 1 LSB at its operating current within 396 ns (doc/datasheet.rst, section 12). A power-down with the clocks running is not supported.
 
 The crossings of the ranges were run once outside CI on commit 1474c6d (`make crossings`), before the MDAC and bias were drawn, and doc/design_notes.rst (section 3) holds their figures. Their crossing ff, 3.0 V, 85 C is now the corner fast_hot of every row, and the other three were not run again. The device stress was run with every leaf block extracted, on the netlists of commit 743b7a9, at fast_cold and at ff, 3.6 V, 85 C (`signoff sim bench/crossings.toml stress`, the command of `make stress`). At the specification's 3.6 V every gate that swings rail to rail exceeds the VGS maximum of 3.3 V that the SG13G2 process specification (HV-NMOS and HV-PMOS tables) gives: 164 devices are above 3.3 V at both corners, with a highest peak of 3.703 V at fast_cold and 3.710 V at ff, 3.6 V, 85 C. None of them is below its rated length, and the OTA core stays below 2.65 V. The exceedance is out of reach within the specification's supply range and is listed in signoff/pending (stress_rating). 8 comparator devices (14 at ff, 3.6 V, 85 C), all on the hold latch, peak above the 3.70 V aimed at for the switching overshoot (stress_overshoot), and no decoder, MDAC or bias device does. The code pins stay between -0.031 V and 1.366 V on the 1.32 V dvdd.
 
-Seven planted faults are caught. In signoff/inicasc.toml, each failing on its own figure: a PBIAS replica of the bias drawn and netlisted 46 um instead of 64 um (output_cm, 141.7 to 220.0 mV over the five corners), the decoder's code pins swapped (function_typical, 512 LSB), one Cf unit left off the P side of the MDAC in the schematic and the layout (model_gain_error, a figure of the model: Cs/Cf reads 1.153 and the model's gain error 7.63 %), and the start-up pull-up of the bias held off in the schematic and the layout (wake_up: the stage is still off at the end of the run at every corner, so the figure is its lower bound of 1199.8 ns). The bias and MDAC faults redraw their cell (`make layout-bias`, `make layout-mdac`), so LVS still matches and the simulated extraction carries the fault. Each block configuration holds one layout slip that LVS catches: the input labels of the two half-cells swapped (ota_core.toml), the PMOS feedback switches drawn on phi1b instead of phi2b (mdac.toml), and the pcas1 decoupling capacitor drawn on pcas2 (bias.toml). Each fault's log in build/signoff/inicasc/faults was read once and fails on the row named, after its cell was redrawn.
+Nine planted faults are caught. In signoff/inicasc.toml, each failing on its own figure: a PBIAS replica of the bias drawn and netlisted 46 um instead of 64 um (output_cm, 141.7 to 220.0 mV over the five corners), the decoder's code pins swapped in the schematic and the layout (function_typical, 512 LSB), one Cf unit left off the P side of the MDAC in the schematic and the layout (model_gain_error, a figure of the model: Cs/Cf reads 1.153 and the model's gain error 7.63 %), and the start-up pull-up of the bias held off in the schematic and the layout (wake_up: the stage is still off at the end of the run at every corner, so the figure is its lower bound of 1199.8 ns). Each of them redraws its cell (`make layout-bias`, `make layout-mdac`, `make layout-decoder`), so LVS still matches and the simulated extraction carries the fault. Each block configuration holds one layout slip that LVS catches: the input labels of the two half-cells swapped (ota_core.toml), the PMOS feedback switches drawn on phi1b instead of phi2b (mdac.toml), the pcas1 decoupling capacitor drawn on pcas2 (bias.toml), the hold link of each comparator half cut short of the output drivers (strongarm.toml) and the gate of one upb driver drawn on upb_int instead of up_int (decoder.toml). Each fault's log in build/signoff/inicasc/faults was read once and fails on the row named, after its cell was redrawn.
 
 The stage drawn as one macro and the digital back end are not built yet, and signoff/pending lists them.
 
