@@ -396,6 +396,15 @@ named.
        largest coupling between two signal nets is now 4.9 fF (dla to dlb,
        along the gate of the 6 um code-pin NMOS), and the cell grows to
        71.0 x 107.4 um.
+   * - Decoder configuration: DRC M1.d (Metal1 area under 0.09 um2) at the
+       drains of the two 0.3 um code-pin NMOS, in the clean-clone run of
+       a35df3f
+     - The drain pad of the row primitive is 0.26 x 0.3 um, and on a 0.3 um
+       finger the PCell's own Metal1 adds too little to reach the minimum
+       area.
+     - The pad widens to 0.32 um for fingers under 0.34 um only
+       (layout/sheet.py), so the bias and decoder rows of wider devices draw
+       as before. signoff/decoder.toml then passes DRC.
    * - make check on a clean clone: the build of the swapped-code-pins
        fault stopped with FileNotFoundError on /tmp/via_stack_code_pre.py
      - The kit's PCell library writes each preprocessed module to the

@@ -12,7 +12,7 @@ import sys
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from sheet import CONT, CONT_PITCH, PIN, TEXT, VIA, Sheet, box, um, write  # noqa: E402
+from sheet import CONT, CONT_PITCH, LAYERS, PIN, TEXT, VIA, Sheet, box, um, write  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 OUTPUT = os.path.join(ROOT, "build", "gds", "mdac.gds")
@@ -152,15 +152,8 @@ FINGER = 2.0                            # summing-node finger, TopMetal1
 ISLAND = 2.2
 
 #------------------------------------------------------------------------------
-# Layers and rules
+# Rules
 #------------------------------------------------------------------------------
-LAYERS = {
-    "Activ": (1, 0),  "GatPoly": (5, 0), "Cont": (6, 0),   "pSD": (14, 0),
-    "NWell": (31, 0), "M1": (8, 0),      "V1": (19, 0),    "M2": (10, 0),
-    "V2": (29, 0),    "M3": (30, 0),     "V3": (49, 0),    "M4": (50, 0),
-    "V4": (66, 0),    "M5": (67, 0),     "TV1": (125, 0),  "TM1": (126, 0),
-    "Oxide": (44, 0),
-}
 TOP_VIA = 0.42
 WELL_MARGIN = 0.62
 SPACE = 0.24                            # M1 to M5 space of wide lines
@@ -176,10 +169,6 @@ class Drawing(Sheet):
         super().__init__(layout, "mdac")
         self.tracks = {}                # (side, net): x values the track must reach
         self.risers = {}                # net: x values of stubs that run down to the band
-
-    def layer(self, name, purpose=None):
-        number, datatype = LAYERS[name]
-        return self.layout.layer(number, datatype if purpose is None else purpose)
 
     def place(self, cell, x, y, sign=1):
         rotation = db.Trans.R0 if sign > 0 else db.Trans.M0
@@ -660,12 +649,7 @@ def draw(layout):
 
     drawing.join()
 
-    # Thick oxide: the PCells' own ThickGateOx leaves gaps under 0.86 um
-    # between devices, so the gaps are filled.
-    oxide = drawing.layer("Oxide")
-    drawn = db.Region(drawing.cell.begin_shapes_rec(oxide)).merged()
-    closed = drawn.sized(um(0.43), um(0.43), 5).sized(-um(0.43), -um(0.43), 5)
-    drawing.cell.shapes(oxide).insert(closed - drawn)
+    drawing.fill_oxide()
 
     drawing.check()
     return drawing.cell
