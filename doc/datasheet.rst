@@ -28,10 +28,10 @@ StrongARM comparators, whose thresholds lie at +/-0.25 V differential (thp -
 thn), and a transistor decoder that drives the reference switches and the
 code pins. A high level on pd powers the whole stage down (section 12).
 
-The OTA and its CMFB block form the drawn core ota_core, and the capacitor
-array (mdac) and the bias generator are drawn as well (section 11). The
-comparators and the decoder are delivered as SPICE netlists in spice/, one
-block a file, and are not drawn yet. The code pins leave through drivers on
+The OTA and its CMFB block form the drawn core ota_core. Every other leaf
+block, the capacitor array (mdac), the bias generator, the comparator and the
+decoder included, is drawn as well (section 11), and each block has its SPICE
+netlist in spice/, one block a file. The code pins leave through drivers on
 a 1.2 V supply dvdd. The block diagram is given below.
 
 ::
@@ -730,9 +730,10 @@ peaks are in the comparators' hold and holdb latches, whose nodes are kicked
 a few millivolts beyond the rails at the decision: 8 devices reach 3.699 to
 3.703 V at fast_cold and 14 reach up to 3.710 V at ff, 3.6 V, 85 C. No
 decoder, MDAC or bias device exceeds 3.70 V. The item stays open
-(stress_overshoot, section 13). The code pins stay within 0.05 V of dvdd and
-0.04 V of avss. doc/design_notes.rst (section 4) gives the attempts and the
-earlier runs.
+(stress_overshoot, section 13). At fast_cold and at ff, 3.6 V, 85 C the code
+pins stay within 0.05 V of dvdd and 0.04 V of avss. The stress bench was not
+run at the other corners. doc/design_notes.rst (section 4) gives the attempts
+and the earlier runs.
 
 9 Noise
 -------

@@ -92,7 +92,7 @@ xdlk    dl_s1   qh      avss    avss  sg13_hv_nmos w=2u   l=0.6u ng=1  $ drains 
 * as it rose. The pins have until the back end samples them, 28.5 ns after
 * phi1e falls.
 xdh1p   dhb     dha     dvdd    dvdd  sg13_hv_pmos w=2u   l=0.5u ng=1  $ 1.08 V of gate drive at slow corners, drives the second stage only
-xdh1n   dhb     dha     avss    avss  sg13_hv_nmos w=0.3u l=3u   ng=1  $ full avdd on the gate, weak so the pin dips under 0.04 V
+xdh1n   dhb     dha     avss    avss  sg13_hv_nmos w=0.3u l=3u   ng=1  $ full avdd on the gate, weak to limit the pin dip
 xdh2p   dh      dhb     dvdd    dvdd  sg13_hv_pmos w=6u   l=0.5u ng=1  $ 1.08 V of gate drive at slow corners, a standard-cell input and its route
 xdh2n   dh      dhb     avss    avss  sg13_hv_nmos w=4u   l=0.6u ng=1  $ 1.08 V of gate drive at slow corners
 xdl1p   dlb     dla     dvdd    dvdd  sg13_hv_pmos w=2u   l=0.5u ng=1  $ as xdh1p
