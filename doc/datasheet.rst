@@ -315,7 +315,7 @@ which runs ``signoff run`` on signoff/inicasc.toml and on the five block
 configurations (ota_core, mdac, bias, strongarm and decoder), and took
 51 min 41 s on 8 cores. Every configuration ends SIGNOFF PASS. A clean-clone
 run of commit ca89133, which changes only documents and a netlist comment,
-gave the same figure for every row and took 79 min 49 s. The rows of
+took 79 min 49 s, and its values give the same table below. The rows of
 signoff/inicasc.toml simulate every leaf block from its extraction, with the
 routes between blocks estimated (section 11.1). A block's own configuration
 extracts that block alone. The open items of the pending list (section 13)
