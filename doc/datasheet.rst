@@ -314,8 +314,9 @@ The figures were made by ``make check`` on a clean clone of commit 2f5819f,
 which runs ``signoff run`` on signoff/inicasc.toml and on the five block
 configurations (ota_core, mdac, bias, strongarm and decoder), and took
 51 min 41 s on 8 cores. Every configuration ends SIGNOFF PASS. A clean-clone
-run of commit ca89133, which changes only documents and a netlist comment,
-took 79 min 49 s, and its values give the same table below. The rows of
+run of commit ca89133 and one of 36a85f4, which change only documents and a
+netlist comment, took 79 min 49 s and 82 min 35 s, and the values of each
+give the same table below. The rows of
 signoff/inicasc.toml simulate every leaf block from its extraction, with the
 routes between blocks estimated (section 11.1). A block's own configuration
 extracts that block alone. The open items of the pending list (section 13)
@@ -1230,8 +1231,8 @@ the full-swing headroom aim and the parts that are not built yet.
        3.710 V (section 8). Out of reach within the specification's supply
        range.
    * - ci_time
-     - The clean-clone runs took 51 min 41 s (2f5819f) and 79 min 49 s
-       (ca89133, documents and a comment) on 8 cores, over the 45 minutes
+     - The clean-clone runs took 51 min 41 s (2f5819f), 79 min 49 s
+       (ca89133) and 82 min 35 s (36a85f4) on 8 cores, over the 45 minutes
        past which benches are to be shortened. The threshold and start-up
        benches were shortened and the block configurations run beside
        inicasc.toml.

@@ -25,7 +25,7 @@ The datasheet, doc/datasheet.rst, gives the stage's pins, conditions, timing and
 
 Every leaf block is drawn, each by a short klayout.db script with the kit's PCells: the OTA and CMFB core (layout/ota_core.py, 57.9 x 208.0 um), the capacitor array with its switches (layout/mdac.py, 115.4 x 106.6 um), the bias generator (layout/bias.py, 79.1 x 115.0 um), the StrongARM comparator that the sub-ADC places twice (layout/strongarm.py, 19.1 x 33.6 um) and the decoder with the code-pin drivers (layout/decoder.py, 71.0 x 107.4 um). Each passes the kit's KLayout DRC deck with zero errors, the LVS of `signoff run` (Magic and Netgen) and the kit's KLayout LVS deck (`make lvs`), and the project's own rule script (`make rules`) finds no LU.b or wide-metal spacing violation in any of them. Areas are reported and bind nothing (doc/datasheet.rst, section 11).
 
-Every transistor row of signoff/inicasc.toml simulates the five drawn blocks from their extractions (Magic, capacitance only), with the routes between blocks estimated from a floorplan (spice/wires.spice, doc/datasheet.rst, section 11.1). The column Netlist says so: "extracted leaves" means every leaf block from its layout, "CELL extracted" a block's own configuration, where that block alone is extracted and the others are simulated from their SPICE netlists, and "model" means model/stage.sv in Icarus with its parameters taken from block benches at the same corner. The figures below were made by `.ci/run` on a clean clone of commit 2f5819f (`make check`, with `signoff run` on signoff/inicasc.toml and the five block configurations), which took 51 min 41 s on 8 cores (exit 0). Every configuration ends SIGNOFF PASS. A later clean-clone `.ci/run` of commit ca89133, which changes only the datasheet and a netlist comment, took 79 min 49 s on the same 8 cores (exit 0), and doc/tables.py writes the same doc/characteristics.rst from its values as from those of 2f5819f, so every row holds the same value at every corner to the digits printed there. Every row without named corners runs at five corners: typical, slow_hot, slow_cold, fast_cold and fast_hot (ff, 3.0 V, 85 C, bcs passives). Figures are in the unit of their limit, and the worst corner is given where the row covers several. The threshold row holds 20 fixed-seed mismatch samples at each of its four corners, and output_cm_mismatch and decision_time_mismatch 20 at typical. Rows marked "own row" are the project's, in signoff/inicasc.toml. Every residue figure is read 0.1 ns before the next stage's phi2e falls, the instant at which the next stage holds the residue (doc/datasheet.rst, section 4).
+Every transistor row of signoff/inicasc.toml simulates the five drawn blocks from their extractions (Magic, capacitance only), with the routes between blocks estimated from a floorplan (spice/wires.spice, doc/datasheet.rst, section 11.1). The column Netlist says so: "extracted leaves" means every leaf block from its layout, "CELL extracted" a block's own configuration, where that block alone is extracted and the others are simulated from their SPICE netlists, and "model" means model/stage.sv in Icarus with its parameters taken from block benches at the same corner. The figures below were made by `.ci/run` on a clean clone of commit 2f5819f (`make check`, with `signoff run` on signoff/inicasc.toml and the five block configurations), which took 51 min 41 s on 8 cores (exit 0). Every configuration ends SIGNOFF PASS. Later clean-clone `.ci/run`s of commits ca89133 and 36a85f4, which change only documents and a netlist comment, took 79 min 49 s and 82 min 35 s on the same 8 cores (exit 0), and doc/tables.py writes the same doc/characteristics.rst from the values of each as from those of 2f5819f, so every row holds the same value at every corner to the digits printed there. Every row without named corners runs at five corners: typical, slow_hot, slow_cold, fast_cold and fast_hot (ff, 3.0 V, 85 C, bcs passives). Figures are in the unit of their limit, and the worst corner is given where the row covers several. The threshold row holds 20 fixed-seed mismatch samples at each of its four corners, and output_cm_mismatch and decision_time_mismatch 20 at typical. Rows marked "own row" are the project's, in signoff/inicasc.toml. Every residue figure is read 0.1 ns before the next stage's phi2e falls, the instant at which the next stage holds the residue (doc/datasheet.rst, section 4).
 
 | Row | Figure | Limit | Typical | Worst corner | Netlist | State |
 |---|---|---|---|---|---|---|
